@@ -1,0 +1,40 @@
+* BOARD, PACKAGE AND PORTS AROUND THE MACRO
+.param code=4 code_from=code t_switch=1 trim_series=1k
+.param ls1=1.5n lg=8n lvdd=1n lvss=0.5n
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+.param from0={code_from-2*floor(code_from/2)} from1={floor(code_from/2)-2*floor(code_from/4)}
+.param from2={floor(code_from/4)-2*floor(code_from/8)} from3={floor(code_from/8)}
+
+Xdut rfin ls mix p2 iref trim0 trim1 trim2 trim3 vdd_die vss_die lna
+
+* INPUT PORT AND MATCH
+* rs1 is the port resistor; the noise testbench holds it at 290 K
+Rs1 gen1 p1 50
+XLg p1 rfin coil l={lg} q=40
+Cpad rfin vss_die 100f                                              ; pad estimate, the match is set at the pad
+
+* BONDWIRES
+XLs1 ls 0 coil l={ls1} q=30
+XLvss vss_die 0 coil l={lvss} q=30
+XLvdd vdd vdd_die coil l={lvdd} q=30
+Vsupply vdd 0 {vdd}
+
+* OUTPUT PORT AND MIXER LOAD
+Cmix mix vss_die 200f
+Rl2 gen2 p2 50 noisy=0
+Vgen2 gen2 0 dc 0 ac 0
+
+* REFERENCE CURRENT
+Iref vdd iref 50u
+Riref vdd iref 1meg
+
+* TRIM DRIVERS
+Vtrim0 drive0 0 pwl(0 {from0*vdd} {t_switch} {from0*vdd} {t_switch+1n} {bit0*vdd})
+Vtrim1 drive1 0 pwl(0 {from1*vdd} {t_switch} {from1*vdd} {t_switch+1n} {bit1*vdd})
+Vtrim2 drive2 0 pwl(0 {from2*vdd} {t_switch} {from2*vdd} {t_switch+1n} {bit2*vdd})
+Vtrim3 drive3 0 pwl(0 {from3*vdd} {t_switch} {from3*vdd} {t_switch+1n} {bit3*vdd})
+Rtrim0 drive0 trim0 {trim_series}
+Rtrim1 drive1 trim1 {trim_series}
+Rtrim2 drive2 trim2 {trim_series}
+Rtrim3 drive3 trim3 {trim_series}

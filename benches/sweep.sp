@@ -1,0 +1,18 @@
+sweep: S21 at 2.15 GHz at every code, no trim
+.include circuit/coil.sp
+.include circuit/lna.sp
+.include benches/fixture.sp
+Vgen1 gen1 0 dc 0 ac 1
+
+.control
+set num_threads=1
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  ac lin 1 2.15e9 2.15e9
+  let s21 = db(2*v(p2))
+  echo "s21_code$code = $&s21"
+  destroy
+end
+.endc
+.end

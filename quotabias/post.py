@@ -1,0 +1,119 @@
+import math
+import os
+import sys
+import warnings
+from pathlib import Path
+from typing import Callable
+
+from quotabias.spiceio import MeasureError
+
+N_CODES = 16
+
+
+class PostError(Exception):
+    pass
+
+
+def _signoff_dir() -> Path:
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise PostError("SIGNOFF_DIR is not set")
+    path = Path(where)
+    if not path.is_dir():
+        raise PostError(f"SIGNOFF_DIR names no folder: {where}")
+    return path
+
+
+def _figure(name: str, value: float) -> str:
+    if not math.isfinite(value):
+        raise PostError(f"figure {name} is not finite ({value})")
+    return f"{name} = {value:.6g}"
+
+
+def _ghz(f: float) -> str:
+    return f"{f / 1e9:.4g} GHz"
+
+
+def post_sparam(where: Path) -> list[str]:
+    # Each bench imports what it needs: skrf alone takes seconds to load.
+    from quotabias import sparam
+
+    net = sparam.read_two_port(where / "sp_fwd.txt", where / "sp_rev.txt")
+    f_u, s21_u = sparam.read_forward_s21(where / "untrimmed_fwd.txt")
+    return [
+        _figure("s21_db", sparam.s21_db(net)),
+        _figure("s11_max_db", sparam.s11_max_db(net).value),
+        _figure("s21_untrimmed_db", sparam.forward_s21_db(f_u, s21_u)),
+    ]
+
+
+def post_stability(where: Path) -> list[str]:
+    from quotabias import sparam
+
+    names = [(where / f"stab_fwd_{c:02d}.txt", where / f"stab_rev_{c:02d}.txt") for c in range(N_CODES)]
+    missing = [p.name for pair in names for p in pair if not p.is_file()]
+    if missing:
+        raise PostError(f"missing stability file(s): {', '.join(missing)}")
+    nets = [sparam.read_two_port(fwd, rev) for fwd, rev in names]
+    wk, wd = sparam.stability_over_codes(nets)
+    return [
+        _figure("k_min", wk.value),
+        _figure("delta_max", wd.value),
+        f"least K is at code {wk.code:02d} and {_ghz(wk.freq)}; "
+        f"largest |Delta| is at code {wd.code:02d} and {_ghz(wd.freq)}",
+    ]
+
+
+def post_noise(where: Path) -> list[str]:
+    from quotabias import noise
+
+    f, inoise = noise.read_inoise(where / "noise.txt")
+    return [_figure("nf_max_db", noise.nf_max_db(f, inoise).value)]
+
+
+def post_p1db(where: Path) -> list[str]:
+    from quotabias import compression
+
+    t, v_emf, v_out = compression.read_p1db(where / "p1db.txt")
+    return [_figure("ip1db_dbm", compression.input_p1db_dbm(t, v_emf, v_out))]
+
+
+BENCHES: dict[str, Callable[[Path], list[str]]] = {
+    "sparam": post_sparam,
+    "stability": post_stability,
+    "noise": post_noise,
+    "p1db": post_p1db,
+}
+
+
+def _say_error(text: str) -> None:
+    # Any "name = number" line counts as a figure, so no message may carry " = ".
+    print("quotabias.post: error: " + text.replace(" = ", " is ").replace("=", ":"), file=sys.stderr)
+
+
+def _show_warning(message, category, filename, lineno, file=None, line=None) -> None:
+    text = f"{category.__name__}: {message}".replace(" = ", " is ").replace("=", ":")
+    print("quotabias.post: warning: " + text, file=sys.stderr)
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = sys.argv[1:] if argv is None else argv
+    warnings.showwarning = _show_warning
+    if len(args) != 1 or args[0] not in BENCHES:
+        _say_error(f"usage: python3 -m quotabias.post BENCH, BENCH one of {', '.join(BENCHES)}")
+        return 2
+    try:
+        lines = BENCHES[args[0]](_signoff_dir())
+    except (PostError, MeasureError, OSError) as exc:
+        _say_error(f"{args[0]}: {exc}")
+        return 1
+    except Exception as exc:  # a traceback would print source lines such as "x = ..."
+        _say_error(f"{args[0]}: unexpected {type(exc).__name__}: {exc}")
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+
+class RecordError(Exception):
+    pass
+
+
+def figures(bench: str, config: str, corner: str) -> tuple[str, dict[str, float]]:
+    """Run one testbench at one corner through signoff sim and return the command and
+    the figures that it printed."""
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RecordError(f"{' '.join(command)} exited {run.returncode}: {run.stdout[-400:]}{run.stderr[-400:]}")
+    lead = f"{bench} {corner}:"
+    lines = [line for line in run.stdout.splitlines() if line.startswith(lead)]
+    if len(lines) != 1:
+        raise RecordError(f"{' '.join(command)} printed no figure line for {lead}")
+    values = {}
+    for item in lines[0][len(lead):].split(","):
+        name, _, value = item.strip().partition("=")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise RecordError(f"unreadable figure {item.strip()!r} from {' '.join(command)}")
+    return " ".join(command), values
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) < 4:
+        print("usage: python3 -m quotabias.record BENCH CONFIG CSV CORNER...", file=sys.stderr)
+        return 2
+    bench, config, target, corners = argv[0], argv[1], Path(argv[2]), argv[3:]
+    rows = []
+    try:
+        for corner in corners:
+            command, values = figures(bench, config, corner)
+            rows += [{"bench": bench, "corner": corner, "figure": name, "value": value,
+                      "netlist": "schematic", "command": command} for name, value in values.items()]
+    except RecordError as failure:
+        print(f"record: {failure}", file=sys.stderr)
+        return 1
+    kept = []
+    if target.is_file():
+        with target.open() as old:
+            kept = [row for row in csv.DictReader(old) if row["bench"] != bench]
+    with target.open("w", newline="") as out:
+        writer = csv.DictWriter(out, fieldnames=["bench", "corner", "figure", "value", "netlist", "command"])
+        writer.writeheader()
+        writer.writerows(kept + rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

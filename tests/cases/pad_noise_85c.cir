@@ -1,0 +1,17 @@
+6.02 dB pad, noise figure from a 50 ohm source held at 290 K
+vg1 gen1 0 dc 0 ac 1
+rs1 gen1 p1 50
+.include pad_pi.inc
+rl p2 0 50 noisy=0
+.temp 85
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.include ../../benches/source_290k.ctl
+noise v(p2) vg1 lin 11 2.1e9 2.2e9
+* noise leaves the integrated plot current; the spectra are in the one before.
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end
