@@ -4,7 +4,7 @@ RUNS := runs/runs.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 STAMP := build/.setup
 
-.PHONY: setup test signoff trim sweep runs plots clean
+.PHONY: setup test signoff trim sweep runs nf_known_answer plots clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,10 +26,22 @@ trim: $(STAMP)
 sweep: $(STAMP)
 	$(PYTHON) -m quotabias.record sweep $(RUNS) runs/code_sweep.csv tt ss_hot ss_cold ff_cold
 
-runs: trim sweep
+runs: trim sweep nf_known_answer
 	$(PYTHON) -m quotabias.record p1db_code00 $(RUNS) runs/p1db_codes.csv tt
 	$(PYTHON) -m quotabias.record p1db_code15 $(RUNS) runs/p1db_codes.csv tt
 	$(PYTHON) -m quotabias.record open $(CONFIG) runs/open_pins.csv tt
+	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt
+	{ echo "noise shares at tt, typical code, made by make runs (signoff sim runs/runs.toml oppoint --corner tt)"; \
+	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt/post.log; } > runs/noise_shares_tt.txt
+
+# 6.02 DB PAD AT 85 C, WHICH MUST READ 6.73 DB
+nf_known_answer: $(STAMP)
+	rm -rf build/nf_known_answer && mkdir -p build/nf_known_answer
+	cp tests/cases/pad_noise_85c.cir tests/cases/pad_pi.inc build/nf_known_answer/
+	sed -i 's#../../benches/#$(CURDIR)/benches/#' build/nf_known_answer/pad_noise_85c.cir
+	cd build/nf_known_answer && ngspice -b pad_noise_85c.cir > ngspice.log 2>&1
+	{ echo "command,figure,value"; SIGNOFF_DIR=build/nf_known_answer $(PYTHON) -m quotabias.post noise \
+	  | sed 's/^\(.*\) = \(.*\)$$/ngspice -b tests\/cases\/pad_noise_85c.cir then python3 -m quotabias.post noise,\1,\2/'; } > runs/nf_known_answer.csv
 
 plots: $(STAMP)
 	$(PYTHON) -m quotabias.plots

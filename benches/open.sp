@@ -6,6 +6,10 @@ Vgen1 gen1 0 dc 0 ac 1
 
 .control
 set num_threads=1
+setplot const
+let s21_driven = 0
+let s21_open = 0
+let pull_error = 0
 ac lin 1 2.15e9 2.15e9
 let s21_driven = db(2*v(p2))
 destroy

@@ -6,6 +6,10 @@ Vgen1 gen1 0 dc 0 ac 1
 
 .control
 set num_threads=1
+setplot const
+let s21_bonded = 0
+let s21_ideal = 0
+let s21_shift = 0
 ac lin 1 2.15e9 2.15e9
 let s21_bonded = db(2*v(p2))
 destroy

@@ -78,11 +78,33 @@ def post_p1db(where: Path) -> list[str]:
     return [_figure("ip1db_dbm", compression.input_p1db_dbm(t, v_emf, v_out))]
 
 
+def post_shares(where: Path) -> list[str]:
+    """Share of the output noise power of each device, from the integrated noise plot."""
+    totals = {}
+    for line in (where / "noise_shares.txt").read_text().splitlines():
+        name, sep, value = line.partition("=")
+        name = name.strip()
+        if sep and name.startswith("onoise_total") and name.count("_thermal") + name.count("_1overf") == 0:
+            totals[name] = float(value)
+    total = totals.pop("onoise_total", None)
+    if not total or not math.isfinite(total):
+        raise PostError("no onoise_total in noise_shares.txt")
+    devices = {}
+    for name, value in totals.items():
+        device = name.removeprefix("onoise_total").lstrip("._")
+        if device.endswith((".id", ".rs", ".rd", ".1overf")):
+            continue
+        devices[device] = value**2 / total**2 * 100
+    return [f"{share:6.2f} percent from {device}" for device, share in sorted(devices.items(), key=lambda item: -item[1])
+            if share >= 0.5]
+
+
 BENCHES: dict[str, Callable[[Path], list[str]]] = {
     "sparam": post_sparam,
     "stability": post_stability,
     "noise": post_noise,
     "p1db": post_p1db,
+    "shares": post_shares,
 }
 
 
