@@ -4,7 +4,7 @@ RUNS := runs/runs.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 STAMP := build/.setup
 
-.PHONY: setup test signoff trim sweep runs nf_known_answer plots clean
+.PHONY: setup test signoff trim sweep crossings runs nf_known_answer plots clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,13 +26,20 @@ trim: $(STAMP)
 sweep: $(STAMP)
 	$(PYTHON) -m quotabias.record sweep $(RUNS) runs/code_sweep.csv tt ss_hot ss_cold ff_cold
 
-runs: trim sweep nf_known_answer
+runs: trim sweep crossings nf_known_answer
 	$(PYTHON) -m quotabias.record p1db_code00 $(RUNS) runs/p1db_codes.csv tt
 	$(PYTHON) -m quotabias.record p1db_code15 $(RUNS) runs/p1db_codes.csv tt
 	$(PYTHON) -m quotabias.record open $(CONFIG) runs/open_pins.csv tt
 	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt
 	{ echo "noise shares at tt, typical code, made by make runs (signoff sim runs/runs.toml oppoint --corner tt)"; \
 	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt/post.log; } > runs/noise_shares_tt.txt
+
+# CROSSINGS OF THE CORNER RANGES
+crossings: $(STAMP)
+	rm -f runs/crossings.csv
+	for bench in trim sparam noise p1db stability; do \
+	  $(PYTHON) -m quotabias.record $$bench runs/crossings.toml runs/crossings.csv ff_hot_low ss_cold_low ff_cold_high || exit 1; \
+	done
 
 # 6.02 DB PAD AT 85 C, WHICH MUST READ 6.73 DB
 nf_known_answer: $(STAMP)

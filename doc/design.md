@@ -1,0 +1,120 @@
+# quotabias-lna design notes
+
+quotabias-lna is a two-stage current-reuse LNA for 2.15 GHz. M1 (nfet_01v8_lvt, 64 fingers of 5 um) is an inductively degenerated common source with the bondwire Ls1 in its source and the board inductor Lg at its gate. M2 (32 fingers of 5 um) is stacked on M1 and takes the same current through the spiral Ld, with its source bypassed by Cb. The follower M3 drives the 200 fF mixer load and, through Cout, the 50 ohm test port. The bias block sets the stack current from IREF with a 4-bit DAC, so that the tester can set the gain to 13 dB at each part.
+
+Every figure below comes from the schematic with estimated wire loads. The hand figures were worked before the first runs, and the simulated ones beside them come from `make runs` (runs/oppoint.csv and runs/noise_shares_tt.txt, bench oppoint of runs/runs.toml) at tt and the typical code 4, unless another run is named.
+
+## Blocks
+
+| Block | File | Holds |
+|---|---|---|
+| lna_gain | circuit/lna_gain.sp | M1, M2, Cin, Cex (gate-source MIM), Cc, Cb, Rb1, Rb2, the loaders R1 (D1 to S2) and R2 (D2 to VDD) |
+| lna_follower | circuit/lna_follower.sp | M3, the 2.5 mA sink M4, the gate stopper Rg, Cout |
+| lna_bias | circuit/lna_bias.sp | NMOS reference, fixed leg and DAC legs with their switches, PMOS sum mirror, M1 and M2 replicas, VB2 level, VBF replica, TRIM pulls, bias decoupling |
+| lna_core | circuit/lna_core.sp | the three blocks, Cdec with its damping branch, wire-load estimates |
+| lna | circuit/lna.sp | lna_core with Ld (14 nH) and Lo (22 nH), both Q 8 |
+| coil | circuit/coil.sp | L with R = 2 pi 2.15 GHz L / Q, kept at DC |
+
+The fixture (benches/fixture.sp) holds Lg (8 nH, Q 40), the Ls1 bondwire (1.5 nH, Q 30), the VDD bondwire (1 nH, Q 30), the VSS bondwire (0.5 nH, Q 30), 100 fF of pad capacitance at RFIN, the 200 fF mixer load, IREF (50 uA with 1 Mohm across it), the TRIM drivers (CMOS levels through 1 kohm, with an optional 1 ns edge) and the two 50 ohm ports. The pad capacitance and the mixer load go to die VSS, not to board ground.
+
+## Operating point
+
+| Quantity | Hand | Simulated |
+|---|---|---|
+| Stack current at code 4 | 0.85 + 4 x 0.133 = 1.38 mA | 1.46 mA |
+| Follower current | 2.5 mA | 2.49 mA |
+| Supply current | 1.38 + 2.5 + 0.3 = 4.2 mA | 4.25 mA (7.66 mW from the power testbench) |
+| VB1 (Vgs1) | 0.63 V | 0.635 V |
+| D1 | 0.45 V level plus the M2 replica offset, about 0.50 V | 0.503 V |
+| S2 | D1 + 1.46 mA x (R1 in parallel with Ld's 24 ohm) = 0.53 V | 0.532 V |
+| VB2 | 0.45 + Vgs2 = 1.2 V | 1.213 V |
+| D2 | VDD less 1.46 mA x (R2 in parallel with Lo's 37 ohm), 1.757 V | 1.755 V |
+| MIX | D2 - Vgs3 = 0.93 V | 0.935 V |
+| gm1, gm2, gm3 | 27.7, 25, 26 mS | 27.6, 24.5, 25.9 mS |
+
+The stack current is 6% above the DAC formula. About 1.5% comes from the 1 Mohm across the IREF source, and the rest from channel-length modulation in the PMOS sum mirror and the small difference between D1 and the replica's drain. The trim absorbs it, because the tester sets the gain and not the current.
+
+M1 sees 0.50 V of Vds against a Vdsat of 0.08 V, and M2 sees 1.22 V against 0.10 V. The PMOS that feeds VB2 has 0.59 V of headroom at tt and keeps about 0.3 V at ss_cold and 1.62 V.
+
+### VB2 and the wide-swing replica
+The plan stacked a diode-connected M2 replica on a diode-connected M1 replica, so that D1 would equal VB1. The first runs showed this cannot work at 1.62 V. VB2 then sits at Vgs1 + Vgs2, which the kit puts at 1.45 to 1.87 V over the corners and codes, and leaves no room for the PMOS above it (doc/failures.md). We therefore run M1's replica as a wide-swing mirror. Its gate is on the drain of its cascode (an M2 replica with gate VB2), and VB2 comes from its own branch: a fixed 50 uA through a diode-connected M2 replica on 9 kohm, so VB2 = 0.45 V + Vgs2. D1 then sits near 0.45 to 0.50 V, the M1 replica's drain tracks it, and the PMOS output that feeds the replica drives VB1 at about 0.65 V with plenty of room.
+
+The VB2 level is not trimmed, so M2's Vgs at the extreme codes differs from the replica's by a few tens of mV. D1 moves from 0.62 V (ff_cold, code 0) to 0.35 V (ss_hot, code 15), where M1 still has 2.8 times its Vdsat of 0.125 V. VB2 is 1.32 V at ss_cold, so the PMOS above it keeps 0.30 V at 1.62 V. These extremes come from the oppoint testbench with the code set by alterparam, run once by signoff sim at those corners.
+
+## Gain split
+
+| Stage | Hand | Simulated at 2.15 GHz |
+|---|---|---|
+| Gate voltage over port EMF | Q_in = 1 / (omega C_tot 2 Rs) = 1.85 with C_tot = Cgg1 + Cex = 0.40 pF | 1.08 |
+| Stage 1, vd1 / vg1 | gm1 R1 = 27.6 mS x 129 ohm = 3.6 | 2.33 |
+| Stage 2, vd2 / vd1 | gm2 R2 with the Cc divider (0.77) and Cb's 10 ohm (0.8), 2.0 | 1.83 |
+| Follower into 50 ohm and 200 fF | gm3 RL / (1 + 1.2 gm3 RL) = 0.51 | 0.50 |
+| S21 | 2 x 1.85 x 2.33 x 1.83 x 0.5 = 18.9 dB by hand, 13.3 dB with the simulated input gain | 13.27 dB |
+
+The input is matched at the port, not at the gate. With Ls1 = 1.5 nH the real part at the gate is omega_T Ls1, about 100 ohm, and the pad capacitance, Cin and Lg bring it to 50 ohm at the port. The gate voltage is therefore 1.08 times the EMF rather than Q_in times. Stage 1 falls short of gm1 R1 because its source is degenerated and the D1 node holds the Ld tank and Cc in parallel with R1. We kept this match because it gives S11 of -10.8 dB at tt and better than -8.5 dB at every corner. A smaller Ls1 trades S11 for NF. In the first runs, made with ideal currents in place of the bias block, Ls1 = 1.2 nH gave about 0.2 dB less NF and S11 near -9.5 dB.
+
+## Noise split
+
+The output noise shares at 2.15 GHz, from runs/noise_shares_tt.txt:
+
+| Source | Share | Added to F |
+|---|---|---|
+| Port resistor (the reference) | 46.9% | |
+| M2 | 17.2% | 0.37 |
+| M1 | 13.6% | 0.29 |
+| R1 | 8.0% | 0.17 |
+| R2 | 3.9% | 0.08 |
+| M3 | 3.2% | 0.07 |
+| Lg loss | 2.6% | 0.06 |
+| Rg | 1.6% | 0.03 |
+| M4 | 1.4% | 0.03 |
+
+F is 1 / 0.469 = 2.13, or 3.29 dB at 2.15 GHz, and the band's largest is 3.40 dB at 2.2 GHz. The hand budget of the plan was 2.3 to 2.8 dB. It took stage 1 at gm1 R1 of 1.5. With R1 = 65 ohm the first runs (ideal currents in place of the bias block) gave 4.4 to 5.6 dB at tt, with M2 the largest source. We therefore moved the excess gain into stage 1 (R1 = 129 ohm) and took R2 down to 141 ohm.
+
+The worst corner is ss_hot at 3.77 dB, with a margin of 0.23 dB to the 4.0 dB limit. This margin does not cover M1's gate resistance, which the kit's model and a C-only extraction leave out. With 9 ohm in series with M1's gate (60 fingers of 5 um contacted at one end), ss_hot reads 4.14 dB and the trim moves from code 11 to 13 (signoff sim signoff/lna.toml noise --corner ss_hot on a copy of lna_gain.sp with that resistor). The layout must contact M1's fingers at both ends, and the extracted benches must add the drawn gate, RFIN and LS wiring resistance as noisy resistors. That work is on signoff/pending.
+
+## P1dB
+
+M2 compresses once its peak signal current nears the stack current. The current is the D2 swing over the D2 load (R2 in parallel with Lo's parallel loss, about 133 ohm). At the 1 dB point at tt (-23.6 dBm in, 13.2 dB of gain), the output is -11.4 dBm, or 85 mV peak, and D2 swings 168 mV, so M2's peak signal current is 1.27 mA against 1.46 mA of stack current.
+
+The output compresses near a fixed level for a given current, so a trimmed part at 13 dB meets -25 dBm with margin wherever its current is not low. The worst is ss_cold at code 0 (0.88 mA), at -24.4 dBm. The p1db testbench at codes 0 and 15 at tt (runs/p1db_codes.csv) gives -20.1 dBm at code 0 (9.5 dB of gain) and -25.5 dBm at code 15 (17.3 dB).
+
+### Noise against P1dB
+R1 and R2 set the trade between the stage-2 noise share and P1dB. We ran two variants of lna_gain.sp with signoff sim at ss_hot (noise) and ss_cold (p1db), each keeping the trimmed gain at 13 dB:
+
+| R1 | R2 | NF at ss_hot | P1dB at ss_cold |
+|---|---|---|---|
+| 129 ohm | 141 ohm (chosen) | 3.77 dB | -24.4 dBm |
+| 140 ohm | 133 ohm | 3.65 dB | -24.9 dBm |
+| 152 ohm | 124 ohm | 3.56 dB | -25.6 dBm |
+
+Each 10 ohm moved from R2 to R1 buys about 0.1 dB of NF and costs about 0.5 dB of P1dB at the cold corner, where the trim lands on the lowest current. We chose the first, with 0.23 dB of NF margin and 0.6 dB of P1dB margin.
+
+## Trim
+
+| Corner | Code | Tone gain | S21 before trim (code 4) |
+|---|---|---|---|
+| tt | 4 | 13.20 dB | 13.27 dB |
+| ss_hot | 11 | 12.98 dB | 9.59 dB |
+| ss_cold | 0 | 12.59 dB | 16.16 dB |
+| ff_cold | 0 | 13.31 dB | 16.56 dB |
+
+These come from `make trim` (runs/trim.csv), and the untrimmed S21 from the signoff run. The spread of S21 is 6.9 dB before trim and 0.7 dB after. S21 over all 16 codes at each corner is in runs/code_sweep.csv and doc/plots/trim_sweep.png. The DAC reaches 7.8 dB at tt with steps from 1.2 dB (code 0 to 1) down to 0.2 dB (code 14 to 15).
+
+The cold corners land at code 0, with 12.7 dB at ss_cold and 13.4 dB at ff_cold. There is no room left below, so a colder or higher-res part would land above 13.5 dB. The crossing ff at -40 C with res and cap high lands at code 0 with 13.72 dB (runs/crossings.csv), 0.28 dB inside the landing limit. Making the gain less dependent on temperature and the res corner would widen this margin, and it is the first thing to do if a later corner or the extracted layout moves the cold gain up.
+
+The typical part lands on code 4, so the TRIM pulls set code 4 when the pins are left open. The open-pin row gives the same S21 as code 4 driven, within 0.001 dB at every corner.
+
+## Stability
+
+K is least near 20 GHz (1.077 to 1.083) and |Delta| is largest at 0.1 GHz (0.985 at ff_cold), where both ports are reactive. The first runs gave K = 0.956 at ff_cold, code 2 and 0.83 GHz, from the series resonance of the VDD and VSS bondwires with Cdec (20 pF at cap low). A damping branch of 18 pF in series with 8.4 ohm across Cdec, near sqrt(L/C) of the bondwires, removes it.
+
+The die VSS bondwire feeds the output current back into the input through the pad capacitance. At 0.5 nH it raises S21 by 0.56 to 1.20 dB (the project's vss_feedback row), and every row of the specification is run with it. At 1 nH, K falls to 0.86 at ff_cold, so the macro needs at most 0.5 nH from die VSS to board ground, for example two bondwires or a downbond.
+
+The bias block has no start-up state, because IREF comes from outside. Its only loop is the wide-swing replica (M1's replica and its cascode), which has a single high-impedance node at VB1 with 3.6 pF.
+
+## What was not run
+
+- The layout, extraction and extracted benches, so every figure is from the schematic.
+- The Verilog-A model, its IIP3 and its S21 check.
+- The planted faults.

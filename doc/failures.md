@@ -1,0 +1,49 @@
+# Design failures
+
+Each note gives what failed, in which run, its cause and the fix. Every run is on the schematic.
+
+## VB2 above the supply with a stacked replica
+- Seen: with the M2 replica diode stacked on the M1 replica diode, VB2 came out at 1.45 to 1.71 V at tt and 1.52 to 1.87 V at ss. At ss_hot and ss_cold (1.62 V) the PMOS that feeds the replica left saturation at every code, and the stack current fell to 0.58 to 1.20 mA whatever the code (block testbench of lna_bias with M1, M2 and M4 as loads, all 16 codes at the four corners).
+- Cause: VB2 = Vgs1 + Vgs2, and M2 carries body effect from its source at D1. Neither a body tie (60 mV) nor a wider M2 (w = 10 um a finger still needed 1.54 V) gives enough room.
+- Fix: M1's replica runs as a wide-swing mirror with its cascode gate on VB2, and VB2 comes from its own branch as 0.45 V + Vgs2. VB2 is now 1.21 V at tt and 1.32 V at ss_cold, and the stack current follows the code at every corner.
+
+## Narrow M2
+- Seen: with M2 at 32 fingers of 0.8 um, its Vgs was 0.94 V at tt, and VB2 was 1.55 V with an ideal bias current.
+- Cause: strong inversion at 59 uA/um with body effect.
+- Fix: M2 is 32 fingers of 5 um (moderate inversion, gm2 of 24.5 mS).
+
+## Noise figure of 4.4 to 5.6 dB at tt
+- Seen: with R1 = 65 ohm (gm1 R1 near 1.5, as planned) and R2 = 243 ohm, NF was 4.4 to 5.6 dB at tt over 2.1 to 2.2 GHz, depending on Ls1 and Lg (first runs with ideal bias currents).
+- Cause: stage 1 had too little gain for M2's noise. M2 gave 29% of the output noise, as much as the port resistor.
+- Fix: R1 = 129 ohm, so stage 1 takes most of the gain, and R2 down to 141 ohm to keep the total near 13 dB at code 4. NF is now 3.40 dB at tt and 3.77 dB at ss_hot.
+
+## Cold corners above 13 dB at code 0
+- Seen: with R2 = 243 ohm, S21 at 0.85 mA was 15.6 dB at ss_cold (ideal bias currents). With R2 = 158 ohm and the bias block, ff_cold still read 14.14 dB at code 0, so its landing error would be 1.14 dB (sweep testbench at the four corners).
+- Cause: at a fixed code the gain is 6.7 dB higher at ff_cold than at ss_hot, and the DAC reaches 7.7 dB, so the whole gain curve has to sit low enough for the cold corners to reach 13 dB at code 0.
+- Fix: R2 = 141 ohm. The cold corners now land at code 0 with 12.7 and 13.4 dB, ss_hot at code 11 and tt at code 4. The margin at the cold end is small (doc/design.md, Trim).
+
+## K below 1 at ff_cold
+- Seen: k_min = 0.956 at ff_cold, code 2 and 0.83 GHz (signoff run signoff/lna.toml).
+- Cause: the series resonance of the VDD and VSS bondwires (1.5 nH together) with Cdec, which is 20 pF at cap low and nearly lossless, couples the output to the input near 0.9 GHz. S12 rose from -50 to -35 dB there.
+- Fix: a damping branch of 18 pF in series with 8.4 ohm across Cdec. k_min is now 1.077 to 1.083 at every corner, with its least near 20 GHz.
+
+## K below 1 with a 1 nH VSS bondwire
+- Seen: with the die VSS bondwire at 1 nH, k_min was 0.864 at ff_cold (stability testbench with lvss set to 1 nH, signoff sim).
+- Cause: the output current returns through die VSS, and the pad capacitance to die VSS feeds the bounce into the gate.
+- Fix: none in the circuit. The macro needs at most 0.5 nH from die VSS to board ground, and the fixture and every row use 0.5 nH.
+
+## Trade of NF against P1dB
+- Seen: moving 10 ohm from R2 to R1 gave about 0.1 dB less NF at ss_hot and 0.5 dB less P1dB at ss_cold. R1 = 140 ohm with R2 = 133 ohm gave -24.93 dBm at ss_cold, and R1 = 152 ohm with R2 = 124 ohm gave -25.64 dBm, which misses -25 dBm.
+- Cause: the trimmed cold part runs at the lowest current, and its output compresses once M2's peak current nears the stack current.
+- Fix: R1 = 129 ohm and R2 = 141 ohm, with -24.36 dBm at ss_cold and 3.77 dB at ss_hot.
+
+## Gate resistance of M1
+- Seen: 9 ohm in series with M1's gate raised NF at ss_hot from 3.77 to 4.14 dB and moved the trim from code 11 to 13 (noise testbench on a copy of lna_gain.sp, signoff sim).
+- Cause: the kit's model has no gate resistance and a C-only extraction adds none, so the rows cannot see it.
+- Fix: not made yet. The layout must contact M1's fingers at both ends, and the extracted benches must add the drawn gate, RFIN and LS wiring resistance. It is on signoff/pending.
+
+## Tool behaviour met on the way
+- sky130_fd_pr__res_high_po_5p73 with m=9 simulated as one resistor (129 ohm instead of 14.4 ohm), because the width wrapper nests a second subcircuit and the multiplier does not reach it. We use sky130_fd_pr__res_high_po with w and l, which takes m.
+- The temp instance parameter of an ngspice resistor acted as an offset (temp=16.85 gave 317 K). @r[temp] reads zero before the first analysis. The port resistor is therefore set to 290 K through dtemp after an operating point (benches/source_290k.ctl).
+- A vector that a let makes while an analysis plot is current is lost with that plot's destroy. The trim search and the open and vss testbenches make their vectors in the const plot first.
+- In wrdata, stab_fwd_$code.txt is read as the variable code.txt. The stability testbench writes stab_fwd_{$code}.txt.
