@@ -4,7 +4,7 @@ RUNS := runs/runs.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 STAMP := build/.setup
 
-.PHONY: setup test signoff trim sweep crossings runs nf_known_answer plots clean
+.PHONY: setup test signoff trim sweep crossings runs nf_known_answer plots datasheet clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -31,6 +31,7 @@ runs: trim sweep crossings nf_known_answer
 	$(PYTHON) -m quotabias.record p1db_code15 $(RUNS) runs/p1db_codes.csv tt
 	$(PYTHON) -m quotabias.record open $(CONFIG) runs/open_pins.csv tt
 	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt
+	$(PYTHON) -m quotabias.record settle $(RUNS) runs/settle.csv tt
 	{ echo "noise shares at tt, typical code, made by make runs (signoff sim runs/runs.toml oppoint --corner tt)"; \
 	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt/post.log; } > runs/noise_shares_tt.txt
 
@@ -52,6 +53,10 @@ nf_known_answer: $(STAMP)
 
 plots: $(STAMP)
 	$(PYTHON) -m quotabias.plots
+
+# DATASHEET TABLES FROM THE LAST SIGNOFF RUN
+datasheet: $(STAMP)
+	$(PYTHON) -m quotabias.datasheet
 
 clean:
 	rm -rf build spec

@@ -78,6 +78,28 @@ def post_p1db(where: Path) -> list[str]:
     return [_figure("ip1db_dbm", compression.input_p1db_dbm(t, v_emf, v_out))]
 
 
+def post_settle(where: Path) -> list[str]:
+    """Time after the code step at 20 ns until the tone gain stays within 0.1 dB of its end value."""
+    from quotabias import compression
+    from quotabias.band import F_TONE
+    from quotabias.spiceio import read_wrdata
+
+    time, data = read_wrdata(where / "settle.txt", ["v(gen1)", "v(p2)"], scale_name="time")
+    window = 20e-9
+    starts = [20e-9 + window * k for k in range(int((time[-1] - 20e-9) / window))]
+    gains = []
+    for start in starts:
+        source = compression.tone_amplitude(time, data["v(gen1)"], F_TONE, start, start + window)
+        output = compression.tone_amplitude(time, data["v(p2)"], F_TONE, start, start + window)
+        gains.append(20 * math.log10(2 * output / source))
+    if len(gains) < 10:
+        raise PostError("settle.txt is too short for the settling figure")
+    final = gains[-1]
+    outside = [start for start, gain in zip(starts, gains) if abs(gain - final) > 0.1]
+    settled = (outside[-1] + window - 20e-9) if outside else 0.0
+    return [_figure("settle_ns", settled * 1e9), _figure("final_gain_db", final)]
+
+
 def post_shares(where: Path) -> list[str]:
     """Share of the output noise power of each device, from the integrated noise plot."""
     totals = {}
@@ -105,6 +127,7 @@ BENCHES: dict[str, Callable[[Path], list[str]]] = {
     "noise": post_noise,
     "p1db": post_p1db,
     "shares": post_shares,
+    "settle": post_settle,
 }
 
 
