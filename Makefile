@@ -27,8 +27,9 @@ sweep: $(STAMP)
 	$(PYTHON) -m quotabias.record sweep $(RUNS) runs/code_sweep.csv tt ss_hot ss_cold ff_cold
 
 runs: trim sweep crossings nf_known_answer
-	$(PYTHON) -m quotabias.record p1db_code00 $(RUNS) runs/p1db_codes.csv tt
-	$(PYTHON) -m quotabias.record p1db_code15 $(RUNS) runs/p1db_codes.csv tt
+	rm -f runs/p1db_codes.csv
+	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=0
+	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=15
 	$(PYTHON) -m quotabias.record open $(CONFIG) runs/open_pins.csv tt
 	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt
 	$(PYTHON) -m quotabias.record settle $(RUNS) runs/settle.csv tt

@@ -9,7 +9,7 @@
 Xdut rfin ls mix p2 iref trim0 trim1 trim2 trim3 vdd_die vss_die lna
 
 * INPUT PORT AND MATCH
-* rs1 is the port resistor; the noise testbench holds it at 290 K
+* The noise testbench holds the port resistor rs1 at 290 K.
 Rs1 gen1 p1 50
 XLg p1 rfin coil l={lg} q=40
 Cpad rfin vss_die 100f                                              ; pad estimate, the match is set at the pad

@@ -64,11 +64,11 @@ XM2ra VB1 VB2 replica_drain VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 a
 XM1r replica_drain VB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/32 of M1
 
 * CASCODE BIAS
-* VB2 is one M2 Vgs above a fixed 0.45 V. A diode stack on the M1 replica would put VB2 above
+* VB2 is one M2 Vgs above a fixed 0.5 V. A diode stack on the M1 replica would put VB2 above
 * 1.5 V at ss, where the 1.62 V supply leaves no room for the PMOS that feeds it.
 XMpco VB2 follower_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 6 x XMpfd, 50 uA
 XM2rb VB2 VB2 level_shift VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; M2 density at 1.6 mA, near code 5
-XRlevel level_shift VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9     ; 9 kohm, D1 near 0.45 V
+XRlevel level_shift VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9     ; 9.9 kohm, D1 near 0.5 V
 
 * FOLLOWER SINK BIAS
 XMfl follower_tap mirror_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, 8.3 uA

@@ -16,10 +16,24 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 NOTE = "schematic, signoff run signoff/lna.toml"
 
 
-def save(figure, name):
+def save(figure, name, note=NOTE):
+    figure.suptitle(note, fontsize=7)
     figure.tight_layout()
     figure.savefig(OUT / name, dpi=72)
     plt.close(figure)
+
+
+def per_corner(name, xlabel, ylabel, title, trace, limit=None, note=NOTE, style="o-"):
+    """One axis with one curve a corner, trace(corner) giving x and y."""
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    for corner in CORNERS:
+        axis.plot(*trace(corner), style, label=corner)
+    if limit is not None:
+        axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+    axis.set(xlabel=xlabel, ylabel=ylabel, title=title)
+    axis.grid(True)
+    axis.legend(fontsize=7)
+    save(figure, name, note)
 
 
 def plot_sparam():
@@ -35,57 +49,33 @@ def plot_sparam():
         axis.grid(True)
         axis.axvspan(2.1, 2.2, color="0.9")
     right.legend(fontsize=7)
-    figure.suptitle(NOTE, fontsize=7)
     save(figure, "sparam.png")
 
 
-def plot_noise():
-    figure, axis = plt.subplots(figsize=(4.5, 3.2))
-    for corner in CORNERS:
-        f, inoise = noise.read_inoise(RUN / "noise" / corner / "noise.txt")
-        axis.plot(f / 1e9, noise.nf_db(inoise), label=corner)
-    axis.axhline(4.0, color="k", linestyle="--", linewidth=0.8)
-    axis.set(xlabel="GHz", ylabel="NF (dB)", title="Noise figure after trim")
-    axis.grid(True)
-    axis.legend(fontsize=7)
-    figure.suptitle(NOTE, fontsize=7)
-    save(figure, "noise.png")
+def noise_trace(corner):
+    f, inoise = noise.read_inoise(RUN / "noise" / corner / "noise.txt")
+    return f / 1e9, noise.nf_db(inoise)
 
 
-def plot_compression():
-    figure, axis = plt.subplots(figsize=(4.5, 3.2))
-    for corner in CORNERS:
-        t, v_emf, v_out = compression.read_p1db(RUN / "p1db" / corner / "p1db.txt")
-        pin, gain = compression.step_levels(t, v_emf, v_out, compression.F_TONE)
-        axis.plot(pin, gain - gain[0], "o-", label=corner)
-    axis.axhline(-1.0, color="k", linestyle="--", linewidth=0.8)
-    axis.set(xlabel="available input power (dBm)", ylabel="gain change (dB)", title="Compression after trim")
-    axis.grid(True)
-    axis.legend(fontsize=7)
-    figure.suptitle(NOTE, fontsize=7)
-    save(figure, "compression.png")
+def compression_trace(corner):
+    t, v_emf, v_out = compression.read_p1db(RUN / "p1db" / corner / "p1db.txt")
+    pin, gain = compression.step_levels(t, v_emf, v_out, compression.F_TONE)
+    return pin, gain - gain[0]
 
 
-def plot_sweep():
-    rows = list(csv.DictReader(open("runs/code_sweep.csv")))
-    figure, axis = plt.subplots(figsize=(4.5, 3.2))
-    for corner in CORNERS:
-        gains = [float(row["value"]) for row in rows if row["corner"] == corner]
-        axis.plot(range(len(gains)), gains, "o-", label=corner)
-    axis.axhspan(12, 14, color="0.9")
-    axis.set(xlabel="trim code", ylabel="S21 at 2.15 GHz (dB)", title="Trim range")
-    axis.grid(True)
-    axis.legend(fontsize=7)
-    figure.suptitle("schematic, make sweep (runs/code_sweep.csv)", fontsize=7)
-    save(figure, "trim_sweep.png")
+def sweep_trace(corner):
+    rows = [row for row in csv.DictReader(open("runs/code_sweep.csv")) if row["corner"] == corner]
+    return range(len(rows)), [float(row["value"]) for row in rows]
 
 
 def main() -> int:
     OUT.mkdir(parents=True, exist_ok=True)
     plot_sparam()
-    plot_noise()
-    plot_compression()
-    plot_sweep()
+    per_corner("noise.png", "GHz", "NF (dB)", "Noise figure after trim", noise_trace, limit=4.0, style="-")
+    per_corner("compression.png", "available input power (dBm)", "gain change (dB)", "Compression after trim",
+               compression_trace, limit=-1.0)
+    per_corner("trim_sweep.png", "trim code", "S21 at 2.15 GHz (dB)", "Trim range", sweep_trace,
+               note="schematic, make sweep (runs/code_sweep.csv)")
     return 0
 
 

@@ -8,19 +8,21 @@ class RecordError(Exception):
     pass
 
 
-def figures(bench: str, config: str, corner: str) -> tuple[str, dict[str, float]]:
+def figures(bench: str, config: str, corner: str, at: str | None = None) -> tuple[str, dict[str, float]]:
     """Run one testbench at one corner through signoff sim and return the command and
     the figures that it printed."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    if at:
+        command += ["--at", at]
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:
         raise RecordError(f"{' '.join(command)} exited {run.returncode}: {run.stdout[-400:]}{run.stderr[-400:]}")
-    lead = f"{bench} {corner}:"
-    lines = [line for line in run.stdout.splitlines() if line.startswith(lead)]
+    lead = f"{bench} {corner}"
+    lines = [line for line in run.stdout.splitlines() if line.startswith(lead) and ": " in line]
     if len(lines) != 1:
         raise RecordError(f"{' '.join(command)} printed no figure line for {lead}")
     values = {}
-    for item in lines[0][len(lead):].split(","):
+    for item in lines[0].split(": ", 1)[1].split(","):
         name, _, value = item.strip().partition("=")
         try:
             values[name] = float(value)
@@ -30,14 +32,16 @@ def figures(bench: str, config: str, corner: str) -> tuple[str, dict[str, float]
 
 
 def main(argv: list[str]) -> int:
+    at = next((arg.removeprefix("--at=") for arg in argv if arg.startswith("--at=")), None)
+    argv = [arg for arg in argv if not arg.startswith("--at=")]
     if len(argv) < 4:
-        print("usage: python3 -m quotabias.record BENCH CONFIG CSV CORNER...", file=sys.stderr)
+        print("usage: python3 -m quotabias.record BENCH CONFIG CSV CORNER... [--at=NAME=VALUE]", file=sys.stderr)
         return 2
     bench, config, target, corners = argv[0], argv[1], Path(argv[2]), argv[3:]
     rows = []
     try:
         for corner in corners:
-            command, values = figures(bench, config, corner)
+            command, values = figures(bench, config, corner, at)
             rows += [{"bench": bench, "corner": corner, "figure": name, "value": value,
                       "netlist": "schematic", "command": command} for name, value in values.items()]
     except RecordError as failure:
@@ -46,7 +50,8 @@ def main(argv: list[str]) -> int:
     kept = []
     if target.is_file():
         with target.open() as old:
-            kept = [row for row in csv.DictReader(old) if row["bench"] != bench]
+            kept = [row for row in csv.DictReader(old) if (row["bench"], row["command"]) not in
+                    {(row["bench"], row["command"]) for row in rows}]
     with target.open("w", newline="") as out:
         writer = csv.DictWriter(out, fieldnames=["bench", "corner", "figure", "value", "netlist", "command"])
         writer.writeheader()

@@ -57,8 +57,8 @@ The table is doc/results.md, made by `make datasheet` from the last `signoff run
 | NF over 2.1 to 2.2 GHz | at most 4.0 dB | 3.77 dB | ss_hot |
 | S11 over 2.1 to 2.2 GHz | at most -7 dB | -8.50 dB | ss_cold |
 | Input P1dB at 2.15 GHz | at least -25 dBm | -24.36 dBm | ss_cold |
-| Spread of S21 after trim | at most 2 dB | 0.71 dB | |
-| Spread of S21 before trim | printed | 6.97 dB | |
+| Spread of S21 after trim | at most 2 dB | 0.69 dB | |
+| Spread of S21 before trim | printed | 6.98 dB | |
 | Supply power at tt | at most 15 mW | 7.66 mW | tt |
 | K from 0.1 to 20 GHz | above 1 | 1.077 | ss_hot |
 | abs(Delta) from 0.1 to 20 GHz | below 1 | 0.985 | ff_cold |

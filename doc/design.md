@@ -25,9 +25,9 @@ The fixture (benches/fixture.sp) holds Lg (8 nH, Q 40), the Ls1 bondwire (1.5 nH
 | Follower current | 2.5 mA | 2.49 mA |
 | Supply current | 1.38 + 2.5 + 0.3 = 4.2 mA | 4.25 mA (7.66 mW from the power testbench) |
 | VB1 (Vgs1) | 0.63 V | 0.635 V |
-| D1 | 0.45 V level plus the M2 replica offset, about 0.50 V | 0.503 V |
+| D1 | the 0.5 V level of VB2 less the offset of M2 to its replica | 0.503 V |
 | S2 | D1 + 1.46 mA x (R1 in parallel with Ld's 24 ohm) = 0.53 V | 0.532 V |
-| VB2 | 0.45 + Vgs2 = 1.2 V | 1.213 V |
+| VB2 | 0.5 V + Vgs2 = 1.2 V | 1.213 V |
 | D2 | VDD less 1.46 mA x (R2 in parallel with Lo's 37 ohm), 1.757 V | 1.755 V |
 | MIX | D2 - Vgs3 = 0.93 V | 0.935 V |
 | gm1, gm2, gm3 | 27.7, 25, 26 mS | 27.6, 24.5, 25.9 mS |
@@ -37,7 +37,7 @@ The stack current is 6% above the DAC formula. About 1.5% comes from the 1 Mohm 
 M1 sees 0.50 V of Vds against a Vdsat of 0.08 V, and M2 sees 1.22 V against 0.10 V. The PMOS that feeds VB2 has 0.59 V of headroom at tt and keeps about 0.3 V at ss_cold and 1.62 V.
 
 ### VB2 and the wide-swing replica
-The plan stacked a diode-connected M2 replica on a diode-connected M1 replica, so that D1 would equal VB1. The first runs showed this cannot work at 1.62 V. VB2 then sits at Vgs1 + Vgs2, which the kit puts at 1.45 to 1.87 V over the corners and codes, and leaves no room for the PMOS above it (doc/failures.md). We therefore run M1's replica as a wide-swing mirror. Its gate is on the drain of its cascode (an M2 replica with gate VB2), and VB2 comes from its own branch: a fixed 50 uA through a diode-connected M2 replica on 9 kohm, so VB2 = 0.45 V + Vgs2. D1 then sits near 0.45 to 0.50 V, the M1 replica's drain tracks it, and the PMOS output that feeds the replica drives VB1 at about 0.65 V with plenty of room.
+The plan stacked a diode-connected M2 replica on a diode-connected M1 replica, so that D1 would equal VB1. The first runs showed this cannot work at 1.62 V. VB2 then sits at Vgs1 + Vgs2, which the kit puts at 1.45 to 1.87 V over the corners and codes, and leaves no room for the PMOS above it (doc/failures.md). We therefore run M1's replica as a wide-swing mirror. Its gate is on the drain of its cascode (an M2 replica with gate VB2), and VB2 comes from its own branch: a fixed 50 uA through a diode-connected M2 replica on 9.9 kohm, so VB2 = 0.5 V + Vgs2. D1 then sits near 0.5 V, the M1 replica's drain tracks it, and the PMOS output that feeds the replica drives VB1 at about 0.65 V with plenty of room.
 
 The VB2 level is not trimmed, so M2's Vgs at the extreme codes differs from the replica's by a few tens of mV. D1 moves from 0.62 V (ff_cold, code 0) to 0.35 V (ss_hot, code 15), where M1 still has 2.8 times its Vdsat of 0.125 V. VB2 is 1.32 V at ss_cold, so the PMOS above it keeps 0.30 V at 1.62 V. These extremes come from the oppoint testbench with the code set by alterparam, run once by signoff sim at those corners.
 
@@ -77,7 +77,7 @@ The worst corner is ss_hot at 3.77 dB, with a margin of 0.23 dB to the 4.0 dB li
 
 M2 compresses once its peak signal current nears the stack current. The current is the D2 swing over the D2 load (R2 in parallel with Lo's parallel loss, about 133 ohm). At the 1 dB point at tt (-23.6 dBm in, 13.2 dB of gain), the output is -11.4 dBm, or 85 mV peak, and D2 swings 168 mV, so M2's peak signal current is 1.27 mA against 1.46 mA of stack current.
 
-The output compresses near a fixed level for a given current, so a trimmed part at 13 dB meets -25 dBm with margin wherever its current is not low. The worst is ss_cold at code 0 (0.88 mA), at -24.4 dBm. The p1db testbench at codes 0 and 15 at tt (runs/p1db_codes.csv) gives -20.1 dBm at code 0 (9.5 dB of gain) and -25.5 dBm at code 15 (17.3 dB).
+The output compresses near a fixed level for a given current, so a trimmed part at 13 dB meets -25 dBm with margin wherever its current is not low. The worst is ss_cold at code 0 (0.88 mA), at -24.4 dBm. The p1db testbench at codes 0 and 15 at tt (runs/p1db_codes.csv) gives -20.1 dBm at code 0 (9.5 dB of gain) and -25.6 dBm at code 15 (17.3 dB).
 
 ### Noise against P1dB
 R1 and R2 set the trade between the stage-2 noise share and P1dB. We ran two variants of lna_gain.sp with signoff sim at ss_hot (noise) and ss_cold (p1db), each keeping the trimmed gain at 13 dB:

@@ -5,7 +5,7 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 ## VB2 above the supply with a stacked replica
 - Seen: with the M2 replica diode stacked on the M1 replica diode, VB2 came out at 1.45 to 1.71 V at tt and 1.52 to 1.87 V at ss. At ss_hot and ss_cold (1.62 V) the PMOS that feeds the replica left saturation at every code, and the stack current fell to 0.58 to 1.20 mA whatever the code (block testbench of lna_bias with M1, M2 and M4 as loads, all 16 codes at the four corners).
 - Cause: VB2 = Vgs1 + Vgs2, and M2 carries body effect from its source at D1. Neither a body tie (60 mV) nor a wider M2 (w = 10 um a finger still needed 1.54 V) gives enough room.
-- Fix: M1's replica runs as a wide-swing mirror with its cascode gate on VB2, and VB2 comes from its own branch as 0.45 V + Vgs2. VB2 is now 1.21 V at tt and 1.32 V at ss_cold, and the stack current follows the code at every corner.
+- Fix: M1's replica runs as a wide-swing mirror with its cascode gate on VB2, and VB2 comes from its own branch as 0.5 V + Vgs2. VB2 is now 1.21 V at tt and 1.32 V at ss_cold, and the stack current follows the code at every corner.
 
 ## Narrow M2
 - Seen: with M2 at 32 fingers of 0.8 um, its Vgs was 0.94 V at tt, and VB2 was 1.55 V with an ideal bias current.
