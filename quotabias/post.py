@@ -78,6 +78,17 @@ def post_p1db(where: Path) -> list[str]:
     return [_figure("ip1db_dbm", compression.input_p1db_dbm(t, v_emf, v_out))]
 
 
+def post_power(where: Path) -> list[str]:
+    """The supply figure is the deck's own. ngspice falls back to a transient operating point
+    without failing when Newton, gmin and source stepping all fail, so the log is read for it."""
+    log = (where / "run.log").read_text(errors="replace").lower()
+    if "simulation executed from .control section" not in log:
+        raise PostError("run.log does not show a finished ngspice run")
+    if "transient op" in log:
+        raise PostError("the operating point fell back to a transient one")
+    return ["operating point found without the transient fallback"]
+
+
 def post_settle(where: Path) -> list[str]:
     """Time after the code step at 20 ns until the tone gain stays within 0.1 dB of its end value."""
     from quotabias import compression
@@ -126,6 +137,7 @@ BENCHES: dict[str, Callable[[Path], list[str]]] = {
     "stability": post_stability,
     "noise": post_noise,
     "p1db": post_p1db,
+    "power": post_power,
     "shares": post_shares,
     "settle": post_settle,
 }
