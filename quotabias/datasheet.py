@@ -13,12 +13,11 @@ ROWS = [
     ("trim_landing", "Distance from 13 dB", "dB"),
     ("k", "Least K, 0.1 to 20 GHz", ""),
     ("delta", "Largest abs(Delta), 0.1 to 20 GHz", ""),
-    ("s21_untrimmed_tt", "S21 before trim (code 4)", "dB"),
+    ("s21_untrimmed_{corner}", "S21 before trim (code 4)", "dB"),
     ("power", "Supply power", "mW"),
     ("open_pins", "Open pins against code 4", "dB"),
     ("vss_feedback", "S21 shift from the VSS bondwire", "dB"),
 ]
-UNTRIMMED = {corner: f"s21_untrimmed_{corner}" for corner in CORNERS}
 
 
 def main() -> int:
@@ -36,7 +35,7 @@ def main() -> int:
     for name, label, unit in ROWS:
         cells = []
         for corner in CORNERS:
-            key = (UNTRIMMED[corner] if name == "s21_untrimmed_tt" else name, corner)
+            key = (name.format(corner=corner), corner)
             cells.append(f"{values[key]:.4g}" if key in values else "")
         lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
     samples = [value for (row, where), value in values.items() if row == "trim_mismatch"]

@@ -117,7 +117,7 @@ def post_shares(where: Path) -> list[str]:
     for line in (where / "noise_shares.txt").read_text().splitlines():
         name, sep, value = line.partition("=")
         name = name.strip()
-        if sep and name.startswith("onoise_total") and name.count("_thermal") + name.count("_1overf") == 0:
+        if sep and name.startswith("onoise_total") and not name.endswith(("_thermal", "_1overf")):
             totals[name] = float(value)
     total = totals.pop("onoise_total", None)
     if not total or not math.isfinite(total):
@@ -125,7 +125,7 @@ def post_shares(where: Path) -> list[str]:
     devices = {}
     for name, value in totals.items():
         device = name.removeprefix("onoise_total").lstrip("._")
-        if device.endswith((".id", ".rs", ".rd", ".1overf")):
+        if device.endswith((".id", ".rs", ".rd", ".1overf")):  # parts of a MOSFET's total
             continue
         devices[device] = value**2 / total**2 * 100
     return [f"{share:6.2f} percent from {device}" for device, share in sorted(devices.items(), key=lambda item: -item[1])

@@ -47,11 +47,11 @@ def main(argv: list[str]) -> int:
     except RecordError as failure:
         print(f"record: {failure}", file=sys.stderr)
         return 1
+    fresh = {(row["bench"], row["command"]) for row in rows}
     kept = []
     if target.is_file():
         with target.open() as old:
-            kept = [row for row in csv.DictReader(old) if (row["bench"], row["command"]) not in
-                    {(row["bench"], row["command"]) for row in rows}]
+            kept = [row for row in csv.DictReader(old) if (row["bench"], row["command"]) not in fresh]
     with target.open("w", newline="") as out:
         writer = csv.DictWriter(out, fieldnames=["bench", "corner", "figure", "value", "netlist", "command"])
         writer.writeheader()

@@ -71,7 +71,7 @@ The output noise shares at 2.15 GHz, from runs/noise_shares_tt.txt:
 
 F is 1 / 0.469 = 2.13, or 3.29 dB at 2.15 GHz, and the band's largest is 3.40 dB at 2.2 GHz. The hand budget of the plan was 2.3 to 2.8 dB. It took stage 1 at gm1 R1 of 1.5. With R1 = 65 ohm the first runs (ideal currents in place of the bias block) gave 4.4 to 5.6 dB at tt, with M2 the largest source. We therefore moved the excess gain into stage 1 (R1 = 129 ohm) and took R2 down to 141 ohm.
 
-The worst corner is ss_hot at 3.77 dB, with a margin of 0.23 dB to the 4.0 dB limit. This margin does not cover M1's gate resistance, which the kit's model and a C-only extraction leave out. With 9 ohm in series with M1's gate (60 fingers of 5 um contacted at one end), ss_hot reads 4.14 dB and the trim moves from code 11 to 13 (signoff sim signoff/lna.toml noise --corner ss_hot on a copy of lna_gain.sp with that resistor). The layout must contact M1's fingers at both ends, and the extracted benches must add the drawn gate, RFIN and LS wiring resistance as noisy resistors. That work is on signoff/pending.
+The worst corner is ss_hot at 3.77 dB, with a margin of 0.23 dB to the 4.0 dB limit. This margin does not cover M1's gate resistance, which the kit's model and a C-only extraction leave out. With 9 ohm in series with M1's gate, about what fingers of 5 um contacted at one end give, ss_hot reads 4.14 dB and the trim moves from code 11 to 13 (signoff sim signoff/lna.toml noise --corner ss_hot on a copy of lna_gain.sp with that resistor). The layout must contact M1's fingers at both ends, and the extracted benches must add the drawn gate, RFIN and LS wiring resistance as noisy resistors. That work is on signoff/pending.
 
 ## P1dB
 
