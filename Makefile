@@ -4,7 +4,7 @@ RUNS := runs/runs.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 STAMP := build/.setup
 
-.PHONY: setup test signoff trim sweep crossings runs nf_known_answer plots datasheet clean
+.PHONY: setup test signoff trim sweep crossings runs nf_known_answer plots datasheet layout layout_plot clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -54,6 +54,18 @@ nf_known_answer: $(STAMP)
 
 plots: $(STAMP)
 	$(PYTHON) -m quotabias.plots
+
+# DRAWN CORE
+# Magic returns zero when the script fails, so the old GDS is removed first and its absence fails.
+PDK_ROOT ?= /opt/pdk
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lna_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/lna_core.gds
+
+layout_plot: layout
+	klayout -zz -r layout/plot.py
 
 # DATASHEET TABLES FROM THE LAST SIGNOFF RUN
 datasheet: $(STAMP)

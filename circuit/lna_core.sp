@@ -7,15 +7,6 @@ Xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 VB2 VBF VDD VSS lna_bias
 * SUPPLY DECOUPLING
 XCdec VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=13 m=13    ; 23.4 pF, 20 pF at cap low
 XCsnub VDD snub sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=10 m=10   ; 18 pF, damps the bondwire and Cdec resonance near 0.9 GHz
-XRsnub snub VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12      ; 8.4 ohm, near sqrt(L/C) of the supply bondwires
-
-* WIRE LOADS (ESTIMATES UNTIL DRAWN)
-Cw_rfin RFIN VSS 30f
-Cw_ls LS VSS 20f
-Cw_d1 D1 VSS 15f
-Cw_s2 S2 VSS 10f
-Cw_d2 D2 VSS 20f
-Cw_mix MIX VSS 25f
-Cw_rfout RFOUT VSS 20f
+XRsnub snub VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 m=12     ; 8.4 ohm, near sqrt(L/C) of the supply bondwires, l at the drawn minimum
 
 .ends lna_core

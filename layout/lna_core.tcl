@@ -1,0 +1,947 @@
+# SIZES
+# Transistors: name generator w l fingers. A row splits or repeats these, so a size change is one edit here.
+set sizes {
+    M1      nfet_01v8_lvt   5     0.15  64
+    M1r     nfet_01v8_lvt   5     0.15  2
+    M2      nfet_01v8_lvt   5     0.15  32
+    M3      nfet_01v8_lvt   5     0.15  16
+    M4      nfet_01v8       2     0.5   25
+    M4r     nfet_01v8       2     0.5   1
+    unit    nfet_01v8       2     1     1
+    fixed   nfet_01v8       2.115 1     1
+    cascode nfet_01v8_lvt   5     0.5   1
+    switch  nfet_01v8       1     0.15  1
+    M2ra    nfet_01v8_lvt   5     0.15  1
+    M2rb    nfet_01v8_lvt   5     0.15  1
+    Mpd     pfet_01v8       5     1     48
+    Mpo     pfet_01v8       5     1     48
+    Mpco    pfet_01v8       5     1     12
+    Mpfd    pfet_01v8       5     1     2
+    Mpfo    pfet_01v8       5     1     24
+}
+# DAC and mirror units: drain net and count of unit devices (fixed leg drawn with the fixed size)
+set units {
+    reference_tap 12  fixed_tap 6  bit0_tap 1  bit1_tap 2  bit2_tap 4  bit3_tap 8  follower_tap 2
+}
+# Cascodes on IREF: name fingers drain source
+set cascodes {
+    Mrefc 12 mirror_gate reference_tap
+    Mfixc 6  dac_sum     fixed_tap
+    Mb0c  1  bit0_drain  bit0_tap
+    Mb1c  2  bit1_drain  bit1_tap
+    Mb2c  4  bit2_drain  bit2_tap
+    Mb3c  8  bit3_drain  bit3_tap
+    Mflc  2  follower_gate follower_tap
+}
+# DAC switches: fingers of one bit
+set switches {0 1 1 2 2 4 3 8}
+# Resistors: name generator w l segments
+set resistors {
+    R1     res_high_po_5p73 5.73 1    1
+    R2     res_high_po_5p73 5.73 1.2  1
+    Rg     res_high_po_5p73 5.73 0.51 3
+    Rb1    res_high_po_0p35 0.35 42   1
+    Rb2    res_high_po_0p35 0.35 42   1
+    Rref   res_high_po_0p35 0.35 1    1
+    Rlevel res_high_po_0p35 0.35 9    1
+    Rpull  res_high_po_0p35 0.35 50   10
+    Rsnub  res_high_po_5p73 5.73 0.51 6
+}
+# MIM arrays: name w l columns rows units
+set capacitors {
+    Cin  30 30 1 2 2
+    Cex  10 10 1 1 1
+    Cc   16 16 1 1 1
+    Cb   30 30 2 2 4
+    Cout 30 30 1 2 2
+    Cvb1 30 30 2 1 2
+    Cvb2 30 30 2 1 2
+    Cvbf 30 30 2 1 2
+    Cdec 30 30 7 2 13
+    Csnub 30 30 5 2 10
+}
+
+foreach {name gen w l nf} $sizes { set size($name) [list $gen $w $l $nf] }
+foreach {name gen w l nx} $resistors { set rsize($name) [list $gen $w $l $nx] }
+foreach {name w l cols rows n} $capacitors { set csize($name) [list $w $l $cols $rows $n] }
+
+drc off
+snap internal
+load lna_core
+units microns
+box 0 0 0 0
+
+# DRAWING PRIMITIVES
+proc q {v} { expr {round($v * 200.0) / 200.0} }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [q [expr {min($x0, $x1)}]] [q [expr {min($y0, $y1)}]] [q [expr {max($x0, $x1)}]] [q [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+set metal {0 locali 1 metal1 2 metal2 3 metal3 4 metal4}
+set cut {0 mcon 1 via1 2 via2 3 via3}
+
+# One via between metal k and k+1. The lower and upper metals grow by gx, gy around the cut area.
+proc via {k x0 y0 x1 y1 {gx 0.06} {gy 0.06}} {
+    set lower [dict get $::metal $k]
+    set upper [dict get $::metal [expr {$k + 1}]]
+    if {$k > 0} { rect $lower [expr {$x0 - $gx}] [expr {$y0 - $gy}] [expr {$x1 + $gx}] [expr {$y1 + $gy}] }
+    set ux [expr {max($gx, $k >= 2 ? 0.06 : 0)}]
+    set uy [expr {max($gy, $k >= 2 ? 0.06 : 0)}]
+    rect $upper [expr {$x0 - $ux}] [expr {$y0 - $uy}] [expr {$x1 + $ux}] [expr {$y1 + $uy}]
+    rect [dict get $::cut $k] $x0 $y0 $x1 $y1
+}
+
+proc stack {from to x0 y0 x1 y1} {
+    for {set k $from} {$k < $to} {incr k} { via $k $x0 $y0 $x1 $y1 }
+}
+
+proc label_port {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    box [q $x0] [q $y0] [q $x1] [q $y1]
+    label $name c $layer
+    port make
+}
+
+# TRANSISTORS
+# Every transistor has poly contacts at both ends. Below 0.26 um the generator staggers them, one
+# end a finger, so the rows add a poly bar with a contact on every finger at each end.
+proc fet {name kind x y {nf {}}} {
+    global D defs size
+    lassign $size($kind) gen w l fingers
+    if {$nf eq {}} { set nf $fingers }
+    set key [list $gen $w $l $nf]
+    if {![info exists defs($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$gen generated w $w l $l nf $nf guard 0 topc 1 botc 1
+        set defs($key) [instance list celldef generated]
+        select cell generated
+        delete
+    }
+    select clear
+    set instance [getcell $defs($key) child 0 0 parent [q $x] [q $y]]
+    select cell $instance
+    identify $name
+    select clear
+    set d [expr {($l < 0.185 && $nf > 1) ? 0.24 : $l / 2.0 + 0.145}]
+    set p [string match p* $gen]
+    dict set D $name [dict create x $x y $y w $w l $l nf $nf d $d p $p \
+        pc [expr {$w / 2.0 + ($p ? 0.235 : 0.19)}] half [expr {$nf * $d + 0.145}]]
+}
+
+proc get {name key} { dict get $::D $name $key }
+proc strip {name k} { expr {[get $name x] + (2 * $k - [get $name nf]) * [get $name d]} }
+proc finger {name j} { expr {[get $name x] + (2 * $j - [get $name nf] + 1) * [get $name d]} }
+proc left {name} { expr {[get $name x] - [get $name half]} }
+proc right {name} { expr {[get $name x] + [get $name half]} }
+
+# Metal1 gate bar over the poly contacts at one end (side 1 top, -1 bottom), extended past the
+# last strip by ext for the gate via. Returns the bar's y span.
+proc gatebar {name side {ext 0.1}} {
+    set x [get $name x]; set y [get $name y]; set pc [get $name pc]
+    set nf [get $name nf]; set l [get $name l]
+    set y0 [expr {$y + $side * ($pc - 0.03)}]
+    set y1 [expr {$y + $side * ($pc + 0.47)}]
+    rect metal1 [expr {[strip $name 0] - 0.1}] $y0 [expr {[strip $name $nf] + $ext}] $y1
+    if {$l < 0.26 && $nf > 1} {
+        set f0 [expr {[finger $name 0] - 0.165}]
+        set f1 [expr {[finger $name [expr {$nf - 1}]] + 0.165}]
+        rect poly $f0 [expr {$y + $side * ($pc - 0.08)}] $f1 [expr {$y + $side * ($pc + 0.25)}]
+        rect locali $f0 [expr {$y + $side * $pc}] $f1 [expr {$y + $side * ($pc + 0.17)}]
+        for {set j 0} {$j < $nf} {incr j} {
+            set fx [finger $name $j]
+            rect pc [expr {$fx - 0.085}] [expr {$y + $side * $pc}] [expr {$fx + 0.085}] [expr {$y + $side * ($pc + 0.17)}]
+            rect mcon [expr {$fx - 0.085}] [expr {$y + $side * $pc}] [expr {$fx + 0.085}] [expr {$y + $side * ($pc + 0.17)}]
+        }
+    }
+    return [list [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]]
+}
+
+# Via1 on one source or drain strip, between y0 and y1 relative to the device centre
+proc sdvia {name k y0 y1} {
+    set sx [strip $name $k]; set y [get $name y]
+    via 1 [expr {$sx - 0.13}] [expr {$y + $y0}] [expr {$sx + 0.13}] [expr {$y + $y1}] 0 0.06
+}
+
+# Dummy: gate, drain and source joined on metal1
+proc dummy {name} {
+    set y [get $name y]; set w [get $name w]; set pc [get $name pc]; set nf [get $name nf]
+    foreach side {1 -1} {
+        gatebar $name $side
+        rect metal1 [expr {[strip $name 0] - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.4)}] \
+            [expr {[strip $name $nf] + 0.115}] [expr {$y + $side * ($pc + 0.44)}]
+    }
+}
+
+# GUARD RINGS
+# Tap ring with its outer edge on the given box, 0.41 um wide, with metal1 over it
+proc ring {x0 y0 x1 y1 type} {
+    set b 0.41
+    if {$type eq "n"} {
+        set diff nsd; set contact nsc
+        rect nwell [expr {$x0 - 0.3}] [expr {$y0 - 0.3}] [expr {$x1 + 0.3}] [expr {$y1 + 0.3}]
+    } else {
+        set diff psd; set contact psc
+    }
+    set bands [list [list $x0 $y0 $x1 [expr {$y0 + $b}]] [list $x0 [expr {$y1 - $b}] $x1 $y1] \
+        [list $x0 $y0 [expr {$x0 + $b}] $y1] [list [expr {$x1 - $b}] $y0 $x1 $y1]]
+    foreach layer [list $diff locali metal1] {
+        foreach band $bands { rect $layer {*}$band }
+    }
+    set cuts [list [list [expr {$x0 + 0.5}] [expr {$y0 + 0.12}] [expr {$x1 - 0.5}] [expr {$y0 + 0.29}]] \
+        [list [expr {$x0 + 0.5}] [expr {$y1 - 0.29}] [expr {$x1 - 0.5}] [expr {$y1 - 0.12}]] \
+        [list [expr {$x0 + 0.12}] [expr {$y0 + 0.5}] [expr {$x0 + 0.29}] [expr {$y1 - 0.5}]] \
+        [list [expr {$x1 - 0.29}] [expr {$y0 + 0.5}] [expr {$x1 - 0.12}] [expr {$y1 - 0.5}]]]
+    foreach layer [list $contact mcon] {
+        foreach c $cuts { rect $layer {*}$c }
+    }
+}
+
+# Ring around a row of devices, 1.2 um from the outer diffusion and 1.3 um above the widest device
+proc rowring {names type} {
+    set x0 [left [lindex $names 0]]; set x1 [right [lindex $names end]]
+    set y [get [lindex $names 0] y]; set h 0
+    foreach name $names { set h [expr {max($h, [get $name w] / 2.0)}] }
+    set box [list [expr {$x0 - 1.61}] [expr {$y - $h - 1.71}] [expr {$x1 + 1.61}] [expr {$y + $h + 1.71}]]
+    ring {*}$box $type
+    return $box
+}
+
+# Place a row of devices left to right with the given gap between diffusions
+proc row {specs x y gap} {
+    set names {}
+    foreach spec $specs {
+        lassign $spec name kind nf
+        lassign $::size($kind) gen w l fingers
+        if {$nf eq {}} { set nf $fingers }
+        set d [expr {($l < 0.185 && $nf > 1) ? 0.24 : $l / 2.0 + 0.145}]
+        set half [expr {$nf * $d + 0.145}]
+        fet $name $kind [expr {$x + $half}] $y $nf
+        set x [expr {$x + 2 * $half + $gap}]
+        lappend names $name
+    }
+    return $names
+}
+
+# RF DEVICE BUSES
+# Drain vias in the upper half and source vias in the lower half, a metal2 bus over each half and
+# a metal3 bus over it with a via2 array.
+proc buses {name} {
+    set nf [get $name nf]; set y [get $name y]; set w [get $name w]
+    set top [expr {$w / 2.0 - 0.25}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} { sdvia $name $k 0.3 [expr {$top - 0.1}] } else { sdvia $name $k [expr {0.1 - $top}] -0.3 }
+    }
+    set x0 [expr {[strip $name 0] - 0.13}]; set x1 [expr {[strip $name $nf] + 0.13}]
+    foreach side {1 -1} {
+        rect metal2 $x0 [expr {$y + $side * 0.2}] $x1 [expr {$y + $side * ($top + 0.01)}]
+        via 2 [expr {$x0 + 0.1}] [expr {$y + $side * 0.3}] [expr {$x1 - 0.1}] [expr {$y + $side * ($top - 0.1)}] 0.05 0.05
+    }
+}
+
+# Gate bars at both ends tied up to metal3: metal1 bar, via1 row, metal2 bar, via2 row
+proc rfgate {name} {
+    set y [get $name y]; set w [get $name w]
+    set x0 [expr {[finger $name 0] - 0.1}]; set x1 [expr {[finger $name [expr {[get $name nf] - 1}]] + 0.1}]
+    foreach side {1 -1} {
+        lassign [gatebar $name $side] b0 b1
+        via 1 $x0 [expr {$b0 + 0.12}] $x1 [expr {$b1 - 0.12}] 0.06 0.06
+        rect metal2 [expr {$x0 - 0.1}] [expr {$y + $side * ($w / 2.0 + 0.2)}] [expr {$x1 + 0.1}] [expr {$y + $side * ($w / 2.0 + 1.6)}]
+        via 2 $x0 [expr {$y + $side * ($w / 2.0 + 0.8)}] $x1 [expr {$y + $side * ($w / 2.0 + 1.5)}] 0.05 0.05
+    }
+}
+
+# One RF row: ring, buses on every listed device, gate bars joined on metal3 and a metal3 C on the
+# left that closes them. Returns the ring box.
+proc rfrow {names gates} {
+    set box [rowring $names p]
+    lassign $box rx0 ry0 rx1 ry1
+    set first [lindex $gates 0]
+    set y [get $first y]; set w [get $first w]
+    foreach name $gates { rfgate $name }
+    set gx1 [expr {[strip [lindex $gates end] [get [lindex $gates end] nf]] + 0.2}]
+    foreach side {1 -1} {
+        rect metal3 [expr {$rx0 - 3.2}] [expr {$y + $side * ($w / 2.0 + 0.2)}] $gx1 [expr {$y + $side * ($w / 2.0 + 1.6)}]
+    }
+    rect metal3 [expr {$rx0 - 3.2}] [expr {$y - $w / 2.0 - 1.6}] [expr {$rx0 - 0.6}] [expr {$y + $w / 2.0 + 1.6}]
+    return $box
+}
+
+# MIM ARRAYS
+# Units on a 32.9 x 33.4 um pitch. Bottom plates merge on metal3, top plates join through metal4
+# bands above each row and a spine on the left. The generator puts a via3 strip to the bottom plate
+# on the right of every unit, so no metal4 crosses a unit sideways.
+proc caps {name x y} {
+    global C csize
+    lassign $csize($name) w l cols rows n
+    set key [list $w $l]
+    if {![info exists ::defs($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w $w l $l
+        set ::defs($key) [instance list celldef generated]
+        select cell generated
+        delete
+    }
+    set px [expr {$w + 2.9}]; set py [expr {$l + 3.4}]
+    set index 0
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            if {$index >= $n} { break }
+            set ux [expr {$x + $c * $px}]; set uy [expr {$y + $r * $py}]
+            select clear
+            set instance [getcell $::defs($key) child 0 0 parent [q $ux] [q $uy]]
+            select cell $instance
+            identify ${name}_$index
+            select clear
+            rect metal4 [expr {$ux - $w / 2.0 + 1}] [expr {$uy + $l / 2.0 - 0.5}] [expr {$ux + $w / 2.0 - 3}] [expr {$uy + $l / 2.0 + 1.5}]
+            incr index
+        }
+    }
+    set used [expr {min($cols, $n)}]
+    set x0 [expr {$x - $w / 2.0 - 0.93}]
+    set x1 [expr {$x + ($used - 1) * $px + $w / 2.0 + 0.93}]
+    set y0 [expr {$y - $l / 2.0 - 0.2}]
+    set y1 [expr {$y + ($rows - 1) * $py + $l / 2.0 + 0.2}]
+    rect metal3 $x0 $y0 $x1 $y1
+    set spine0 [expr {$x - $w / 2.0 - 2.5}]
+    set spine1 [expr {$x - $w / 2.0 - 1.0}]
+    set top1 [expr {$x + ($used - 1) * $px + $w / 2.0 - 0.925}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set uy [expr {$y + $r * $py}]
+        rect metal4 $spine0 [expr {$uy + $l / 2.0 + 0.6}] $top1 [expr {$uy + $l / 2.0 + 2.6}]
+    }
+    rect metal4 $spine0 [expr {$y + $l / 2.0 + 0.6}] $spine1 [expr {$y + ($rows - 1) * $py + $l / 2.0 + 2.6}]
+    dict set C $name [dict create plate [list $x0 $y0 $x1 $y1] spine [list $spine0 $spine1] \
+        band [list [expr {$y + ($rows - 1) * $py + $l / 2.0 + 0.6}] [expr {$y + ($rows - 1) * $py + $l / 2.0 + 2.6}]] \
+        first [expr {$y + $l / 2.0 + 0.6}] top1 $top1]
+}
+proc cap {name key} { dict get $::C $name $key }
+proc csize_of {name} { set ::csize($name) }
+
+# RESISTORS
+# Vertical unless turned, with metal1 heads at both ends. A turned resistor has side 1 on the left.
+proc res {name kind x y {turn 0}} {
+    global R rsize
+    lassign $rsize($kind) gen w l nx
+    set key [list $gen $l $nx]
+    if {![info exists ::defs($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$gen generated l $l nx $nx
+        set ::defs($key) [instance list celldef generated]
+        select cell generated
+        delete
+    }
+    select clear
+    set orient [expr {$turn ? 90 : 0}]
+    set instance [getcell $::defs($key) $orient child 0 0 parent [q $x] [q $y]]
+    select cell $instance
+    identify $name
+    select clear
+    set pitch [expr {$w + ($w > 1 ? 0.32 : 0.48)}]
+    dict set R $name [dict create x $x y $y w $w l $l nx $nx turn $turn pitch $pitch]
+}
+# Centre of the head of segment i at end side (1 top or right, -1 bottom or left)
+proc rhead {name i side} {
+    set x [dict get $::R $name x]; set y [dict get $::R $name y]
+    set l [dict get $::R $name l]; set nx [dict get $::R $name nx]
+    set along [expr {$side * ($l / 2.0 + 1.0)}]
+    set across [expr {($i - ($nx - 1) / 2.0) * [dict get $::R $name pitch]}]
+    if {[dict get $::R $name turn]} { return [list [expr {$x - $along}] [expr {$y + $across}]] }
+    return [list [expr {$x + $across}] [expr {$y + $along}]]
+}
+# Via stack from a head's metal1 up to metal k, with a metal1 pad wide enough for via1
+proc rtap {name i side k} {
+    lassign [rhead $name $i $side] hx hy
+    set w [dict get $::R $name w]
+    set a [expr {$w > 1 ? 1.0 : 0.16}]; set b 0.5
+    if {[dict get $::R $name turn]} { lassign [list $b $a] a b }
+    rect metal1 [expr {$hx - $a - 0.06}] [expr {$hy - $b - 0.06}] [expr {$hx + $a + 0.06}] [expr {$hy + $b + 0.06}]
+    if {$k > 1} { stack 1 $k [expr {$hx - $a}] [expr {$hy - $b}] [expr {$hx + $a}] [expr {$hy + $b}] }
+    return [list $hx $hy]
+}
+# Join the heads of all segments at one end on metal1
+proc rjoin {name side} {
+    set nx [dict get $::R $name nx]; set w [dict get $::R $name w]
+    lassign [rhead $name 0 $side] ax ay
+    lassign [rhead $name [expr {$nx - 1}] $side] bx by
+    rect metal1 [expr {$ax - $w / 2.0}] [expr {$ay - 0.8}] [expr {$bx + $w / 2.0}] [expr {$by + 0.8}]
+}
+
+# CHANNELS
+# Horizontal metal3 tracks on a 0.8 um pitch; metal2 stubs from the devices land on them with via2.
+proc channel {name y nets} {
+    global T
+    set i 0
+    foreach net $nets {
+        dict set T $name $net [expr {$y + 0.6 + $i * 0.8}]
+        incr i
+    }
+    return [expr {$y + 0.6 + $i * 0.8}]
+}
+proc track {channel net} { dict get $::T $channel $net }
+proc extend {channel net x} {
+    global span
+    set key "$channel $net"
+    if {![info exists span($key)]} { set span($key) [list $x $x] }
+    lassign $span($key) a b
+    set span($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+# Metal2 from (x, y) to the track of net, with via2 on the track
+proc drop {x y channel net} {
+    set ty [track $channel $net]
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
+    via 2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}] 0 0.05
+    extend $channel $net $x
+}
+# Metal4 riser at x joining the tracks of net in the listed channels, from y0 to y1
+proc riser {net x channels {y0 {}} {y1 {}}} {
+    set ys {}
+    foreach channel $channels {
+        set ty [track $channel $net]
+        lappend ys $ty
+        via 3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}] 0.06 0.04
+        extend $channel $net $x
+    }
+    if {$y0 ne {}} { lappend ys $y0 }
+    if {$y1 ne {}} { lappend ys $y1 }
+    rect metal4 [expr {$x - 0.3}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.3}] [tcl::mathfunc::max {*}$ys]
+}
+proc tracks {} {
+    foreach key [array names ::span] {
+        lassign $key channel net
+        lassign $::span($key) a b
+        set ty [track $channel $net]
+        rect metal3 [expr {$a - 0.35}] [expr {$ty - 0.2}] [expr {$b + 0.35}] [expr {$ty + 0.2}]
+    }
+}
+
+# Bias row device: gate bar with a via at its right end, drains (even strips) and sources (odd
+# strips) dropped to their tracks; a target of "ring" lands on the row ring's bottom band.
+proc biasfet {name gatech gate drainch drain sourcech source ringy} {
+    set nf [get $name nf]; set y [get $name y]
+    set ext [expr {$gatech eq {} ? 0.1 : 1.0}]
+    lassign [gatebar $name 1 $ext] b0 b1
+    if {[get $name l] < 0.26} { gatebar $name -1 }
+    if {$gatech ne {}} {
+        set gx [expr {[strip $name $nf] + 0.7}]
+        via 1 [expr {$gx - 0.15}] [expr {$b0 + 0.12}] [expr {$gx + 0.15}] [expr {$b1 - 0.12}] 0.06 0.06
+        drop $gx $b0 $gatech $gate
+    }
+    set vy [expr {max(0.13, [get $name w] / 2.0 - 0.3)}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [strip $name $k]
+        sdvia $name $k [expr {-$vy}] $vy
+        if {$k % 2 == 0} { set channel $drainch; set net $drain } else { set channel $sourcech; set net $source }
+        if {$channel eq "ring"} {
+            rect metal2 [expr {$sx - 0.13}] [expr {$ringy + 0.05}] [expr {$sx + 0.13}] [expr {$y - $vy}]
+            via 1 [expr {$sx - 0.13}] [expr {$ringy + 0.075}] [expr {$sx + 0.13}] [expr {$ringy + 0.335}] 0 0.04
+        } elseif {$k % 2 == 0} {
+            drop $sx [expr {$y + $vy}] $channel $net
+        } else {
+            rect metal2 [expr {$sx - 0.13}] [track $channel $net] [expr {$sx + 0.13}] [expr {$y - $vy}]
+            drop $sx [track $channel $net] $channel $net
+        }
+    }
+}
+
+# ==== TIER 1: SIGNAL PATH ====
+set yc 88.0
+
+# INPUT STAGE ROW
+# Dummy, M1 half, replica, M1 half, dummy in one ring, so the replica sits at M1's centroid
+set m1half [expr {[lindex $size(M1) 3] / 2}]
+set m1row [row [list {DL M1r} [list M1a M1 $m1half] {M1r M1r} [list M1b M1 [expr {[lindex $size(M1) 3] - $m1half}]] {DR M1r}] 43.61 $yc 1.6]
+set m1ring [rfrow $m1row {M1a M1b}]
+lassign $m1ring r1x0 r1y0 r1x1 r1y1
+buses M1a
+buses M1b
+dummy DL
+dummy DR
+foreach name {DL DR} side {-1 1} {
+    set edge [expr {$side < 0 ? $r1x0 + 0.2 : $r1x1 - 0.2}]
+    rect metal1 $edge [expr {$yc - 2.9}] [strip $name [expr {$side < 0 ? 0 : 2}]] [expr {$yc + 2.9}]
+}
+
+# D1 and LS buses join the two halves over the replica
+set w1 [lindex $size(M1) 1]
+rect metal3 [expr {[strip M1a 0] - 0.13}] [expr {$yc + 0.2}] [expr {$r1x1 + 2.5}] [expr {$yc + $w1 / 2.0 - 0.3}]
+rect metal3 [expr {[strip M1a 0] - 0.13}] [expr {$yc - $w1 / 2.0 + 0.3}] [expr {[strip M1b 32] + 0.13}] [expr {$yc - 0.2}]
+
+# Replica: drains and gate go up to the tier-1 tracks, source down to the ring
+lassign [gatebar M1r 1 1.0] rb0 rb1
+gatebar M1r -1
+set rgx [expr {[strip M1r 2] + 0.7}]
+via 1 [expr {$rgx - 0.15}] [expr {$rb0 + 0.12}] [expr {$rgx + 0.15}] [expr {$rb1 - 0.12}]
+foreach k {0 1 2} { sdvia M1r $k -1.0 1.0 }
+rect metal2 [expr {[strip M1r 1] - 0.13}] [expr {$r1y0 + 0.05}] [expr {[strip M1r 1] + 0.13}] [expr {$yc - 1.0}]
+via 1 [expr {[strip M1r 1] - 0.13}] [expr {$r1y0 + 0.075}] [expr {[strip M1r 1] + 0.13}] [expr {$r1y0 + 0.335}] 0 0.04
+
+# INPUT CAPACITORS
+caps Cin 20 [expr {$yc - 22}]
+lassign [cap Cin spine] s0 s1
+label_port RFIN metal4 0 [expr {$yc - 8}] $s1 [expr {$yc - 4}]
+rect metal3 [lindex [cap Cin plate] 2] [expr {$yc - $w1 / 2.0 - 1.6}] [expr {$r1x0 - 0.6}] [expr {$yc + $w1 / 2.0 + 1.6}]
+caps Cex [expr {$r1x0 + 1}] [expr {$yc - 17}]
+
+# LS strap: metal4 from the source bus to the LS pin, over the Cex bottom-plate strip
+set lsx0 [expr {$r1x0 + 6.0}]
+set lsx1 [expr {[strip M1b 32] + 0.13}]
+via 3 [expr {[strip M1a 1]}] [expr {$yc - 2.1}] [expr {[strip M1a 31]}] [expr {$yc - 0.45}]
+via 3 [expr {[strip M1b 1]}] [expr {$yc - 2.1}] [expr {[strip M1b 31]}] [expr {$yc - 0.45}]
+rect metal4 $lsx0 0 $lsx1 [expr {$yc - 0.4}]
+label_port LS metal4 $lsx0 0 $lsx1 1
+
+# Cex top plate to G1 on the lower gate bar
+lassign [cap Cex band] cb0 cb1
+rect metal4 [expr {$r1x0 - 2}] $cb0 [expr {$r1x0 + 3}] [expr {$yc - $w1 / 2.0 - 0.2}]
+via 3 [expr {$r1x0 - 1.8}] [expr {$yc - $w1 / 2.0 - 1.45}] [expr {$r1x0 + 2.8}] [expr {$yc - $w1 / 2.0 - 0.35}]
+
+# Gate feed: Rb1 runs above the row from VB1 to the metal3 C
+res Rb1 Rb1 [expr {$r1x0 + 18}] [expr {$yc + 12}] 1
+lassign [rtap Rb1 0 1 3] hx hy
+rect metal3 [expr {$r1x0 - 3.2}] [expr {$yc + $w1 / 2.0 + 1.0}] [expr {$hx + 0.3}] [expr {$hy + 0.3}]
+
+# ==== SECOND STAGE ====
+set m2x0 [expr {$r1x1 + 16.0}]
+set m2row [row {{M2 M2}} [expr {$m2x0 + 1.61}] $yc 1.6]
+set m2ring [rfrow $m2row {M2}]
+lassign $m2ring r2x0 r2y0 r2x1 r2y1
+buses M2
+set n2 [get M2 nf]
+rect metal3 [expr {[strip M2 0] - 0.13}] [expr {$yc + 0.2}] [expr {$r2x1 + 3.0}] [expr {$yc + $w1 / 2.0 - 0.3}]
+rect metal3 [expr {[strip M2 0] - 0.13}] [expr {$yc - $w1 / 2.0 + 0.3}] [expr {[strip M2 $n2] + 0.13}] [expr {$yc - 0.2}]
+
+# D1: metal3 bus end to a metal4 column that feeds Cc, R1 and the D1 pin
+set d1x [expr {$r1x1 + 0.8}]
+via 3 [expr {$d1x + 0.2}] [expr {$yc + 0.35}] [expr {$d1x + 1.5}] [expr {$yc + 2.0}]
+rect metal4 $d1x 0 [expr {$d1x + 4}] [expr {$yc + 10}]
+label_port D1 metal4 $d1x 0 [expr {$d1x + 4}] 1
+caps Cc [expr {$d1x + 9.5}] [expr {$yc + 16}]
+rect metal4 $d1x [expr {$yc + 8}] [expr {$d1x + 4}] [expr {$yc + 18}]
+# Cc bottom plate is G2: down to the metal3 C of M2
+rect metal3 [expr {$r2x0 - 3.2}] [expr {$yc + $w1 / 2.0 + 1.0}] [expr {$r2x0 - 0.6}] [lindex [cap Cc plate] 1]
+res Rb2 Rb2 [expr {$d1x + 28}] [expr {$yc + 29}] 1
+lassign [rtap Rb2 0 1 3] hx hy
+rect metal3 [expr {$hx - 0.3}] [lindex [cap Cc plate] 3] [expr {$hx + 0.5}] [expr {$hy + 0.3}]
+
+# R1 between D1 and S2, turned, under the gap
+res R1 R1 [expr {$d1x + 9}] [expr {$yc - 26}] 1
+lassign [rtap R1 0 1 4] hx hy
+rect metal4 $d1x [expr {$hy - 1}] [expr {$hx + 0.5}] [expr {$hy + 1}]
+lassign [rtap R1 0 -1 4] hx hy
+set s2x0 [expr {[strip M2 1] - 0.2}]
+set s2x1 [expr {[strip M2 [expr {$n2 - 1}]] + 0.2}]
+rect metal4 [expr {$hx - 0.5}] [expr {$hy - 1}] $s2x1 [expr {$hy + 1}]
+via 3 [expr {[strip M2 1]}] [expr {$yc - 2.1}] [expr {[strip M2 [expr {$n2 - 1}]]}] [expr {$yc - 0.45}]
+rect metal4 $s2x0 [expr {$yc - 30}] $s2x1 [expr {$yc - 0.4}]
+
+# Cb under M2 and the follower, top plate S2 from the strap, bottom plate VSS
+caps Cb [expr {$s2x0 + 17.6}] 16.2
+label_port S2 metal4 $s2x0 [expr {$yc - 30}] $s2x1 [expr {$yc - 29}]
+
+# LOADS AND FOLLOWER
+res R2 R2 [expr {$r2x1 + 6}] [expr {$yc + 9}]
+set d2x [expr {$r2x1 + 3}]
+lassign [rtap R2 0 -1 3] hx hy
+rect metal3 $d2x [expr {$yc + 0.2}] [expr {$d2x + 2.5}] [expr {$hy + 0.5}]
+label_port D2 metal3 $d2x [expr {$yc + 0.2}] [expr {$d2x + 2}] [expr {$yc + 2}]
+res Rg Rg [expr {$r2x1 + 12}] [expr {$yc - 18}]
+rjoin Rg 1
+rjoin Rg -1
+lassign [rtap Rg 0 1 3] hx hy
+rect metal3 $d2x [expr {$hy - 0.5}] [expr {$d2x + 2.5}] [expr {$yc + 2}]
+
+set m3x0 [expr {$r2x1 + 22.0}]
+set m3row [row {{M3 M3}} [expr {$m3x0 + 1.61}] $yc 1.6]
+set m3ring [rfrow $m3row {M3}]
+lassign $m3ring r3x0 r3y0 r3x1 r3y1
+buses M3
+set n3 [get M3 nf]
+lassign [rtap Rg 2 -1 3] hx hy
+rect metal3 [expr {$hx - 0.5}] [expr {$hy - 0.5}] [expr {$r3x0 - 0.6}] [expr {$hy + 0.5}]
+rect metal3 [expr {$r3x0 - 3.2}] [expr {$hy - 0.5}] [expr {$r3x0 - 0.6}] [expr {$yc - $w1 / 2.0 - 0.2}]
+rect metal3 [expr {[strip M3 0] - 0.13}] [expr {$yc + 0.2}] [expr {[strip M3 $n3] + 0.13}] [expr {$yc + $w1 / 2.0 - 0.3}]
+rect metal3 [expr {[strip M3 0] - 0.13}] [expr {$yc - $w1 / 2.0 + 0.3}] [expr {[strip M3 $n3] + 0.13}] [expr {$yc - 0.2}]
+
+# Sink row: M4 halves around its replica, dummies at the ends
+set m4half [expr {[lindex $size(M4) 3] / 2}]
+set m4x0 [expr {$r3x1 + 8.0}]
+set m4row [row [list {EL M4r} [list M4a M4 $m4half] {M4r M4r} [list M4b M4 [expr {[lindex $size(M4) 3] - $m4half}]] {ER M4r}] [expr {$m4x0 + 1.61}] $yc 1.6]
+set m4ring [rowring $m4row p]
+lassign $m4ring r4x0 r4y0 r4x1 r4y1
+set w4 [lindex $size(M4) 1]
+dummy EL
+dummy ER
+foreach name {EL ER} side {-1 1} {
+    set edge [expr {$side < 0 ? $r4x0 + 0.2 : $r4x1 - 0.2}]
+    rect metal1 $edge [expr {$yc - 1.6}] [strip $name [expr {$side < 0 ? 0 : 1}]] [expr {$yc + 1.6}]
+}
+# M4 gates and its replica on one metal1 bar; the replica drain joins it on metal2
+set gx0 [expr {[strip M4a 0] - 0.1}]
+set gx1 [expr {[strip M4b [get M4b nf]] + 0.1}]
+lassign [gatebar M4a 1] g0 g1
+gatebar M4r 1
+gatebar M4b 1
+rect metal1 $gx0 $g0 $gx1 $g1
+via 1 [expr {$gx0 + 0.2}] [expr {$g0 + 0.12}] [expr {$gx1 - 0.2}] [expr {$g1 - 0.12}]
+rect metal2 $gx0 [expr {$g0 - 0.06}] $gx1 [expr {$g1 + 0.8}]
+sdvia M4r 0 -0.6 0.6
+rect metal2 [expr {[strip M4r 0] - 0.13}] $yc [expr {[strip M4r 0] + 0.13}] $g0
+sdvia M4r 1 -0.6 0.6
+rect metal2 [expr {[strip M4r 1] - 0.13}] [expr {$r4y0 + 0.05}] [expr {[strip M4r 1] + 0.13}] [expr {$yc - 0.6}]
+via 1 [expr {[strip M4r 1] - 0.13}] [expr {$r4y0 + 0.075}] [expr {[strip M4r 1] + 0.13}] [expr {$r4y0 + 0.335}] 0 0.04
+foreach name {M4a M4b} {
+    set nf [get $name nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} { sdvia $name $k 0.2 0.75 } else { sdvia $name $k -0.75 -0.2 }
+    }
+    rect metal2 [expr {[strip $name 0] - 0.13}] [expr {$yc + 0.14}] [expr {[strip $name $nf] + 0.13}] [expr {$yc + 0.81}]
+    set odd [expr {$nf % 2 ? $nf : $nf - 1}]
+    rect metal2 [expr {[strip $name 1] - 0.13}] [expr {$yc - 0.81}] [expr {[strip $name $odd] + 0.13}] [expr {$yc - 0.14}]
+    via 2 [expr {[strip $name 0]}] [expr {$yc + 0.25}] [expr {[strip $name $nf]}] [expr {$yc + 0.7}] 0.05 0.05
+    via 2 [expr {[strip $name 1]}] [expr {$yc - 0.7}] [expr {[strip $name $odd]}] [expr {$yc - 0.25}] 0.05 0.05
+}
+rect metal3 [expr {[strip M4a 0] - 0.2}] [expr {$yc + 0.2}] [expr {[strip M4b [get M4b nf]] + 0.2}] [expr {$yc + 0.75}]
+rect metal3 [expr {[strip M4a 1] - 0.2}] [expr {$yc - 0.75}] [expr {$r4x1 + 3}] [expr {$yc - 0.2}]
+
+# MIX: metal4 from the M3 source bus over M4's drain bus to Cout
+caps Cout [expr {$r4x1 + 26}] [expr {$yc - 22}]
+lassign [cap Cout spine] c0 c1
+via 3 [expr {[strip M3 1]}] [expr {$yc - 2.1}] [expr {[strip M3 [expr {$n3 - 1}]]}] [expr {$yc - 0.45}]
+via 3 [expr {[strip M4a 0]}] [expr {$yc + 0.25}] [expr {[strip M4b [get M4b nf]]}] [expr {$yc + 0.65}]
+rect metal4 [expr {[strip M3 1] - 0.2}] [expr {$yc - 2.3}] $c1 [expr {$yc - 0.3}]
+rect metal4 $r3x1 [expr {$yc - 2.3}] $c1 [expr {$yc + 1.0}]
+label_port MIX metal4 [expr {$r4x1 + 1}] [expr {$yc - 2.3}] [expr {$r4x1 + 3}] [expr {$yc + 1.0}]
+lassign [cap Cout plate] p0 p1 p2 p3
+set fx 150.0
+lassign $csize(Cdec) w l cols rows n
+set width [expr {max($p2 + 6, $fx + ($cols - 1) * ($w + 2.9) + $w / 2.0 + 5.5)}]
+label_port RFOUT metal3 $p2 [expr {$yc - 14}] $width [expr {$yc - 10}]
+
+# ==== SUPPLY RAILS ====
+set vss0 [expr {$yc + 32}]
+set vdd0 [expr {$yc + 35.5}]
+rect metal3 0 $vss0 $width [expr {$vss0 + 2.9}]
+rect metal3 0 $vdd0 $width [expr {$vdd0 + 2.9}]
+label_port VSS metal3 0 $vss0 1 [expr {$vss0 + 2.9}]
+label_port VDD metal3 0 $vdd0 1 [expr {$vdd0 + 2.9}]
+
+# M3 drain to VDD, R2 top to VDD
+via 3 [expr {[strip M3 0]}] [expr {$yc + 0.45}] [expr {[strip M3 $n3]}] [expr {$yc + 2.1}]
+rect metal4 [expr {[strip M3 0] - 0.2}] [expr {$yc + 0.3}] [expr {[strip M3 $n3] + 0.2}] [expr {$vdd0 + 2.9}]
+via 3 [expr {[strip M3 0]}] [expr {$vdd0 + 0.3}] [expr {[strip M3 $n3]}] [expr {$vdd0 + 2.6}]
+lassign [rtap R2 0 1 4] hx hy
+rect metal4 [expr {$hx - 1}] $hy [expr {$hx + 1}] [expr {$vdd0 + 2.9}]
+via 3 [expr {$hx - 0.8}] [expr {$vdd0 + 0.3}] [expr {$hx + 0.8}] [expr {$vdd0 + 2.6}]
+
+# VSS: ring bands of the RF rows up to the rail on metal2, Cb plate and the M4 sources on metal3
+foreach box [list $m1ring $m2ring $m3ring $m4ring] {
+    lassign $box x0 y0 x1 y1
+    via 1 [expr {$x1 - 0.34}] [expr {$y1 - 3.5}] [expr {$x1 - 0.07}] [expr {$y1 - 2.5}] 0 0.06
+    rect metal2 [expr {$x1 - 0.4}] [expr {$y1 - 3.5}] [expr {$x1 + 0.6}] [expr {$vss0 + 2.0}]
+    via 2 [expr {$x1 - 0.3}] [expr {$vss0 + 0.5}] [expr {$x1 + 0.5}] [expr {$vss0 + 1.5}]
+}
+lassign [cap Cb plate] p0 p1 p2 p3
+rect metal3 $p2 [expr {$p3 - 6}] [expr {$r4x1 + 3}] [expr {$p3 - 2}]
+rect metal3 [expr {$r4x1 + 1}] [expr {$p3 - 6}] [expr {$r4x1 + 3}] [expr {$vss0 + 2}]
+
+# ==== BIAS BLOCK ====
+set bx 32.0
+set by [expr {$yc + 43}]
+
+# Routing channel C0 between the rails and the bias block, for nets that leave the block
+set y [channel C0 [expr {$vdd0 + 2.9}] {VB1 replica_drain VB2 VBF}]
+
+# UNIT ROW
+# Common centroid on one line: pairs of each net mirrored about the centre, odd units at the centre
+set left {}; set centre {}
+set pending $units
+set more 1
+while {$more} {
+    set more 0
+    set next {}
+    foreach {net count} $pending {
+        if {$count >= 2} { lappend left $net; incr count -2; set more 1 }
+        lappend next $net $count
+    }
+    set pending $next
+}
+foreach {net count} $pending { for {set i 0} {$i < $count} {incr i} { lappend centre $net } }
+set order [concat $left $centre [lreverse $left]]
+set uw [lindex $size(fixed) 1]
+set uy [expr {$by + $uw / 2.0 + 1.71}]
+set specs {{UL unit}}
+set i 0
+foreach net $order {
+    lappend specs [list U$i [expr {$net eq "fixed_tap" ? "fixed" : "unit"}]]
+    incr i
+}
+lappend specs {UR unit}
+set urow [row $specs $bx $uy 0.9]
+set uring [rowring $urow p]
+set taps {reference_tap fixed_tap bit0_tap bit1_tap bit2_tap bit3_tap follower_tap}
+set c1y [channel C1 [expr {[lindex $uring 3] + 0.2}] [concat mirror_gate $taps]]
+set c1y [channel C1b $c1y [concat $taps replica_drain level_shift]]
+dummy UL
+dummy UR
+rect metal1 [expr {[lindex $uring 0] + 0.2}] [expr {$uy - 1.6}] [strip UL 0] [expr {$uy + 1.6}]
+rect metal1 [strip UR 1] [expr {$uy - 1.6}] [expr {[lindex $uring 2] - 0.2}] [expr {$uy + 1.6}]
+foreach name {UL UR} {
+    foreach k {0 1} {
+        sdvia $name $k -0.7 0.7
+        rect metal2 [expr {[strip $name $k] - 0.13}] [expr {[lindex $uring 1] + 0.05}] [expr {[strip $name $k] + 0.13}] [expr {$uy - 0.7}]
+        via 1 [expr {[strip $name $k] - 0.13}] [expr {[lindex $uring 1] + 0.075}] [expr {[strip $name $k] + 0.13}] [expr {[lindex $uring 1] + 0.335}] 0 0.04
+    }
+}
+# One gate bar over the active units, one via at the centre gap
+set ga [expr {[strip U0 0] - 0.1}]
+set last U[expr {[llength $order] - 1}]
+set gb [expr {[strip $last 1] + 0.1}]
+set gy0 [expr {$uy + $uw / 2.0 + 0.16}]
+set gy1 [expr {$uy + $uw / 2.0 + 0.16 + 0.5}]
+rect metal1 $ga $gy0 $gb $gy1
+set mid [expr {[llength $order] / 2}]
+set gx [expr {([strip U[expr {$mid - 1}] 1] + [strip U$mid 0]) / 2.0}]
+via 1 [expr {$gx - 0.15}] [expr {$gy0 + 0.1}] [expr {$gx + 0.15}] [expr {$gy1 - 0.1}]
+drop $gx $gy0 C1 mirror_gate
+set i 0
+foreach net $order {
+    set name U$i
+    sdvia $name 0 -0.7 0.7
+    drop [strip $name 0] [expr {$uy + 0.7}] C1 $net
+    sdvia $name 1 -0.7 0.7
+    rect metal2 [expr {[strip $name 1] - 0.13}] [expr {[lindex $uring 1] + 0.05}] [expr {[strip $name 1] + 0.13}] [expr {$uy - 0.7}]
+    via 1 [expr {[strip $name 1] - 0.13}] [expr {[lindex $uring 1] + 0.075}] [expr {[strip $name 1] + 0.13}] [expr {[lindex $uring 1] + 0.335}] 0 0.04
+    incr i
+}
+
+# CASCODE ROW
+set cw [lindex $size(cascode) 1]
+set cy [expr {$c1y + 0.6 + $cw / 2.0 + 1.71}]
+set specs {}
+foreach {name nf drain source} $cascodes { lappend specs [list $name cascode $nf] }
+lappend specs {M2ra M2ra} {M2rb M2rb}
+set crow [row $specs $bx $cy 1.9]
+set cring [rowring $crow p]
+set drains {bit0_drain bit1_drain bit2_drain bit3_drain}
+set c2y [channel C2 [expr {[lindex $cring 3] + 0.2}] [concat IREF mirror_gate dac_sum $drains follower_gate VB1 VB2]]
+set c2y [channel C2b $c2y $drains]
+foreach {name nf drain source} $cascodes {
+    biasfet $name C2 IREF C2 $drain C1b $source 0
+}
+biasfet M2ra C2 VB2 C2 VB1 C1b replica_drain 0
+biasfet M2rb C2 VB2 C2 VB2 C1b level_shift 0
+
+# SWITCH ROW
+set sw [lindex $size(switch) 1]
+set sy [expr {$c2y + 0.6 + $sw / 2.0 + 1.71}]
+set specs {}
+foreach {bit nf} $switches { lappend specs [list S$bit switch $nf] }
+set srow [row $specs $bx $sy 1.9]
+set sring [rowring $srow p]
+set c3y [channel C3 [expr {[lindex $sring 3] + 0.2}] {TRIM0 TRIM1 TRIM2 TRIM3 dac_sum}]
+foreach {bit nf} $switches {
+    biasfet S$bit C3 TRIM$bit C3 dac_sum C2b bit${bit}_drain 0
+}
+
+# PMOS ROWS
+# The DAC sum mirror is split in four and cross-coupled over two rows
+set pw [lindex $size(Mpd) 1]
+set top $c3y
+set prows {}
+foreach rowname {P1 P2 P3} channel {C4 C5 C6} {
+    set py [expr {$top + 0.9 + $pw / 2.0 + 1.71}]
+    set half [expr {[lindex $size(Mpd) 3] / 2}]
+    set ohalf [expr {[lindex $size(Mpo) 3] / 2}]
+    set fhalf [expr {[lindex $size(Mpfo) 3] / 2}]
+    switch $rowname {
+        P1 { set specs [list [list ${rowname}d Mpd $half] [list ${rowname}o Mpo $ohalf]] }
+        P2 { set specs [list [list ${rowname}o Mpo $ohalf] [list ${rowname}d Mpd $half]] }
+        P3 { set specs [list [list P3fa Mpfo $fhalf] {P3c Mpco} {P3f Mpfd} [list P3fb Mpfo [expr {[lindex $size(Mpfo) 3] - $fhalf}]]] }
+    }
+    set names [row $specs $bx $py 1.9]
+    set box [rowring $names n]
+    lappend prows $box
+    set nets [expr {$rowname eq "P3" ? {VB2 follower_gate VBF} : {dac_sum VB1}}]
+    set top [channel $channel [expr {[lindex $box 3] + 0.3}] $nets]
+    set ringy [lindex $box 1]
+    foreach name $names {
+        switch -glob $name {
+            *d { biasfet $name $channel dac_sum $channel dac_sum ring VDD $ringy }
+            *o { biasfet $name $channel dac_sum $channel VB1 ring VDD $ringy }
+            P3f { biasfet $name $channel follower_gate $channel follower_gate ring VDD $ringy }
+            P3c { biasfet $name $channel follower_gate $channel VB2 ring VDD $ringy }
+            default { biasfet $name $channel follower_gate $channel VBF ring VDD $ringy }
+        }
+    }
+}
+set btop $top
+
+# RESISTORS OF THE BIAS BLOCK
+res Rref Rref [expr {$bx + 3}] [expr {$btop + 6}]
+res Rlevel Rlevel [expr {$bx + 8}] [expr {$btop + 10}]
+set pullx [expr {$bx + 20}]
+foreach bit {0 1 2 3} {
+    set name Rpull$bit
+    res $name Rpull [expr {$pullx + $bit * 11.0}] [expr {$btop + 30}]
+    set nx [lindex $rsize(Rpull) 3]
+    for {set i 0} {$i < $nx - 1} {incr i} {
+        set side [expr {$i % 2 == 0 ? 1 : -1}]
+        lassign [rhead $name $i $side] ax ay
+        lassign [rhead $name [expr {$i + 1}] $side] bx2 by2
+        rect metal1 [expr {$ax - 0.125}] [expr {$ay - 0.6}] [expr {$bx2 + 0.125}] [expr {$ay + 0.6}]
+    }
+}
+
+# RISERS
+set rx 4.0
+foreach net [concat mirror_gate IREF dac_sum follower_gate VB1 VB2 VBF replica_drain level_shift $taps $drains] {
+    set riserx($net) $rx
+    set rx [expr {$rx + 1.0}]
+}
+riser mirror_gate $riserx(mirror_gate) {C1 C2}
+riser dac_sum $riserx(dac_sum) {C2 C3 C4 C5}
+riser follower_gate $riserx(follower_gate) {C2 C6}
+riser VB1 $riserx(VB1) {C0 C2 C4 C5}
+riser VB2 $riserx(VB2) {C0 C2 C6}
+riser VBF $riserx(VBF) {C0 C6}
+riser replica_drain $riserx(replica_drain) {C0 C1b}
+riser level_shift $riserx(level_shift) {C1b} {} [expr {$btop + 10}]
+foreach net $taps { riser $net $riserx($net) {C1 C1b} }
+foreach net $drains { riser $net $riserx($net) {C2 C2b} }
+riser IREF $riserx(IREF) {C2} {} [expr {$btop + 6}]
+
+# Rref between IREF and mirror_gate, Rlevel between level_shift and VSS
+# Head to riser on metal3, since metal4 here is all risers
+proc jog {x hx hy} {
+    rect metal3 [expr {$x - 0.3}] [expr {$hy - 0.3}] [expr {$hx + 0.3}] [expr {$hy + 0.3}]
+    via 3 [expr {$x - 0.16}] [expr {$hy - 0.16}] [expr {$x + 0.16}] [expr {$hy + 0.16}] 0.06 0.06
+}
+lassign [rtap Rref 0 1 3] hx hy
+jog $riserx(IREF) $hx $hy
+lassign [rtap Rref 0 -1 3] hx hy
+jog $riserx(mirror_gate) $hx $hy
+rect metal4 [expr {$riserx(mirror_gate) - 0.3}] [track C2 mirror_gate] [expr {$riserx(mirror_gate) + 0.3}] $hy
+lassign [rtap Rlevel 0 1 3] hx hy
+jog $riserx(level_shift) $hx $hy
+rect metal4 [expr {$riserx(level_shift) - 0.3}] [expr {$btop + 10}] [expr {$riserx(level_shift) + 0.3}] $hy
+
+# Replica, VB1 and VB2 down to tier 1 through C0
+foreach k {0 2} { drop [strip M1r $k] [expr {$yc + 1.0}] C0 replica_drain }
+drop $rgx $rb0 C0 VB1
+lassign [rtap Rb1 0 -1 4] hx hy
+via 3 [expr {$hx - 0.16}] [expr {[track C0 VB1] - 0.16}] [expr {$hx + 0.16}] [expr {[track C0 VB1] + 0.16}] 0.06 0.04
+extend C0 VB1 $hx
+rect metal4 [expr {$hx - 0.3}] $hy [expr {$hx + 0.3}] [track C0 VB1]
+lassign [rtap Rb2 0 -1 4] hx hy
+via 3 [expr {$hx - 0.16}] [expr {[track C0 VB2] - 0.16}] [expr {$hx + 0.16}] [expr {[track C0 VB2] + 0.16}] 0.06 0.04
+extend C0 VB2 $hx
+rect metal4 [expr {$hx - 0.3}] $hy [expr {$hx + 0.3}] [track C0 VB2]
+set vbfx [expr {($gx0 + $gx1) / 2.0}]
+via 3 [expr {$vbfx - 0.16}] [expr {[track C0 VBF] - 0.16}] [expr {$vbfx + 0.16}] [expr {[track C0 VBF] + 0.16}] 0.06 0.04
+extend C0 VBF $vbfx
+rect metal4 [expr {$vbfx - 0.3}] [expr {$g1 + 0.2}] [expr {$vbfx + 0.3}] [track C0 VBF]
+via 2 [expr {$vbfx - 0.5}] [expr {$g1 + 0.1}] [expr {$vbfx + 0.5}] [expr {$g1 + 0.6}] 0.05 0.05
+via 3 [expr {$vbfx - 0.5}] [expr {$g1 + 0.1}] [expr {$vbfx + 0.5}] [expr {$g1 + 0.6}]
+
+# ==== DECOUPLING FIELD ====
+# Bias decoupling in one row above the rails, Cdec above it, Csnub and Rsnub on top
+set fy [expr {$by + 17.5}]
+set pitch [expr {[lindex $csize(Cvb1) 0] + 2.9}]
+foreach name {Cvb1 Cvb2 Cvbf} net {VB1 VB2 VBF} i {0 1 2} {
+    set x [expr {$fx + $i * 72.0}]
+    caps $name $x $fy
+    lassign [cap $name spine] s0 s1
+    set sx [expr {($s0 + $s1) / 2.0}]
+    via 3 [expr {$sx - 0.16}] [expr {[track C0 $net] - 0.16}] [expr {$sx + 0.16}] [expr {[track C0 $net] + 0.16}] 0.06 0.04
+    extend C0 $net $sx
+    rect metal4 $s0 [track C0 $net] $s1 [cap $name first]
+    # bottom plate to the VSS rail from the last unit's via3 strip
+    set strip [expr {$x + $pitch + 15.43}]
+    rect metal4 $strip [expr {$vss0 + 0.2}] [expr {$strip + 0.48}] [expr {$fy - 14}]
+    via 3 [expr {$strip + 0.08}] [expr {$vss0 + 0.5}] [expr {$strip + 0.4}] [expr {$vss0 + 2.4}] 0.06 0.06
+}
+set dy [expr {$fy + 37.0}]
+caps Cdec $fx $dy
+lassign [csize_of Cdec] w l cols rows n
+set right [expr {$fx + ($cols - 1) * $pitch + 15.93 + 1.5}]
+# VDD bands run out to a spine on the right that drops to the rail
+for {set r 0} {$r < $rows} {incr r} {
+    set uy [expr {$dy + $r * 33.4}]
+    rect metal4 [cap Cdec top1] [expr {$uy + 15.6}] [expr {$right + 1.5}] [expr {$uy + 17.6}]
+}
+rect metal4 $right [expr {$vdd0 + 0.2}] [expr {$right + 1.5}] [expr {$dy + 33.4 + 17.6}]
+via 3 [expr {$right + 0.2}] [expr {$vdd0 + 0.5}] [expr {$right + 1.3}] [expr {$vdd0 + 2.4}]
+set strip [expr {$fx + ($cols - 1) * $pitch + 15.43}]
+rect metal4 $strip [expr {$vss0 + 0.2}] [expr {$strip + 0.48}] [expr {$dy - 14}]
+via 3 [expr {$strip + 0.08}] [expr {$vss0 + 0.5}] [expr {$strip + 0.4}] [expr {$vss0 + 2.4}] 0.06 0.06
+
+set sy [expr {$dy + 2 * 33.4 + 3.6}]
+caps Csnub $fx $sy
+lassign [cap Cdec spine] s0 s1
+rect metal4 $s0 [lindex [cap Cdec band] 0] $s1 [cap Csnub first]
+set rsx [expr {[lindex [cap Csnub plate] 2] + 26}]
+foreach i {0 1} {
+    set name Rsnub$i
+    res $name Rsnub $rsx [expr {$sy + $i * 16}]
+    rjoin $name 1
+    rjoin $name -1
+    lassign [rtap $name 0 1 3] hx hy
+    rect metal3 [lindex [cap Csnub plate] 2] [expr {$hy - 0.5}] [expr {$hx + 0.5}] [expr {$hy + 0.5}]
+    lassign [rtap $name 5 -1 3] hx hy
+    rect metal3 [expr {$hx - 0.5}] [lindex [cap Cdec plate] 3] [expr {$hx + 0.5}] [expr {$hy + 0.5}]
+}
+set height [expr {[lindex [cap Csnub band] 1] + 1}]
+
+# ==== BIAS SUPPLIES AND PINS ====
+# VSS riser on the left bands of the NMOS rings, down to the VSS rail
+set vssx [expr {$bx - 1.4}]
+foreach box [list $uring $cring $sring] {
+    stack 1 4 [expr {$vssx - 0.16}] [expr {[lindex $box 1] + 1}] [expr {$vssx + 0.16}] [expr {[lindex $box 1] + 1.8}]
+}
+rect metal4 [expr {$vssx - 0.3}] [expr {$vss0 + 0.2}] [expr {$vssx + 0.3}] [expr {$btop + 60}]
+via 3 [expr {$vssx - 0.16}] [expr {$vss0 + 0.5}] [expr {$vssx + 0.16}] [expr {$vss0 + 2.4}] 0.06 0.06
+# VDD: right bands of the PMOS rings to the Cdec spine
+set vddx [expr {[lindex [lindex $prows 0] 2] - 0.2}]
+foreach box $prows {
+    stack 1 4 [expr {[lindex $box 2] - 0.36}] [expr {[lindex $box 1] + 0.8}] [expr {[lindex $box 2] - 0.04}] [expr {[lindex $box 1] + 1.6}]
+    rect metal4 [expr {[lindex $box 2] - 0.4}] [expr {[lindex $box 1] + 0.9}] [expr {$vddx + 0.6}] [expr {[lindex $box 1] + 1.5}]
+}
+set vtop [expr {$btop + 50}]
+rect metal4 [expr {$vddx - 0.3}] [expr {[lindex [lindex $prows 0] 1] + 0.9}] [expr {$vddx + 0.6}] $vtop
+rect metal4 [expr {$vddx - 0.3}] [expr {[lindex [lindex $prows end] 1] + 0.9}] [lindex [cap Cdec spine] 1] [expr {[lindex [lindex $prows end] 1] + 2.0}]
+
+
+# TRIM pulls: one end to the TRIM track and pin, the other to VSS (TRIM2 to VDD)
+set nx [lindex $rsize(Rpull) 3]
+foreach bit {0 1 2 3} {
+    set name Rpull$bit
+    lassign [rtap $name 0 -1 4] hx hy
+    rect metal4 [expr {$hx - 0.3}] [track C3 TRIM$bit] [expr {$hx + 0.3}] $height
+    via 3 [expr {$hx - 0.16}] [expr {[track C3 TRIM$bit] - 0.16}] [expr {$hx + 0.16}] [expr {[track C3 TRIM$bit] + 0.16}] 0.06 0.04
+    extend C3 TRIM$bit $hx
+    label_port TRIM$bit metal4 [expr {$hx - 0.3}] [expr {$height - 1}] [expr {$hx + 0.3}] $height
+    if {$bit == 2} {
+        lassign [rtap $name [expr {$nx - 1}] -1 2] hx hy
+        rect metal2 [expr {$hx - 0.3}] [expr {$hy - 3.3}] [expr {$hx + 0.3}] $hy
+        rect metal2 $hx [expr {$hy - 3.3}] [expr {$vddx + 0.3}] [expr {$hy - 2.7}]
+        stack 2 4 [expr {$vddx - 0.16}] [expr {$hy - 3.3}] [expr {$vddx + 0.16}] [expr {$hy - 2.7}]
+    } else {
+        lassign [rtap $name [expr {$nx - 1}] -1 3] hx hy
+        rect metal3 [expr {$vssx - 0.3}] [expr {$hy - 2.0}] [expr {$hx + 0.3}] [expr {$hy - 1.4}]
+        rect metal3 [expr {$hx - 0.3}] [expr {$hy - 2.0}] [expr {$hx + 0.3}] $hy
+    }
+}
+via 3 [expr {$vssx - 0.16}] [expr {$hy - 1.86}] [expr {$vssx + 0.16}] [expr {$hy - 1.54}] 0.06 0.06
+# Rlevel bottom drops onto the pulls' VSS jog
+set jog [expr {$hy - 2.0}]
+lassign [rtap Rlevel 0 -1 3] hx hy
+rect metal3 [expr {$hx - 0.3}] $jog [expr {$hx + 0.3}] $hy
+rect metal4 [expr {$riserx(IREF) - 0.3}] [expr {$btop + 6}] [expr {$riserx(IREF) + 0.3}] $height
+label_port IREF metal4 [expr {$riserx(IREF) - 0.3}] [expr {$height - 1}] [expr {$riserx(IREF) + 0.3}] $height
+
+tracks
+
+gds write build/layout/lna_core.gds
+quit -noprompt

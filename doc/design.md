@@ -11,7 +11,7 @@ Every figure below comes from the schematic with estimated wire loads. The hand 
 | lna_gain | circuit/lna_gain.sp | M1, M2, Cin, Cex (gate-source MIM), Cc, Cb, Rb1, Rb2, the loaders R1 (D1 to S2) and R2 (D2 to VDD) |
 | lna_follower | circuit/lna_follower.sp | M3, the 2.5 mA sink M4, the gate stopper Rg, Cout |
 | lna_bias | circuit/lna_bias.sp | NMOS reference, fixed leg and DAC legs with their switches, PMOS sum mirror, M1 and M2 replicas, VB2 level, VBF replica, TRIM pulls, bias decoupling |
-| lna_core | circuit/lna_core.sp | the three blocks, Cdec with its damping branch, wire-load estimates |
+| lna_core | circuit/lna_core.sp | the three blocks, Cdec with its damping branch (the drawn core replaces the former wire-load estimates) |
 | lna | circuit/lna.sp | lna_core with Ld (14 nH) and Lo (22 nH), both Q 8 |
 | coil | circuit/coil.sp | L with R = 2 pi 2.15 GHz L / Q, kept at DC |
 
@@ -113,8 +113,67 @@ The die VSS bondwire feeds the output current back into the input through the pa
 
 The bias block has no start-up state, because IREF comes from outside. Its only loop is the wide-swing replica (M1's replica and its cascode), which has a single high-impedance node at VB1 with 3.6 pF.
 
+## Layout
+
+The core is drawn by layout/lna_core.tcl in Magic from the kit's device generators and is 368 x 308 um. Every device size and count sits in the tables at the top of the script, and the rows, buses and tracks are computed from them. The signal path runs along the bottom, the bias block sits above it on the left and the decoupling capacitors fill the upper right. Two metal3 rails (VSS below VDD) run across the core at y = 120 to 126 um between the signal path and the rest.
+
+| Region | Place (um) | Holds |
+|---|---|---|
+| Signal path | y 0 to 117 | Cin, M1 row with Cex and Rb1, Cc, R1, Rb2, M2 row over Cb, R2, Rg, M3 row, M4 row, Cout |
+| Bias block | x 4 to 125, y 131 to 265 | risers, unit row, cascode row, switch row, three PMOS rows, Rref, Rlevel, TRIM pulls |
+| Decoupling field | x 132 to 368, y 133 to 308 | Cvb1, Cvb2 and Cvbf in one row, Cdec (7 x 2) above, Csnub (5 x 2) and Rsnub on top |
+
+The ports are labelled on metal in the top cell. RFIN (left edge), LS, D1 (bottom edge) and RFOUT (right edge) are on the boundary, as are VDD and VSS (left ends of the rails), IREF and TRIM0 to TRIM3 (top edge). D2, S2 and MIX are labelled on their metal next to M2, Cb and the M4 row. The substrate is VSS and every row has its own tap ring.
+
+### Signal path
+RFIN lands on the metal4 spine of Cin, whose bottom plate (metal3) continues as G1 in a metal3 C that closes both gate bars of M1. M1 is 64 fingers of 5 um at a 0.48 um pitch, in two halves of 32. The generator staggers the poly contacts at this length, one end a finger, so the script adds a poly bar at each end with a licon and an mcon on every finger. Each end then carries a metal1 bar, a via1 row, a metal2 bar 1.4 um wide and a via2 row to a metal3 gate bar 1.4 um wide that runs the length of the row. The drains land on a metal2 and metal3 bus over the upper half of the fingers and the sources on one over the lower half. LS leaves the source bus through a via3 array onto a metal4 strap 34 um wide and 88 um long that ends at the LS pin and also covers the bottom-plate strip of Cex. M2 and M3 are drawn the same way, with S2 going down on metal4 onto the top plates of Cb and MIX going right on metal4 over the drain bus of M4 to the spine of Cout.
+
+### Matching
+- M1's replica (XM1r, 2 fingers) sits between the two halves of M1 in the same ring, with a 2-finger dummy at each end of the row. The replica's drains and gate leave upward on metal2 under the G1 bar, and its source drops to the ring.
+- The M4 sink row holds its replica XM4r between two halves of M4 (12 and 13 fingers), with a dummy at each end and one gate bar for all of them.
+- The DAC units, the fixed leg, the reference and the follower units form one row of single-finger devices with a dummy at each end. Each net's units are placed in mirrored pairs about the centre, one pair of each net in turn, and the odd unit of bit 0 sits at the centre, so every leg has its centroid at the centre of the row.
+- The DAC sum mirror (Mpd and Mpo) is split into four halves on two PMOS rows and cross-coupled (Mpd then Mpo on the first row, Mpo then Mpd on the second).
+
+### Checks
+`signoff run signoff/lna_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and takes 33 s on this machine, of which DRC is 25 s and LVS 8 s. The extracted wiring capacitance (lna_core.wiring_fF) is 5142 fF. The table gives the extracted capacitance of the signal nets from build/extracted/lna_core.spice.
+
+| Net | Total | Largest parts |
+|---|---|---|
+| RFIN | 176 fF | 170 fF to G1, 6 fF to VSS |
+| G1 | 285 fF | 170 fF to RFIN, 67 fF to VSS, 33 fF to LS, 15 fF to D1 |
+| G2 | 67 fF | 25 fF to D1, 24 fF to VSS, 10 fF to S2 |
+| D1 | 126 fF | 69 fF to LS, 25 fF to G2, 16 fF to VSS, 15 fF to G1 |
+| S2 | 403 fF | 357 fF to VSS, 34 fF to D2 |
+| D2 | 54 fF | 34 fF to S2, 10 fF to VSS |
+| MIX | 226 fF | 170 fF to RFOUT, 28 fF to VSS, 18 fF to VDD |
+| RFOUT | 222 fF | 170 fF to MIX, 52 fF to VSS |
+
+The coupling between the plates of Cin, Cout and Cb comes from the metal4 bands over the merged metal3 bottom plates and adds about 5% to each of them.
+
+### Extracted figures
+The s21_core row of `signoff run signoff/lna_core.toml` (extracted core with the coils, bondwires and fixture) gives the following.
+
+| Corner | Code | S21 after trim |
+|---|---|---|
+| tt | 6 | 13.04 dB |
+| ss_hot | 15 | 12.91 dB |
+| ss_cold | 2 | 13.28 dB |
+| ff_cold | 1 | 12.92 dB |
+
+The whole-amplifier testbenches run on the extracted core through the layout key in signoff/lna.toml. Against the schematic without the wire-load estimates (`--schematic`), they give:
+
+| Figure | Schematic | Extracted | Command |
+|---|---|---|---|
+| S21 after trim, tt | 12.73 dB (code 3) | 13.04 dB (code 6) | `signoff sim signoff/lna.toml sparam --corner tt` |
+| S21 before trim, tt | 13.43 dB | 11.88 dB | the same |
+| S11 over the band, tt | -12.27 dB | -8.18 dB | the same |
+| NF over the band, ss_hot | 3.79 dB (code 10) | 3.92 dB (code 15) | `signoff sim signoff/lna.toml noise --corner ss_hot` |
+
+The extracted core loses 1.5 dB of untrimmed gain, so ss_hot now lands on the top code and the noise margin there is 0.08 dB. The gate, RFIN and LS wiring resistance is not in these figures, because the extraction is C only.
+
 ## What was not run
 
-- The layout, extraction and extracted benches, so every figure is from the schematic.
+- The whole-amplifier sign-off on the extracted core. Only the sparam (tt) and noise (ss_hot) testbenches were run on it, and every figure above the Layout section is from the schematic.
+- The drawn gate, RFIN and LS wiring resistance as noisy resistors in the extracted benches.
 - The Verilog-A model, its IIP3 and its S21 check.
-- The planted faults.
+- The planted circuit faults.

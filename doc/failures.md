@@ -47,3 +47,18 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - The temp instance parameter of an ngspice resistor acted as an offset (temp=16.85 gave 317 K). @r[temp] reads zero before the first analysis. The port resistor is therefore set to 290 K through dtemp after an operating point (benches/source_290k.ctl).
 - A vector that a let makes while an analysis plot is current is lost with that plot's destroy. The trim search and the open and vss testbenches make their vectors in the const plot first.
 - In wrdata, stab_fwd_$code.txt is read as the variable code.txt. The stability testbench writes stab_fwd_{$code}.txt.
+
+## Gate stopper and snubber shorter than the poly resistor rule
+- Seen: the first DRC run of the drawn core (Magic's full rules, layout/lna_core.tcl) flagged 'xhrpoly resistor width < 0.35 (P+ poly.1a)' on Rg, drawn as 3 x (5.73 x 0.3 um). At l = 0.5 um the generator still draws a body of 0.34 um and fails the same rule.
+- Cause: the generator draws the resistor body 0.16 um shorter than l, and the body must be at least 0.35 um long.
+- Fix: Rg and Rsnub are 0.51 um long in the schematic and the layout. Rg goes from 30 to 34 ohm (more damping), and Rsnub stays at 8.4 ohm.
+
+## Staggered gate contacts on the input device
+- Seen: the kit's generator with topc 1 and botc 1 drew M1's poly contacts at one end of each finger only, alternating top and bottom (nfet_01v8_lvt, l = 0.15 um, first layout trials).
+- Cause: below 0.26 um of gate length the generator interleaves the contacts, because two pads per finger do not fit at the 0.48 um pitch.
+- Fix: the layout script adds a poly bar at each end of every l = 0.15 um row, with a licon and an mcon on every finger, so every finger of M1 is contacted at both ends.
+
+## Untrimmed gain lost in the extracted core
+- Seen: on the extracted core, S21 before trim at tt is 11.88 dB against 13.43 dB for the schematic without wire loads, S11 is -8.18 dB against -12.27 dB, and ss_hot lands on code 15 with an NF of 3.92 dB against 3.79 dB at code 10 (signoff sim signoff/lna.toml sparam --corner tt and noise --corner ss_hot, with and without --schematic).
+- Cause: the drawn G1 carries 285 fF (67 fF of it to VSS and 33 fF to LS), D1 126 fF and S2 403 fF, far above the former estimates of 15 to 30 fF a net.
+- Fix: not done in this first cut. The trim still reaches 13 dB at every corner (s21_core 12.91 dB or more), but ss_hot has no code left above it. The input match and the gain must be re-centred on the extracted core.
