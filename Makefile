@@ -15,7 +15,8 @@ setup: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
 # TESTER AT EVERY CORNER
