@@ -33,13 +33,16 @@ runs: trim sweep crossings nf_known_answer
 	$(PYTHON) -m quotabias.record open $(CONFIG) runs/open_pins.csv tt
 	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt
 	$(PYTHON) -m quotabias.record settle $(RUNS) runs/settle.csv tt
+	$(PYTHON) -m quotabias.record power_up $(RUNS) runs/power_up.csv $(CORNERS)
+	$(PYTHON) -m quotabias.record trim_levels $(RUNS) runs/trim_levels.csv $(CORNERS)
+	$(PYTHON) -m quotabias.record bias_op $(RUNS) runs/bias_op.csv $(CORNERS)
 	{ echo "noise shares at tt, typical code, made by make runs (signoff sim runs/runs.toml oppoint --corner tt)"; \
 	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt/post.log; } > runs/noise_shares_tt.txt
 
 # CROSSINGS OF THE CORNER RANGES
 crossings: $(STAMP)
 	rm -f runs/crossings.csv
-	for bench in trim sparam noise p1db stability; do \
+	for bench in trim sparam noise p1db stability sweep; do \
 	  $(PYTHON) -m quotabias.record $$bench runs/crossings.toml runs/crossings.csv ff_hot_low ss_cold_low ff_cold_high || exit 1; \
 	done
 

@@ -13,9 +13,9 @@ ROWS = [
     ("trim_landing", "Distance from 13 dB", "dB"),
     ("k", "Least K, 0.1 to 20 GHz", ""),
     ("delta", "Largest abs(Delta), 0.1 to 20 GHz", ""),
-    ("s21_untrimmed_{corner}", "S21 before trim (code 4)", "dB"),
+    ("s21_untrimmed_{corner}", "S21 before trim (code 6)", "dB"),
     ("power", "Supply power", "mW"),
-    ("open_pins", "Open pins against code 4", "dB"),
+    ("open_pins", "Open pins against code 6", "dB"),
     ("vss_feedback", "S21 shift from the VSS bondwire", "dB"),
 ]
 
@@ -42,7 +42,7 @@ def main() -> int:
     if not samples:
         print("datasheet: no trim_mismatch samples in values.csv", file=sys.stderr)
         return 1
-    lines += ["", f"Over {len(samples)} mismatch samples at tt the trimmed gain lies within {max(samples):.3g} dB of 13 dB.",
+    lines += ["", f"In {len(samples)} mismatch samples at the four corners the trimmed gain lies within {max(samples):.3g} dB of 13 dB.",
               "", "## Rows as the signoff run prints them", "", (RUN / "table.md").read_text().rstrip(), ""]
     Path("doc/results.md").write_text("# Results\n\n" + "\n".join(lines))
     return 0

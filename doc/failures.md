@@ -42,8 +42,41 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - Cause: the kit's model has no gate resistance and a C-only extraction adds none, so the rows cannot see it.
 - Fix: not made yet. The layout must contact M1's fingers at both ends, and the extracted benches must add the drawn gate, RFIN and LS wiring resistance. It is on signoff/pending.
 
+## Trim range under mismatch
+- Seen: with the first landing's bias, 3 of the 40 mismatch samples of trim_mismatch landed more than 1 dB from 13 dB, the worst 1.47 dB at ff_cold sample 4 (`signoff run signoff/lna.toml`). Both cold corners landed on code 0, and the ff_cold_high crossing on code 0 at 13.72 dB.
+- Cause: at a fixed code S21 spread over 7.0 dB (9.6 dB at ss_hot to 16.6 dB at ff_cold), as much as the DAC reached, so nothing was left below the cold corners. The 1.5 um2 M1 replica gave a stack-current sigma near 10%.
+- Fix: a tracking current (a Vsg difference over a res_high_po) feeds the DAC, the replica is eight single fingers (1/8 of M1), and the DAC is 11 fixed units plus the code, each unit a third of the tracking current. The spread at code 4 is 3.75 dB, the corners land on codes 2 to 12 with steps under 0.8 dB, and the worst of the 40 samples is 0.28 dB at ff_cold (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 10`).
+
+## Supply overshoot after an IREF step
+- Seen: with the tracking current in place and the VB2 level current still taken from IREF, the supply current overshot its own step by 10.5% at ff_cold, code 15, 9.6% at ss_cold and 8.3% at tt (`signoff sim signoff/lna.toml bias_step --corner tt,ss_hot,ss_cold,ff_cold`). The bias_loop limit is 10%.
+- Cause: the IREF step moved VB2 by 62 mV within about 50 ns, and D1 by 50 mV, while the stack's own change was only 3%. VB1 first rose with the DAC and then fell as the replica's drain followed VB2. G1 followed that hump through Rb1, so M1 overshot its final current by 40% of its step.
+- Fix: the VB2 level current comes from ten DAC units instead of IREF. The worst overshoot is now 0.37% (ff_cold, code 0).
+
+## Tracking current with low-threshold PMOS
+- Seen: with the tracking diodes and XMtf as pfet_01v8_lvt, the tracking current rose by 18% at ss_hot and fell by 17% at ff_cold against tt, where pfet_01v8 gives +23% and -21% (`signoff sim runs/runs.toml bias_op --corner tt,ss_hot,ss_cold,ff_cold`).
+- Cause: the low-threshold pair follows temperature and the fast process less. We had tried it to give the diodes' sink more room at ss_cold.
+- Fix: pfet_01v8 with four diodes of 2 um by 4 um in place of two (half the overdrive) and no cascode on the sink. The sink keeps 0.17 V above its Vdsat at ss_cold.
+
+## Tracking sink without headroom at ss_cold
+- Seen: with two diodes of 2 um by 4 um and a cascoded sink, the diodes' gate sat at 0.19 V at ss_cold, so the sink and its cascode were in triode (ngspice rerun of the deck that `signoff sim runs/runs.toml power_up --corner ss_cold` wrote, with the bias nodes saved).
+- Cause: the long PMOS diodes need 1.43 V of Vsg at ss_cold and 4.17 uA, out of 1.62 V.
+- Fix: as in the note above.
+
+## VB1 pulled toward VDD at power-up
+- Seen: with VB2 fed from the DAC, VB1 rose to 1.78 V at tt, code 15, after IREF arrived (`signoff sim runs/runs.toml power_up --corner tt`). A clamp of 1 um by 1 um from VB1 to VB2 held it to 1.75 V.
+- Cause: VB2 comes up about 50 ns after VB1. Until then the replica's cascode is off and XMpo drives VB1 toward VDD with twice the DAC sum.
+- Fix: XMclamp of 10 um by 0.5 um, which takes that current into VB2. VB1 now peaks at 1.43 to 1.54 V over the corners at code 15 for some tens of ns, and G1 does not follow it. Not fixed further.
+
+## Power-up settling
+- Seen: the stack current settles to 1% 1.46 to 2.0 us after the VDD ramp ends, with IREF 200 ns late, the slowest ss_cold at code 0 (`signoff sim runs/runs.toml power_up --corner C`, runs/power_up.csv).
+- Cause: the bias chain takes about 0.5 us after IREF, and G1 then follows VB1 through Rb1 and the input capacitance with a time constant near 0.2 us.
+- Fix: none. The G1 time constant belongs to the input network, and a tester waits after power-up in any case.
+
 ## Tool behaviour met on the way
 - sky130_fd_pr__res_high_po_5p73 with m=9 simulated as one resistor (129 ohm instead of 14.4 ohm), because the width wrapper nests a second subcircuit and the multiplier does not reach it. We use sky130_fd_pr__res_high_po with w and l, which takes m.
 - The temp instance parameter of an ngspice resistor acted as an offset (temp=16.85 gave 317 K). @r[temp] reads zero before the first analysis. The port resistor is therefore set to 290 K through dtemp after an operating point (benches/source_290k.ctl).
 - A vector that a let makes while an analysis plot is current is lost with that plot's destroy. The trim search and the open and vss testbenches make their vectors in the const plot first.
 - In wrdata, stab_fwd_$code.txt is read as the variable code.txt. The stability testbench writes stab_fwd_{$code}.txt.
+- signoff reads every line "name = number" of a run as a figure, and meas prints its result that way. A meas inside a loop then prints one name several times, which signoff reports as a range that quotabias.record cannot read. The testbenches send each meas line to /dev/null, and a failed meas still reaches the log.
+- signoff sim lists at most 30 figures on its summary line and ends it with "and N more", which quotabias.record cannot read. A recorded testbench prints at most 30 figures.
+- Two signoff sim runs of the same testbench share one build folder, so one of them loses its log. Runs that go side by side must be of different testbenches or use --out.
