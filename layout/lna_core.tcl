@@ -104,30 +104,54 @@ proc label_port {name layer x0 y0 x1 y1} {
     port make
 }
 
-# TRANSISTORS
-# Every transistor has poly contacts at both ends. Below 0.26 um the generator staggers them, one
-# end a finger, so the rows add a poly bar with a contact on every finger at each end.
-proc fet {name kind x y {nf {}}} {
-    global D defs size
-    lassign $size($kind) gen w l fingers
-    if {$nf eq {}} { set nf $fingers }
-    set key [list $gen $w $l $nf]
-    if {![info exists defs($key)]} {
+# KIT CELLS
+# A generator call is made once for each set of values and its cell reused
+proc generated {device args} {
+    set key [concat $device $args]
+    if {![info exists ::defs($key)]} {
         box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$gen generated w $w l $l nf $nf guard 0 topc 1 botc 1
-        set defs($key) [instance list celldef generated]
+        magic::gencell sky130::sky130_fd_pr__$device generated {*}$args
+        set ::defs($key) [instance list celldef generated]
         select cell generated
         delete
     }
+    return $::defs($key)
+}
+proc place {cell name x y {orient 0}} {
     select clear
-    set instance [getcell $defs($key) child 0 0 parent [q $x] [q $y]]
-    select cell $instance
+    select cell [getcell $cell $orient child 0 0 parent [q $x] [q $y]]
     identify $name
     select clear
+}
+
+# TRANSISTORS
+# Every transistor has poly contacts at both ends. Below 0.26 um the generator staggers them, one
+# end a finger, so the rows add a poly bar with a contact on every finger at each end.
+# On M1 and M2 the metal1 covers only the outer part of each strip (percent of drain, of source),
+# because full strips side by side made more than half of the drain-source capacitance. The li
+# left bare adds under 0.3 ohm to each source. The generator calls our drain strips its source.
+set cover {M1 {20 55} M2 {20 70}}
+
+# Finger pitch (half of it) and half width of nf fingers of a kind
+proc pitch {kind nf} {
+    lassign $::size($kind) gen w l
     set d [expr {($l < 0.185 && $nf > 1) ? 0.24 : $l / 2.0 + 0.145}]
+    return [list $d [expr {$nf * $d + 0.145}]]
+}
+proc fet {name kind x y nf} {
+    lassign $::size($kind) gen w l
+    set extra {}
+    set raise 0
+    if {[dict exists $::cover $kind]} {
+        lassign [dict get $::cover $kind] drain source
+        set extra [list viasrc +$drain viadrn -$source viagate 0]
+        set raise 0.6
+    }
+    place [generated $gen w $w l $l nf $nf guard 0 topc 1 botc 1 {*}$extra] $name $x $y
+    lassign [pitch $kind $nf] d half
     set p [string match p* $gen]
-    dict set D $name [dict create x $x y $y w $w l $l nf $nf d $d p $p \
-        pc [expr {$w / 2.0 + ($p ? 0.235 : 0.19)}] half [expr {$nf * $d + 0.145}]]
+    dict set ::D $name [dict create x $x y $y w $w l $l nf $nf d $d p $p raise $raise half $half \
+        pc [expr {$w / 2.0 + ($p ? 0.235 : 0.19)}]]
 }
 
 proc get {name key} { dict get $::D $name $key }
@@ -137,10 +161,11 @@ proc left {name} { expr {[get $name x] - [get $name half]} }
 proc right {name} { expr {[get $name x] + [get $name half]} }
 
 # Metal1 gate bar over the poly contacts at one end (side 1 top, -1 bottom), extended past the
-# last strip by ext for the gate via. Returns the bar's y span.
+# last strip by ext for the gate via. Returns the bar's y span. The top bar of M1 and M2 sits
+# further out (raise), with the fingers drawn out to it, since the drain strips couple to it.
 proc gatebar {name side {ext 0.1}} {
-    set x [get $name x]; set y [get $name y]; set pc [get $name pc]
-    set nf [get $name nf]; set l [get $name l]
+    set y [get $name y]; set w [get $name w]; set nf [get $name nf]; set l [get $name l]
+    set pc [expr {[get $name pc] + ($side > 0 ? [get $name raise] : 0)}]
     set y0 [expr {$y + $side * ($pc - 0.03)}]
     set y1 [expr {$y + $side * ($pc + 0.47)}]
     rect metal1 [expr {[strip $name 0] - 0.1}] $y0 [expr {[strip $name $nf] + $ext}] $y1
@@ -151,6 +176,7 @@ proc gatebar {name side {ext 0.1}} {
         rect locali $f0 [expr {$y + $side * $pc}] $f1 [expr {$y + $side * ($pc + 0.17)}]
         for {set j 0} {$j < $nf} {incr j} {
             set fx [finger $name $j]
+            rect poly [expr {$fx - $l / 2.0}] [expr {$y + $side * ($w / 2.0 + 0.05)}] [expr {$fx + $l / 2.0}] [expr {$y + $side * $pc}]
             rect pc [expr {$fx - 0.085}] [expr {$y + $side * $pc}] [expr {$fx + 0.085}] [expr {$y + $side * ($pc + 0.17)}]
             rect mcon [expr {$fx - 0.085}] [expr {$y + $side * $pc}] [expr {$fx + 0.085}] [expr {$y + $side * ($pc + 0.17)}]
         }
@@ -164,6 +190,13 @@ proc sdvia {name k y0 y1} {
     via 1 [expr {$sx - 0.13}] [expr {$y + $y0}] [expr {$sx + 0.13}] [expr {$y + $y1}] 0 0.06
 }
 
+# Metal2 from a strip down to the bottom band of its ring (top relative to the device centre)
+proc toring {name k ringy top} {
+    set sx [strip $name $k]
+    rect metal2 [expr {$sx - 0.13}] [expr {$ringy + 0.05}] [expr {$sx + 0.13}] [expr {[get $name y] + $top}]
+    via 1 [expr {$sx - 0.13}] [expr {$ringy + 0.075}] [expr {$sx + 0.13}] [expr {$ringy + 0.335}] 0 0.04
+}
+
 # Dummy: gate, drain and source joined on metal1
 proc dummy {name} {
     set y [get $name y]; set w [get $name w]; set pc [get $name pc]; set nf [get $name nf]
@@ -171,6 +204,17 @@ proc dummy {name} {
         gatebar $name $side
         rect metal1 [expr {[strip $name 0] - 0.115}] [expr {$y + $side * ($w / 2.0 - 0.4)}] \
             [expr {[strip $name $nf] + 0.115}] [expr {$y + $side * ($pc + 0.44)}]
+    }
+}
+
+# Dummies at both ends of a row, each tied on metal1 to the side band of the row's ring
+proc enddummies {names box} {
+    lassign $box x0 y0 x1 y1
+    foreach name [list [lindex $names 0] [lindex $names end]] edge [list [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]] {
+        dummy $name
+        set y [get $name y]; set h [expr {[get $name w] / 2.0 + 0.4}]
+        set k [expr {$edge < [get $name x] ? 0 : [get $name nf]}]
+        rect metal1 $edge [expr {$y - $h}] [strip $name $k] [expr {$y + $h}]
     }
 }
 
@@ -198,12 +242,13 @@ proc ring {x0 y0 x1 y1 type} {
     }
 }
 
-# Ring around a row of devices, 1.2 um from the outer diffusion and 1.3 um above the widest device
-proc rowring {names type} {
+# Ring around a row of devices, 1.2 um from the outer diffusion and margin above the widest device
+proc rowring {names type {margin 1.3}} {
     set x0 [left [lindex $names 0]]; set x1 [right [lindex $names end]]
     set y [get [lindex $names 0] y]; set h 0
     foreach name $names { set h [expr {max($h, [get $name w] / 2.0)}] }
-    set box [list [expr {$x0 - 1.61}] [expr {$y - $h - 1.71}] [expr {$x1 + 1.61}] [expr {$y + $h + 1.71}]]
+    set e [expr {$h + $margin + 0.41}]
+    set box [list [expr {$x0 - 1.61}] [expr {$y - $e}] [expr {$x1 + 1.61}] [expr {$y + $e}]]
     ring {*}$box $type
     return $box
 }
@@ -213,10 +258,8 @@ proc row {specs x y gap} {
     set names {}
     foreach spec $specs {
         lassign $spec name kind nf
-        lassign $::size($kind) gen w l fingers
-        if {$nf eq {}} { set nf $fingers }
-        set d [expr {($l < 0.185 && $nf > 1) ? 0.24 : $l / 2.0 + 0.145}]
-        set half [expr {$nf * $d + 0.145}]
+        if {$nf eq {}} { set nf [lindex $::size($kind) 3] }
+        set half [lindex [pitch $kind $nf] 1]
         fet $name $kind [expr {$x + $half}] $y $nf
         set x [expr {$x + 2 * $half + $gap}]
         lappend names $name
@@ -225,46 +268,65 @@ proc row {specs x y gap} {
 }
 
 # RF DEVICE BUSES
-# Drain vias in the upper half and source vias in the lower half, a metal2 bus over each half and
-# a metal3 bus over it with a via2 array.
+# Drain vias near the top end of the strips and source vias over the lower half, each under a
+# metal2 bus and a metal3 bus joined by a via2 array. The bands leave 1.8 um between the buses.
+proc band {name which} {
+    set y [get $name y]; set w [get $name w]
+    if {$which eq "drain"} { return [list [expr {$y + $w / 2.0 - 1.05}] [expr {$y + $w / 2.0 - 0.24}]] }
+    return [list [expr {$y - $w / 2.0 + 0.24}] [expr {$y - 0.35}]]
+}
 proc buses {name} {
-    set nf [get $name nf]; set y [get $name y]; set w [get $name w]
-    set top [expr {$w / 2.0 - 0.25}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2 == 0} { sdvia $name $k 0.3 [expr {$top - 0.1}] } else { sdvia $name $k [expr {0.1 - $top}] -0.3 }
-    }
+    set nf [get $name nf]; set y [get $name y]
     set x0 [expr {[strip $name 0] - 0.13}]; set x1 [expr {[strip $name $nf] + 0.13}]
-    foreach side {1 -1} {
-        rect metal2 $x0 [expr {$y + $side * 0.2}] $x1 [expr {$y + $side * ($top + 0.01)}]
-        via 2 [expr {$x0 + 0.1}] [expr {$y + $side * 0.3}] [expr {$x1 - 0.1}] [expr {$y + $side * ($top - 0.1)}] 0.05 0.05
+    foreach which {drain source} k0 {0 1} {
+        lassign [band $name $which] b0 b1
+        for {set k $k0} {$k <= $nf} {incr k 2} { sdvia $name $k [expr {$b0 + 0.1 - $y}] [expr {$b1 - 0.1 - $y}] }
+        rect metal2 $x0 $b0 $x1 $b1
+        via 2 [expr {$x0 + 0.1}] [expr {$b0 + 0.1}] [expr {$x1 - 0.1}] [expr {$b1 - 0.1}] 0.05 0.05
     }
 }
 
-# Gate bars at both ends tied up to metal3: metal1 bar, via1 row, metal2 bar, via2 row
+# Metal3 over one band from the first strip of a to the last of b, or on to x1
+proc busjoin {a b which {x1 {}}} {
+    lassign [band $a $which] b0 b1
+    if {$x1 eq {}} { set x1 [expr {[strip $b [get $b nf]] + 0.13}] }
+    rect metal3 [expr {[strip $a 0] - 0.13}] $b0 $x1 $b1
+}
+# Via3 array over the inner strips of one band
+proc bandvia3 {name which} {
+    lassign [band $name $which] b0 b1
+    via 3 [strip $name 1] [expr {$b0 + 0.1}] [strip $name [expr {[get $name nf] - 1}]] [expr {$b1 - 0.1}]
+}
+
+# Gate bars at both ends, 0.5 um wide, with metal1, metal2 and metal3 stacked on one footprint.
+# Returns the spans of the top and the bottom bar.
 proc rfgate {name} {
-    set y [get $name y]; set w [get $name w]
     set x0 [expr {[finger $name 0] - 0.1}]; set x1 [expr {[finger $name [expr {[get $name nf] - 1}]] + 0.1}]
+    set spans {}
     foreach side {1 -1} {
         lassign [gatebar $name $side] b0 b1
         via 1 $x0 [expr {$b0 + 0.12}] $x1 [expr {$b1 - 0.12}] 0.06 0.06
-        rect metal2 [expr {$x0 - 0.1}] [expr {$y + $side * ($w / 2.0 + 0.2)}] [expr {$x1 + 0.1}] [expr {$y + $side * ($w / 2.0 + 1.6)}]
-        via 2 $x0 [expr {$y + $side * ($w / 2.0 + 0.8)}] $x1 [expr {$y + $side * ($w / 2.0 + 1.5)}] 0.05 0.05
+        rect metal2 [expr {$x0 - 0.1}] $b0 [expr {$x1 + 0.1}] $b1
+        via 2 $x0 [expr {$b0 + 0.1}] $x1 [expr {$b1 - 0.1}] 0.05 0.05
+        lappend spans $b0 $b1
     }
+    return $spans
 }
 
-# One RF row: ring, buses on every listed device, gate bars joined on metal3 and a metal3 C on the
-# left that closes them. Returns the ring box.
+# One RF row: ring 1 um further out than the bias rows, buses on the listed devices and their gate
+# bars joined on metal3 by a C on the left. Returns the ring box.
 proc rfrow {names gates} {
-    set box [rowring $names p]
-    lassign $box rx0 ry0 rx1 ry1
-    set first [lindex $gates 0]
-    set y [get $first y]; set w [get $first w]
-    foreach name $gates { rfgate $name }
-    set gx1 [expr {[strip [lindex $gates end] [get [lindex $gates end] nf]] + 0.2}]
-    foreach side {1 -1} {
-        rect metal3 [expr {$rx0 - 3.2}] [expr {$y + $side * ($w / 2.0 + 0.2)}] $gx1 [expr {$y + $side * ($w / 2.0 + 1.6)}]
+    set box [rowring $names p 2.3]
+    set rx0 [lindex $box 0]
+    foreach name $gates {
+        buses $name
+        set spans [rfgate $name]
     }
-    rect metal3 [expr {$rx0 - 3.2}] [expr {$y - $w / 2.0 - 1.6}] [expr {$rx0 - 0.6}] [expr {$y + $w / 2.0 + 1.6}]
+    lassign $spans t0 t1 b0 b1
+    set gx1 [expr {[strip [lindex $gates end] [get [lindex $gates end] nf]] + 0.2}]
+    rect metal3 [expr {$rx0 - 2.1}] $t0 $gx1 $t1
+    rect metal3 [expr {$rx0 - 2.1}] $b0 $gx1 $b1
+    rect metal3 [expr {$rx0 - 2.1}] $b0 [expr {$rx0 - 0.6}] $t1
     return $box
 }
 
@@ -275,25 +337,14 @@ proc rfrow {names gates} {
 proc caps {name x y} {
     global C csize
     lassign $csize($name) w l cols rows n
-    set key [list $w $l]
-    if {![info exists ::defs($key)]} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 generated w $w l $l
-        set ::defs($key) [instance list celldef generated]
-        select cell generated
-        delete
-    }
+    set cell [generated cap_mim_m3_1 w $w l $l]
     set px [expr {$w + 2.9}]; set py [expr {$l + 3.4}]
     set index 0
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
             if {$index >= $n} { break }
             set ux [expr {$x + $c * $px}]; set uy [expr {$y + $r * $py}]
-            select clear
-            set instance [getcell $::defs($key) child 0 0 parent [q $ux] [q $uy]]
-            select cell $instance
-            identify ${name}_$index
-            select clear
+            place $cell ${name}_$index $ux $uy
             rect metal4 [expr {$ux - $w / 2.0 + 1}] [expr {$uy + $l / 2.0 - 0.5}] [expr {$ux + $w / 2.0 - 3}] [expr {$uy + $l / 2.0 + 1.5}]
             incr index
         }
@@ -324,20 +375,7 @@ proc csize_of {name} { set ::csize($name) }
 proc res {name kind x y {turn 0}} {
     global R rsize
     lassign $rsize($kind) gen w l nx
-    set key [list $gen $l $nx]
-    if {![info exists ::defs($key)]} {
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$gen generated l $l nx $nx
-        set ::defs($key) [instance list celldef generated]
-        select cell generated
-        delete
-    }
-    select clear
-    set orient [expr {$turn ? 90 : 0}]
-    set instance [getcell $::defs($key) $orient child 0 0 parent [q $x] [q $y]]
-    select cell $instance
-    identify $name
-    select clear
+    place [generated $gen l $l nx $nx] $name $x $y [expr {$turn ? 90 : 0}]
     set pitch [expr {$w + ($w > 1 ? 0.32 : 0.48)}]
     dict set R $name [dict create x $x y $y w $w l $l nx $nx turn $turn pitch $pitch]
 }
@@ -394,19 +432,26 @@ proc drop {x y channel net} {
     via 2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}] 0 0.05
     extend $channel $net $x
 }
+# Via3 onto the track of net at x, and metal4 (half wide) from the track to y
+proc land {channel net x {y {}} {half 0.3}} {
+    set ty [track $channel $net]
+    via 3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}] 0.06 0.04
+    extend $channel $net $x
+    if {$y ne {}} { rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $ty }
+}
 # Metal4 riser at x joining the tracks of net in the listed channels, from y0 to y1
 proc riser {net x channels {y0 {}} {y1 {}}} {
     set ys {}
     foreach channel $channels {
-        set ty [track $channel $net]
-        lappend ys $ty
-        via 3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}] 0.06 0.04
-        extend $channel $net $x
+        lappend ys [track $channel $net]
+        land $channel $net $x
     }
     if {$y0 ne {}} { lappend ys $y0 }
     if {$y1 ne {}} { lappend ys $y1 }
     rect metal4 [expr {$x - 0.3}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.3}] [tcl::mathfunc::max {*}$ys]
 }
+# Via3 array from metal4 down onto a supply rail
+proc railvia {x0 x1 rail} { via 3 $x0 [expr {$rail + 0.5}] $x1 [expr {$rail + 2.4}] 0.06 0.06 }
 proc tracks {} {
     foreach key [array names ::span] {
         lassign $key channel net
@@ -434,8 +479,7 @@ proc biasfet {name gatech gate drainch drain sourcech source ringy} {
         sdvia $name $k [expr {-$vy}] $vy
         if {$k % 2 == 0} { set channel $drainch; set net $drain } else { set channel $sourcech; set net $source }
         if {$channel eq "ring"} {
-            rect metal2 [expr {$sx - 0.13}] [expr {$ringy + 0.05}] [expr {$sx + 0.13}] [expr {$y - $vy}]
-            via 1 [expr {$sx - 0.13}] [expr {$ringy + 0.075}] [expr {$sx + 0.13}] [expr {$ringy + 0.335}] 0 0.04
+            toring $name $k $ringy [expr {-$vy}]
         } elseif {$k % 2 == 0} {
             drop $sx [expr {$y + $vy}] $channel $net
         } else {
@@ -454,19 +498,13 @@ set m1half [expr {[lindex $size(M1) 3] / 2}]
 set m1row [row [list {DL M1r} [list M1a M1 $m1half] {M1r M1r} [list M1b M1 [expr {[lindex $size(M1) 3] - $m1half}]] {DR M1r}] 43.61 $yc 1.6]
 set m1ring [rfrow $m1row {M1a M1b}]
 lassign $m1ring r1x0 r1y0 r1x1 r1y1
-buses M1a
-buses M1b
-dummy DL
-dummy DR
-foreach name {DL DR} side {-1 1} {
-    set edge [expr {$side < 0 ? $r1x0 + 0.2 : $r1x1 - 0.2}]
-    rect metal1 $edge [expr {$yc - 2.9}] [strip $name [expr {$side < 0 ? 0 : 2}]] [expr {$yc + 2.9}]
-}
+enddummies $m1row $m1ring
 
-# D1 and LS buses join the two halves over the replica
-set w1 [lindex $size(M1) 1]
-rect metal3 [expr {[strip M1a 0] - 0.13}] [expr {$yc + 0.2}] [expr {$r1x1 + 2.5}] [expr {$yc + $w1 / 2.0 - 0.3}]
-rect metal3 [expr {[strip M1a 0] - 0.13}] [expr {$yc - $w1 / 2.0 + 0.3}] [expr {[strip M1b 32] + 0.13}] [expr {$yc - 0.2}]
+# D1 and LS buses join the two halves over the replica, and D1 runs on to its column
+set d1x [expr {$r1x1 + 2.8}]
+lassign [band M1a drain] d0 d1
+busjoin M1a M1b drain [expr {$d1x + 2}]
+busjoin M1a M1b source
 
 # Replica: drains and gate go up to the tier-1 tracks, source down to the ring
 lassign [gatebar M1r 1 1.0] rb0 rb1
@@ -474,109 +512,96 @@ gatebar M1r -1
 set rgx [expr {[strip M1r 2] + 0.7}]
 via 1 [expr {$rgx - 0.15}] [expr {$rb0 + 0.12}] [expr {$rgx + 0.15}] [expr {$rb1 - 0.12}]
 foreach k {0 1 2} { sdvia M1r $k -1.0 1.0 }
-rect metal2 [expr {[strip M1r 1] - 0.13}] [expr {$r1y0 + 0.05}] [expr {[strip M1r 1] + 0.13}] [expr {$yc - 1.0}]
-via 1 [expr {[strip M1r 1] - 0.13}] [expr {$r1y0 + 0.075}] [expr {[strip M1r 1] + 0.13}] [expr {$r1y0 + 0.335}] 0 0.04
+toring M1r 1 $r1y0 -1.0
 
 # INPUT CAPACITORS
+# RFIN to Cin on the spine, and Cin's bottom plate to the gate C on a short metal3 strap
 caps Cin 20 [expr {$yc - 22}]
-lassign [cap Cin spine] s0 s1
-label_port RFIN metal4 0 [expr {$yc - 8}] $s1 [expr {$yc - 4}]
-rect metal3 [lindex [cap Cin plate] 2] [expr {$yc - $w1 / 2.0 - 1.6}] [expr {$r1x0 - 0.6}] [expr {$yc + $w1 / 2.0 + 1.6}]
+label_port RFIN metal4 0 [expr {$yc - 8}] [lindex [cap Cin spine] 1] [expr {$yc - 4}]
+rect metal3 [lindex [cap Cin plate] 2] [expr {$yc - 1}] [expr {$r1x0 - 0.6}] [expr {$yc + 1}]
 caps Cex [expr {$r1x0 + 1}] [expr {$yc - 17}]
 
 # LS strap: metal4 from the source bus to the LS pin, over the Cex bottom-plate strip
 set lsx0 [expr {$r1x0 + 6.0}]
-set lsx1 [expr {[strip M1b 32] + 0.13}]
-via 3 [expr {[strip M1a 1]}] [expr {$yc - 2.1}] [expr {[strip M1a 31]}] [expr {$yc - 0.45}]
-via 3 [expr {[strip M1b 1]}] [expr {$yc - 2.1}] [expr {[strip M1b 31]}] [expr {$yc - 0.45}]
-rect metal4 $lsx0 0 $lsx1 [expr {$yc - 0.4}]
+set lsx1 [expr {[strip M1b [get M1b nf]] + 0.13}]
+bandvia3 M1a source
+bandvia3 M1b source
+rect metal4 $lsx0 0 $lsx1 [lindex [band M1a source] 1]
 label_port LS metal4 $lsx0 0 $lsx1 1
 
-# Cex top plate to G1 on the lower gate bar
+# Cex top plate up to the gate C
 lassign [cap Cex band] cb0 cb1
-rect metal4 [expr {$r1x0 - 2}] $cb0 [expr {$r1x0 + 3}] [expr {$yc - $w1 / 2.0 - 0.2}]
-via 3 [expr {$r1x0 - 1.8}] [expr {$yc - $w1 / 2.0 - 1.45}] [expr {$r1x0 + 2.8}] [expr {$yc - $w1 / 2.0 - 0.35}]
+rect metal4 [expr {$r1x0 - 2.1}] $cb0 [expr {$r1x0 - 0.6}] [expr {$yc - 2.2}]
+via 3 [expr {$r1x0 - 1.95}] [expr {$yc - 3.0}] [expr {$r1x0 - 0.75}] [expr {$yc - 2.3}]
 
-# Gate feed: Rb1 runs above the row from VB1 to the metal3 C
-res Rb1 Rb1 [expr {$r1x0 + 18}] [expr {$yc + 12}] 1
+# Gate feed: Rb1 runs above the row from VB1 and ends over the gate C
+res Rb1 Rb1 [expr {$r1x0 + 20.65}] [expr {$yc + 12}] 1
 lassign [rtap Rb1 0 1 3] hx hy
-rect metal3 [expr {$r1x0 - 3.2}] [expr {$yc + $w1 / 2.0 + 1.0}] [expr {$hx + 0.3}] [expr {$hy + 0.3}]
+rect metal3 [expr {$hx - 0.3}] [expr {$yc + 3}] [expr {$hx + 0.3}] [expr {$hy + 0.3}]
+
+# D1 column: 2 um of metal4 from the bus end to the D1 pin, R1 and the top plate of Cc, with 7 um
+# to the LS strap
+via 3 [expr {$d1x + 0.2}] [expr {$d0 + 0.1}] [expr {$d1x + 1.8}] [expr {$d1 - 0.1}]
+rect metal4 $d1x 0 [expr {$d1x + 2}] [expr {$yc + 18}]
+label_port D1 metal4 $d1x 0 [expr {$d1x + 2}] 1
 
 # ==== SECOND STAGE ====
-set m2x0 [expr {$r1x1 + 16.0}]
-set m2row [row {{M2 M2}} [expr {$m2x0 + 1.61}] $yc 1.6]
-set m2ring [rfrow $m2row {M2}]
+set m2ring [rfrow [row {{M2 M2}} [expr {$r1x1 + 17.61}] $yc 1.6] M2]
 lassign $m2ring r2x0 r2y0 r2x1 r2y1
-buses M2
 set n2 [get M2 nf]
-rect metal3 [expr {[strip M2 0] - 0.13}] [expr {$yc + 0.2}] [expr {$r2x1 + 3.0}] [expr {$yc + $w1 / 2.0 - 0.3}]
-rect metal3 [expr {[strip M2 0] - 0.13}] [expr {$yc - $w1 / 2.0 + 0.3}] [expr {[strip M2 $n2] + 0.13}] [expr {$yc - 0.2}]
+set d2x [expr {$r2x1 + 3}]
+busjoin M2 M2 drain $d2x
+busjoin M2 M2 source
 
-# D1: metal3 bus end to a metal4 column that feeds Cc, R1 and the D1 pin
-set d1x [expr {$r1x1 + 0.8}]
-via 3 [expr {$d1x + 0.2}] [expr {$yc + 0.35}] [expr {$d1x + 1.5}] [expr {$yc + 2.0}]
-rect metal4 $d1x 0 [expr {$d1x + 4}] [expr {$yc + 10}]
-label_port D1 metal4 $d1x 0 [expr {$d1x + 4}] 1
-caps Cc [expr {$d1x + 9.5}] [expr {$yc + 16}]
-rect metal4 $d1x [expr {$yc + 8}] [expr {$d1x + 4}] [expr {$yc + 18}]
-# Cc bottom plate is G2: down to the metal3 C of M2
-rect metal3 [expr {$r2x0 - 3.2}] [expr {$yc + $w1 / 2.0 + 1.0}] [expr {$r2x0 - 0.6}] [lindex [cap Cc plate] 1]
-res Rb2 Rb2 [expr {$d1x + 28}] [expr {$yc + 29}] 1
+# Cc over the D1 column, its bottom plate (G2) down to the metal3 C of M2
+caps Cc [expr {$d1x + 7.5}] [expr {$yc + 16}]
+rect metal3 [expr {$r2x0 - 2.1}] [expr {$yc + 3}] [expr {$r2x0 - 0.6}] [lindex [cap Cc plate] 1]
+res Rb2 Rb2 [expr {$d1x + 26}] [expr {$yc + 29}] 1
 lassign [rtap Rb2 0 1 3] hx hy
 rect metal3 [expr {$hx - 0.3}] [lindex [cap Cc plate] 3] [expr {$hx + 0.5}] [expr {$hy + 0.3}]
 
 # R1 between D1 and S2, turned, under the gap
-res R1 R1 [expr {$d1x + 9}] [expr {$yc - 26}] 1
+res R1 R1 [expr {$d1x + 7}] [expr {$yc - 26}] 1
 lassign [rtap R1 0 1 4] hx hy
 rect metal4 $d1x [expr {$hy - 1}] [expr {$hx + 0.5}] [expr {$hy + 1}]
 lassign [rtap R1 0 -1 4] hx hy
 set s2x0 [expr {[strip M2 1] - 0.2}]
 set s2x1 [expr {[strip M2 [expr {$n2 - 1}]] + 0.2}]
 rect metal4 [expr {$hx - 0.5}] [expr {$hy - 1}] $s2x1 [expr {$hy + 1}]
-via 3 [expr {[strip M2 1]}] [expr {$yc - 2.1}] [expr {[strip M2 [expr {$n2 - 1}]]}] [expr {$yc - 0.45}]
-rect metal4 $s2x0 [expr {$yc - 30}] $s2x1 [expr {$yc - 0.4}]
+bandvia3 M2 source
+rect metal4 $s2x0 [expr {$yc - 30}] $s2x1 [lindex [band M2 source] 1]
 
 # Cb under M2 and the follower, top plate S2 from the strap, bottom plate VSS
 caps Cb [expr {$s2x0 + 17.6}] 16.2
 label_port S2 metal4 $s2x0 [expr {$yc - 30}] $s2x1 [expr {$yc - 29}]
 
 # LOADS AND FOLLOWER
+# D2 is a metal3 column from the bus end, between R2 above and Rg below
 res R2 R2 [expr {$r2x1 + 6}] [expr {$yc + 9}]
-set d2x [expr {$r2x1 + 3}]
-lassign [rtap R2 0 -1 3] hx hy
-rect metal3 $d2x [expr {$yc + 0.2}] [expr {$d2x + 2.5}] [expr {$hy + 0.5}]
-label_port D2 metal3 $d2x [expr {$yc + 0.2}] [expr {$d2x + 2}] [expr {$yc + 2}]
 res Rg Rg [expr {$r2x1 + 12}] [expr {$yc - 18}]
 rjoin Rg 1
 rjoin Rg -1
-lassign [rtap Rg 0 1 3] hx hy
-rect metal3 $d2x [expr {$hy - 0.5}] [expr {$d2x + 2.5}] [expr {$yc + 2}]
+lassign [rtap R2 0 -1 3] hx hy
+lassign [rtap Rg 0 1 3] gx gy
+rect metal3 $d2x [expr {$gy - 0.5}] [expr {$d2x + 2.5}] [expr {$hy + 0.5}]
+lassign [band M2 drain] d0 d1
+label_port D2 metal3 $d2x $d0 [expr {$d2x + 2}] $d1
 
-set m3x0 [expr {$r2x1 + 22.0}]
-set m3row [row {{M3 M3}} [expr {$m3x0 + 1.61}] $yc 1.6]
-set m3ring [rfrow $m3row {M3}]
+set m3ring [rfrow [row {{M3 M3}} [expr {$r2x1 + 23.61}] $yc 1.6] M3]
 lassign $m3ring r3x0 r3y0 r3x1 r3y1
-buses M3
+busjoin M3 M3 drain
+busjoin M3 M3 source
 set n3 [get M3 nf]
 lassign [rtap Rg 2 -1 3] hx hy
 rect metal3 [expr {$hx - 0.5}] [expr {$hy - 0.5}] [expr {$r3x0 - 0.6}] [expr {$hy + 0.5}]
-rect metal3 [expr {$r3x0 - 3.2}] [expr {$hy - 0.5}] [expr {$r3x0 - 0.6}] [expr {$yc - $w1 / 2.0 - 0.2}]
-rect metal3 [expr {[strip M3 0] - 0.13}] [expr {$yc + 0.2}] [expr {[strip M3 $n3] + 0.13}] [expr {$yc + $w1 / 2.0 - 0.3}]
-rect metal3 [expr {[strip M3 0] - 0.13}] [expr {$yc - $w1 / 2.0 + 0.3}] [expr {[strip M3 $n3] + 0.13}] [expr {$yc - 0.2}]
+rect metal3 [expr {$r3x0 - 2.1}] [expr {$hy - 0.5}] [expr {$r3x0 - 0.6}] [expr {$yc - 2.7}]
 
 # Sink row: M4 halves around its replica, dummies at the ends
 set m4half [expr {[lindex $size(M4) 3] / 2}]
-set m4x0 [expr {$r3x1 + 8.0}]
-set m4row [row [list {EL M4r} [list M4a M4 $m4half] {M4r M4r} [list M4b M4 [expr {[lindex $size(M4) 3] - $m4half}]] {ER M4r}] [expr {$m4x0 + 1.61}] $yc 1.6]
+set m4row [row [list {EL M4r} [list M4a M4 $m4half] {M4r M4r} [list M4b M4 [expr {[lindex $size(M4) 3] - $m4half}]] {ER M4r}] [expr {$r3x1 + 9.61}] $yc 1.6]
 set m4ring [rowring $m4row p]
 lassign $m4ring r4x0 r4y0 r4x1 r4y1
-set w4 [lindex $size(M4) 1]
-dummy EL
-dummy ER
-foreach name {EL ER} side {-1 1} {
-    set edge [expr {$side < 0 ? $r4x0 + 0.2 : $r4x1 - 0.2}]
-    rect metal1 $edge [expr {$yc - 1.6}] [strip $name [expr {$side < 0 ? 0 : 1}]] [expr {$yc + 1.6}]
-}
+enddummies $m4row $m4ring
 # M4 gates and its replica on one metal1 bar; the replica drain joins it on metal2
 set gx0 [expr {[strip M4a 0] - 0.1}]
 set gx1 [expr {[strip M4b [get M4b nf]] + 0.1}]
@@ -589,8 +614,7 @@ rect metal2 $gx0 [expr {$g0 - 0.06}] $gx1 [expr {$g1 + 0.8}]
 sdvia M4r 0 -0.6 0.6
 rect metal2 [expr {[strip M4r 0] - 0.13}] $yc [expr {[strip M4r 0] + 0.13}] $g0
 sdvia M4r 1 -0.6 0.6
-rect metal2 [expr {[strip M4r 1] - 0.13}] [expr {$r4y0 + 0.05}] [expr {[strip M4r 1] + 0.13}] [expr {$yc - 0.6}]
-via 1 [expr {[strip M4r 1] - 0.13}] [expr {$r4y0 + 0.075}] [expr {[strip M4r 1] + 0.13}] [expr {$r4y0 + 0.335}] 0 0.04
+toring M4r 1 $r4y0 -0.6
 foreach name {M4a M4b} {
     set nf [get $name nf]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -608,9 +632,9 @@ rect metal3 [expr {[strip M4a 1] - 0.2}] [expr {$yc - 0.75}] [expr {$r4x1 + 3}] 
 # MIX: metal4 from the M3 source bus over M4's drain bus to Cout
 caps Cout [expr {$r4x1 + 26}] [expr {$yc - 22}]
 lassign [cap Cout spine] c0 c1
-via 3 [expr {[strip M3 1]}] [expr {$yc - 2.1}] [expr {[strip M3 [expr {$n3 - 1}]]}] [expr {$yc - 0.45}]
+bandvia3 M3 source
 via 3 [expr {[strip M4a 0]}] [expr {$yc + 0.25}] [expr {[strip M4b [get M4b nf]]}] [expr {$yc + 0.65}]
-rect metal4 [expr {[strip M3 1] - 0.2}] [expr {$yc - 2.3}] $c1 [expr {$yc - 0.3}]
+rect metal4 [expr {[strip M3 1] - 0.2}] [expr {$yc - 2.3}] $c1 [lindex [band M3 source] 1]
 rect metal4 $r3x1 [expr {$yc - 2.3}] $c1 [expr {$yc + 1.0}]
 label_port MIX metal4 [expr {$r4x1 + 1}] [expr {$yc - 2.3}] [expr {$r4x1 + 3}] [expr {$yc + 1.0}]
 lassign [cap Cout plate] p0 p1 p2 p3
@@ -628,12 +652,12 @@ label_port VSS metal3 0 $vss0 1 [expr {$vss0 + 2.9}]
 label_port VDD metal3 0 $vdd0 1 [expr {$vdd0 + 2.9}]
 
 # M3 drain to VDD, R2 top to VDD
-via 3 [expr {[strip M3 0]}] [expr {$yc + 0.45}] [expr {[strip M3 $n3]}] [expr {$yc + 2.1}]
-rect metal4 [expr {[strip M3 0] - 0.2}] [expr {$yc + 0.3}] [expr {[strip M3 $n3] + 0.2}] [expr {$vdd0 + 2.9}]
-via 3 [expr {[strip M3 0]}] [expr {$vdd0 + 0.3}] [expr {[strip M3 $n3]}] [expr {$vdd0 + 2.6}]
+bandvia3 M3 drain
+rect metal4 [expr {[strip M3 0] - 0.2}] [lindex [band M3 drain] 0] [expr {[strip M3 $n3] + 0.2}] [expr {$vdd0 + 2.9}]
+railvia [strip M3 0] [strip M3 $n3] $vdd0
 lassign [rtap R2 0 1 4] hx hy
 rect metal4 [expr {$hx - 1}] $hy [expr {$hx + 1}] [expr {$vdd0 + 2.9}]
-via 3 [expr {$hx - 0.8}] [expr {$vdd0 + 0.3}] [expr {$hx + 0.8}] [expr {$vdd0 + 2.6}]
+railvia [expr {$hx - 0.8}] [expr {$hx + 0.8}] $vdd0
 
 # VSS: ring bands of the RF rows up to the rail on metal2, Cb plate and the M4 sources on metal3
 foreach box [list $m1ring $m2ring $m3ring $m4ring] {
@@ -683,17 +707,7 @@ set uring [rowring $urow p]
 set taps {reference_tap fixed_tap bit0_tap bit1_tap bit2_tap bit3_tap follower_tap}
 set c1y [channel C1 [expr {[lindex $uring 3] + 0.2}] [concat mirror_gate $taps]]
 set c1y [channel C1b $c1y [concat $taps replica_drain level_shift]]
-dummy UL
-dummy UR
-rect metal1 [expr {[lindex $uring 0] + 0.2}] [expr {$uy - 1.6}] [strip UL 0] [expr {$uy + 1.6}]
-rect metal1 [strip UR 1] [expr {$uy - 1.6}] [expr {[lindex $uring 2] - 0.2}] [expr {$uy + 1.6}]
-foreach name {UL UR} {
-    foreach k {0 1} {
-        sdvia $name $k -0.7 0.7
-        rect metal2 [expr {[strip $name $k] - 0.13}] [expr {[lindex $uring 1] + 0.05}] [expr {[strip $name $k] + 0.13}] [expr {$uy - 0.7}]
-        via 1 [expr {[strip $name $k] - 0.13}] [expr {[lindex $uring 1] + 0.075}] [expr {[strip $name $k] + 0.13}] [expr {[lindex $uring 1] + 0.335}] 0 0.04
-    }
-}
+enddummies $urow $uring
 # One gate bar over the active units, one via at the centre gap
 set ga [expr {[strip U0 0] - 0.1}]
 set last U[expr {[llength $order] - 1}]
@@ -711,8 +725,7 @@ foreach net $order {
     sdvia $name 0 -0.7 0.7
     drop [strip $name 0] [expr {$uy + 0.7}] C1 $net
     sdvia $name 1 -0.7 0.7
-    rect metal2 [expr {[strip $name 1] - 0.13}] [expr {[lindex $uring 1] + 0.05}] [expr {[strip $name 1] + 0.13}] [expr {$uy - 0.7}]
-    via 1 [expr {[strip $name 1] - 0.13}] [expr {[lindex $uring 1] + 0.075}] [expr {[strip $name 1] + 0.13}] [expr {[lindex $uring 1] + 0.335}] 0 0.04
+    toring $name 1 [lindex $uring 1] -0.7
     incr i
 }
 
@@ -746,7 +759,8 @@ foreach {bit nf} $switches {
 }
 
 # PMOS ROWS
-# The DAC sum mirror is split in four and cross-coupled over two rows
+# The DAC sum mirror is split in four and cross-coupled over two rows. Every row has a 2-finger
+# dummy at each end.
 set pw [lindex $size(Mpd) 1]
 set top $c3y
 set prows {}
@@ -760,13 +774,14 @@ foreach rowname {P1 P2 P3} channel {C4 C5 C6} {
         P2 { set specs [list [list ${rowname}o Mpo $ohalf] [list ${rowname}d Mpd $half]] }
         P3 { set specs [list [list P3fa Mpfo $fhalf] {P3c Mpco} {P3f Mpfd} [list P3fb Mpfo [expr {[lindex $size(Mpfo) 3] - $fhalf}]]] }
     }
-    set names [row $specs $bx $py 1.9]
+    set names [row [concat [list [list ${rowname}L Mpd 2]] $specs [list [list ${rowname}R Mpd 2]]] $bx $py 1.9]
     set box [rowring $names n]
+    enddummies $names $box
     lappend prows $box
     set nets [expr {$rowname eq "P3" ? {VB2 follower_gate VBF} : {dac_sum VB1}}]
     set top [channel $channel [expr {[lindex $box 3] + 0.3}] $nets]
     set ringy [lindex $box 1]
-    foreach name $names {
+    foreach name [lrange $names 1 end-1] {
         switch -glob $name {
             *d { biasfet $name $channel dac_sum $channel dac_sum ring VDD $ringy }
             *o { biasfet $name $channel dac_sum $channel VB1 ring VDD $ringy }
@@ -830,18 +845,12 @@ rect metal4 [expr {$riserx(level_shift) - 0.3}] [expr {$btop + 10}] [expr {$rise
 # Replica, VB1 and VB2 down to tier 1 through C0
 foreach k {0 2} { drop [strip M1r $k] [expr {$yc + 1.0}] C0 replica_drain }
 drop $rgx $rb0 C0 VB1
-lassign [rtap Rb1 0 -1 4] hx hy
-via 3 [expr {$hx - 0.16}] [expr {[track C0 VB1] - 0.16}] [expr {$hx + 0.16}] [expr {[track C0 VB1] + 0.16}] 0.06 0.04
-extend C0 VB1 $hx
-rect metal4 [expr {$hx - 0.3}] $hy [expr {$hx + 0.3}] [track C0 VB1]
-lassign [rtap Rb2 0 -1 4] hx hy
-via 3 [expr {$hx - 0.16}] [expr {[track C0 VB2] - 0.16}] [expr {$hx + 0.16}] [expr {[track C0 VB2] + 0.16}] 0.06 0.04
-extend C0 VB2 $hx
-rect metal4 [expr {$hx - 0.3}] $hy [expr {$hx + 0.3}] [track C0 VB2]
+foreach name {Rb1 Rb2} net {VB1 VB2} {
+    lassign [rtap $name 0 -1 4] hx hy
+    land C0 $net $hx $hy
+}
 set vbfx [expr {($gx0 + $gx1) / 2.0}]
-via 3 [expr {$vbfx - 0.16}] [expr {[track C0 VBF] - 0.16}] [expr {$vbfx + 0.16}] [expr {[track C0 VBF] + 0.16}] 0.06 0.04
-extend C0 VBF $vbfx
-rect metal4 [expr {$vbfx - 0.3}] [expr {$g1 + 0.2}] [expr {$vbfx + 0.3}] [track C0 VBF]
+land C0 VBF $vbfx [expr {$g1 + 0.2}]
 via 2 [expr {$vbfx - 0.5}] [expr {$g1 + 0.1}] [expr {$vbfx + 0.5}] [expr {$g1 + 0.6}] 0.05 0.05
 via 3 [expr {$vbfx - 0.5}] [expr {$g1 + 0.1}] [expr {$vbfx + 0.5}] [expr {$g1 + 0.6}]
 
@@ -853,14 +862,11 @@ foreach name {Cvb1 Cvb2 Cvbf} net {VB1 VB2 VBF} i {0 1 2} {
     set x [expr {$fx + $i * 72.0}]
     caps $name $x $fy
     lassign [cap $name spine] s0 s1
-    set sx [expr {($s0 + $s1) / 2.0}]
-    via 3 [expr {$sx - 0.16}] [expr {[track C0 $net] - 0.16}] [expr {$sx + 0.16}] [expr {[track C0 $net] + 0.16}] 0.06 0.04
-    extend C0 $net $sx
-    rect metal4 $s0 [track C0 $net] $s1 [cap $name first]
+    land C0 $net [expr {($s0 + $s1) / 2.0}] [cap $name first] [expr {($s1 - $s0) / 2.0}]
     # bottom plate to the VSS rail from the last unit's via3 strip
     set strip [expr {$x + $pitch + 15.43}]
     rect metal4 $strip [expr {$vss0 + 0.2}] [expr {$strip + 0.48}] [expr {$fy - 14}]
-    via 3 [expr {$strip + 0.08}] [expr {$vss0 + 0.5}] [expr {$strip + 0.4}] [expr {$vss0 + 2.4}] 0.06 0.06
+    railvia [expr {$strip + 0.08}] [expr {$strip + 0.4}] $vss0
 }
 set dy [expr {$fy + 37.0}]
 caps Cdec $fx $dy
@@ -872,10 +878,10 @@ for {set r 0} {$r < $rows} {incr r} {
     rect metal4 [cap Cdec top1] [expr {$uy + 15.6}] [expr {$right + 1.5}] [expr {$uy + 17.6}]
 }
 rect metal4 $right [expr {$vdd0 + 0.2}] [expr {$right + 1.5}] [expr {$dy + 33.4 + 17.6}]
-via 3 [expr {$right + 0.2}] [expr {$vdd0 + 0.5}] [expr {$right + 1.3}] [expr {$vdd0 + 2.4}]
+railvia [expr {$right + 0.2}] [expr {$right + 1.3}] $vdd0
 set strip [expr {$fx + ($cols - 1) * $pitch + 15.43}]
 rect metal4 $strip [expr {$vss0 + 0.2}] [expr {$strip + 0.48}] [expr {$dy - 14}]
-via 3 [expr {$strip + 0.08}] [expr {$vss0 + 0.5}] [expr {$strip + 0.4}] [expr {$vss0 + 2.4}] 0.06 0.06
+railvia [expr {$strip + 0.08}] [expr {$strip + 0.4}] $vss0
 
 set sy [expr {$dy + 2 * 33.4 + 3.6}]
 caps Csnub $fx $sy
@@ -901,7 +907,7 @@ foreach box [list $uring $cring $sring] {
     stack 1 4 [expr {$vssx - 0.16}] [expr {[lindex $box 1] + 1}] [expr {$vssx + 0.16}] [expr {[lindex $box 1] + 1.8}]
 }
 rect metal4 [expr {$vssx - 0.3}] [expr {$vss0 + 0.2}] [expr {$vssx + 0.3}] [expr {$btop + 60}]
-via 3 [expr {$vssx - 0.16}] [expr {$vss0 + 0.5}] [expr {$vssx + 0.16}] [expr {$vss0 + 2.4}] 0.06 0.06
+railvia [expr {$vssx - 0.16}] [expr {$vssx + 0.16}] $vss0
 # VDD: right bands of the PMOS rings to the Cdec spine
 set vddx [expr {[lindex [lindex $prows 0] 2] - 0.2}]
 foreach box $prows {
@@ -918,9 +924,7 @@ set nx [lindex $rsize(Rpull) 3]
 foreach bit {0 1 2 3} {
     set name Rpull$bit
     lassign [rtap $name 0 -1 4] hx hy
-    rect metal4 [expr {$hx - 0.3}] [track C3 TRIM$bit] [expr {$hx + 0.3}] $height
-    via 3 [expr {$hx - 0.16}] [expr {[track C3 TRIM$bit] - 0.16}] [expr {$hx + 0.16}] [expr {[track C3 TRIM$bit] + 0.16}] 0.06 0.04
-    extend C3 TRIM$bit $hx
+    land C3 TRIM$bit $hx $height
     label_port TRIM$bit metal4 [expr {$hx - 0.3}] [expr {$height - 1}] [expr {$hx + 0.3}] $height
     if {$bit == 2} {
         lassign [rtap $name [expr {$nx - 1}] -1 2] hx hy

@@ -126,50 +126,57 @@ The core is drawn by layout/lna_core.tcl in Magic from the kit's device generato
 The ports are labelled on metal in the top cell. RFIN (left edge), LS, D1 (bottom edge) and RFOUT (right edge) are on the boundary, as are VDD and VSS (left ends of the rails), IREF and TRIM0 to TRIM3 (top edge). D2, S2 and MIX are labelled on their metal next to M2, Cb and the M4 row. The substrate is VSS and every row has its own tap ring.
 
 ### Signal path
-RFIN lands on the metal4 spine of Cin, whose bottom plate (metal3) continues as G1 in a metal3 C that closes both gate bars of M1. M1 is 64 fingers of 5 um at a 0.48 um pitch, in two halves of 32. The generator staggers the poly contacts at this length, one end a finger, so the script adds a poly bar at each end with a licon and an mcon on every finger. Each end then carries a metal1 bar, a via1 row, a metal2 bar 1.4 um wide and a via2 row to a metal3 gate bar 1.4 um wide that runs the length of the row. The drains land on a metal2 and metal3 bus over the upper half of the fingers and the sources on one over the lower half. LS leaves the source bus through a via3 array onto a metal4 strap 34 um wide and 88 um long that ends at the LS pin and also covers the bottom-plate strip of Cex. M2 and M3 are drawn the same way, with S2 going down on metal4 onto the top plates of Cb and MIX going right on metal4 over the drain bus of M4 to the spine of Cout.
+RFIN lands on the metal4 spine of Cin. Cin's bottom plate (metal3) is G1 and reaches M1 on a metal3 strap 2 um wide, into a metal3 C that closes both gate bars. M1 is 64 fingers of 5 um at a 0.48 um pitch, in two halves of 32. The generator staggers the poly contacts at this length, one end a finger, so the script adds a poly bar at each end with a licon and an mcon on every finger. Each gate bar is 0.5 um wide, with metal1, metal2 and metal3 stacked on one footprint, and runs the length of the row. The top bar sits 0.6 um further out than the generator's contacts, with every finger drawn out to it, because the drain strips couple to whatever lies at their ends. The ring of an RF row is 1 um further from the devices than in the bias rows.
+
+The metal1 on M1's strips covers only the top 20% of the drain strips and the bottom 55% of the source strips (70% on M2). Full strips side by side made more than half of the drain-source capacitance. The drain bus (metal2 and metal3) lies over the top end of the strips and the source bus over the lower half, 1.8 um apart. LS leaves the source bus through a via3 array onto a metal4 strap 34 um wide and 88 um long that ends at the LS pin and also covers the bottom-plate strip of Cex. D1 leaves the end of the drain bus on a metal4 column 2 um wide, 7 um from the LS strap, that feeds R1, the D1 pin and the top plate of Cc. M2 is drawn the same way, with S2 going down on metal4 onto the top plates of Cb. M3 has the same buses and gate bars, with full metal1 and no raised bar, and MIX goes right on metal4 over the drain bus of M4 to the spine of Cout.
 
 ### Matching
 - M1's replica (XM1r, 2 fingers) sits between the two halves of M1 in the same ring, with a 2-finger dummy at each end of the row. The replica's drains and gate leave upward on metal2 under the G1 bar, and its source drops to the ring.
 - The M4 sink row holds its replica XM4r between two halves of M4 (12 and 13 fingers), with a dummy at each end and one gate bar for all of them.
 - The DAC units, the fixed leg, the reference and the follower units form one row of single-finger devices with a dummy at each end. Each net's units are placed in mirrored pairs about the centre, one pair of each net in turn, and the odd unit of bit 0 sits at the centre, so every leg has its centroid at the centre of the row.
 - The DAC sum mirror (Mpd and Mpo) is split into four halves on two PMOS rows and cross-coupled (Mpd then Mpo on the first row, Mpo then Mpd on the second).
+- Each of the three PMOS rows (the two mirror rows and the row of Mpfo, Mpco and Mpfd) has a 2-finger dummy at each end, with gate, drain and source tied to the VDD ring.
 
 ### Checks
-`signoff run signoff/lna_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and takes 33 s on this machine, of which DRC is 25 s and LVS 8 s. The extracted wiring capacitance (lna_core.wiring_fF) is 5142 fF. The table gives the extracted capacitance of the signal nets from build/extracted/lna_core.spice.
+`signoff run signoff/lna_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, the s21_core row at the four corners and the layout fault (tests/faults/d1_via_missing.patch, caught by LVS). It takes 35 s on this machine, of which DRC is 27 s and LVS 5 s. The extracted wiring capacitance (lna_core.wiring_fF) is 5093 fF. The table gives the extracted capacitance of the signal nets, from build/extracted/lna_core.spice after `signoff extract signoff/lna_core.toml` (extracted layout).
 
 | Net | Total | Largest parts |
 |---|---|---|
 | RFIN | 176 fF | 170 fF to G1, 6 fF to VSS |
-| G1 | 285 fF | 170 fF to RFIN, 67 fF to VSS, 33 fF to LS, 15 fF to D1 |
-| G2 | 67 fF | 25 fF to D1, 24 fF to VSS, 10 fF to S2 |
-| D1 | 126 fF | 69 fF to LS, 25 fF to G2, 16 fF to VSS, 15 fF to G1 |
-| S2 | 403 fF | 357 fF to VSS, 34 fF to D2 |
-| D2 | 54 fF | 34 fF to S2, 10 fF to VSS |
-| MIX | 226 fF | 170 fF to RFOUT, 28 fF to VSS, 18 fF to VDD |
+| G1 | 272 fF | 170 fF to RFIN, 62 fF to VSS, 29 fF to LS, 11 fF to D1 |
+| G2 | 60 fF | 25 fF to D1, 22 fF to VSS, 9 fF to S2, 5 fF to D2 |
+| D1 | 81 fF | 31 fF to LS, 25 fF to G2, 13 fF to VSS, 11 fF to G1 |
+| S2 | 385 fF | 358 fF to VSS, 18 fF to D2, 9 fF to G2 |
+| D2 | 35 fF | 18 fF to S2, 9 fF to VSS, 5 fF to G2 |
+| MIX | 224 fF | 170 fF to RFOUT, 28 fF to VSS, 16 fF to VDD |
 | RFOUT | 222 fF | 170 fF to MIX, 52 fF to VSS |
 
-The coupling between the plates of Cin, Cout and Cb comes from the metal4 bands over the merged metal3 bottom plates and adds about 5% to each of them.
+Most of what is left sits inside the devices or the capacitors and does not follow the wiring:
+- D1 to LS and D2 to S2 come from the li strips of M1 and M2, which run side by side over the whole finger width.
+- G1 to D1 and G2 to D2 come mostly from the gate fingers next to the drain strips.
+- D1 to G2 is Cc's own, and part of G1 to LS is Cex's own. The extraction adds about 5% to every MIM between its own plates (170 fF on Cin and Cout). A bare unit from the generator shows the same, so it does not come from the metal4 bands of the arrays.
+- About half of G1 to VSS is the bottom plate of Cin, which is G1 in the schematic's orientation. Most of the rest is the two gate bars of M1, which the low gate resistance needs.
 
 ### Extracted figures
 The s21_core row of `signoff run signoff/lna_core.toml` (extracted core with the coils, bondwires and fixture) gives the following.
 
 | Corner | Code | S21 after trim |
 |---|---|---|
-| tt | 6 | 13.04 dB |
-| ss_hot | 15 | 12.91 dB |
-| ss_cold | 2 | 13.28 dB |
-| ff_cold | 1 | 12.92 dB |
+| tt | 5 | 12.90 dB |
+| ss_hot | 14 | 13.04 dB |
+| ss_cold | 1 | 12.78 dB |
+| ff_cold | 1 | 13.35 dB |
 
 The whole-amplifier testbenches run on the extracted core through the layout key in signoff/lna.toml. Against the schematic without the wire-load estimates (`--schematic`), they give:
 
 | Figure | Schematic | Extracted | Command |
 |---|---|---|---|
-| S21 after trim, tt | 12.73 dB (code 3) | 13.04 dB (code 6) | `signoff sim signoff/lna.toml sparam --corner tt` |
-| S21 before trim, tt | 13.43 dB | 11.88 dB | the same |
+| S21 after trim, tt | 12.73 dB (code 3) | 12.90 dB (code 5) | `signoff sim signoff/lna.toml sparam --corner tt` |
+| S21 before trim, tt | 13.43 dB | 12.28 dB | the same |
 | S11 over the band, tt | -12.27 dB | -8.18 dB | the same |
-| NF over the band, ss_hot | 3.79 dB (code 10) | 3.92 dB (code 15) | `signoff sim signoff/lna.toml noise --corner ss_hot` |
+| NF over the band, ss_hot | 3.79 dB (code 10) | 3.90 dB (code 14) | `signoff sim signoff/lna.toml noise --corner ss_hot` |
 
-The extracted core loses 1.5 dB of untrimmed gain, so ss_hot now lands on the top code and the noise margin there is 0.08 dB. The gate, RFIN and LS wiring resistance is not in these figures, because the extraction is C only.
+The extracted core loses 1.2 dB of untrimmed gain against the schematic. The first drawn core lost 1.5 dB (11.88 dB before trim at tt from the same command), landed on the top code at ss_hot and read 3.92 dB of NF there. ss_hot now lands on code 14 with one code to spare, and the noise margin there is 0.10 dB. S11 did not improve, because the match follows the capacitance on G1, which the layout could cut only from 67 to 62 fF (Design failures, S11 after the input-stage rework). The gate, RFIN and LS wiring resistance is not in these figures, because the extraction is C only. The same holds for the li left bare on the source strips, estimated at 0.3 ohm in M1's source and 0.1 ohm in M2's.
 
 ## What was not run
 

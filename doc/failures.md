@@ -61,4 +61,14 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 ## Untrimmed gain lost in the extracted core
 - Seen: on the extracted core, S21 before trim at tt is 11.88 dB against 13.43 dB for the schematic without wire loads, S11 is -8.18 dB against -12.27 dB, and ss_hot lands on code 15 with an NF of 3.92 dB against 3.79 dB at code 10 (signoff sim signoff/lna.toml sparam --corner tt and noise --corner ss_hot, with and without --schematic).
 - Cause: the drawn G1 carries 285 fF (67 fF of it to VSS and 33 fF to LS), D1 126 fF and S2 403 fF, far above the former estimates of 15 to 30 fF a net.
-- Fix: not done in this first cut. The trim still reaches 13 dB at every corner (s21_core 12.91 dB or more), but ss_hot has no code left above it. The input match and the gain must be re-centred on the extracted core.
+- Fix, in part: the input stage was redrawn with short metal1 on the drain strips, narrow gate bars, the top gate bar raised from the strip ends and a narrow D1 column away from the LS strap. D1 to LS fell from 69 to 31 fF and G1 to D1 from 15 to 11 fF (signoff extract signoff/lna_core.toml). S21 before trim at tt is now 12.28 dB, and ss_hot lands on code 14 with an NF of 3.90 dB. S11 did not move (next note), so the input match must still be re-centred on the extracted core.
+
+## S11 after the input-stage rework
+- Seen: the rework above left S11 at tt at -8.18 dB (signoff sim signoff/lna.toml sparam --corner tt), while the untrimmed S21 rose from 11.88 to 12.28 dB.
+- Cause: the match follows the capacitance from G1 to VSS, which fell only from 67 to 62 fF. About half of it is the bottom plate of Cin and most of the rest the two gate bars of M1. The deck of that run, rerun by hand with ngspice at code 4, gives -7.91 dB over 2.1 to 2.2 GHz as drawn and -10.32 dB with the G1-to-VSS capacitor taken out of the extracted netlist. A metal2 shield under Cin tied to RFIN would move the plate's load to RFIN, but the same deck with 33 fF taken from G1 and 47 fF added at RFIN gives -7.05 dB, because RFIN is even more sensitive.
+- Fix: none in the layout. The shield was not drawn. The match must take the drawn G1 load into account in the schematic.
+
+## Raised gate bar against the generator's gate pads
+- Seen: with the top gate bar of M1 and M2 raised 0.4 um from the strip ends, DRC flagged 378 'poly spacing < 0.21um (poly.2)' and 144 'Metal1 minimum area < 0.083um^2 (met1.6)' (signoff run signoff/lna_core.toml --only drc,lvs).
+- Cause: below 0.26 um of gate length the generator always draws its own staggered gate pads, whatever topc and botc say, each with a small metal1 square. The raised bar left a poly notch of 0.07 um above the pads and their metal1 squares on their own.
+- Fix: the bar is raised 0.6 um, so the notch is wider than 0.21 um, and the generator is called with viagate 0, so its pads carry no metal1. DRC and LVS pass.
