@@ -30,8 +30,8 @@ destroy
 
 * STAGE GAINS AT 2.15 GHZ
 ac lin 1 2.15e9 2.15e9
-let gate_over_emf = mag(v(xdut.xcore.xgain.g1))
-let stage1 = mag(v(xdut.d1)/v(xdut.xcore.xgain.g1))
+let gate_over_emf = mag(v(xdut.xcore.g1))
+let stage1 = mag(v(xdut.d1)/v(xdut.xcore.g1))
 let stage2 = mag(v(xdut.d2)/v(xdut.d1))
 let follower = mag(v(p2)/v(xdut.d2))
 let s21_db = db(2*v(p2))

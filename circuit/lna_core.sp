@@ -1,6 +1,6 @@
 .subckt lna_core RFIN LS D1 S2 D2 MIX RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
-Xgain RFIN LS D1 S2 D2 VB1 VB2 VDD VSS lna_gain
+Xgain RFIN LS D1 S2 D2 G1 G2 VB1 VB2 VDD VSS lna_gain
 Xfollower D2 MIX RFOUT VBF VDD VSS lna_follower
 Xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 VB2 VBF VDD VSS lna_bias
 
@@ -10,12 +10,14 @@ XCsnub VDD snub sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=10 m=10   ; 18 pF, dam
 XRsnub snub VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12      ; 8.4 ohm, near sqrt(L/C) of the supply bondwires
 
 * WIRE LOADS (ESTIMATES UNTIL DRAWN)
-Cw_rfin RFIN VSS 30f
-Cw_ls LS VSS 20f
-Cw_d1 D1 VSS 15f
+Cw_rfin RFIN VSS 64f                                                ; pad strap and Cin bottom plates (17 fF a 30 x 30 um unit)
+Cw_g1 G1 VSS 20f                                                    ; M1 gate straps and the route from Cin
+Cw_g2 G2 VSS 12f                                                    ; M2 gate straps and Cc top plate
+Cw_ls LS VSS 21f
+Cw_d1 D1 VSS 19f                                                    ; with the Cc bottom plate
 Cw_s2 S2 VSS 10f
 Cw_d2 D2 VSS 20f
 Cw_mix MIX VSS 25f
-Cw_rfout RFOUT VSS 20f
+Cw_rfout RFOUT VSS 54f                                              ; with the Cout bottom plates
 
 .ends lna_core

@@ -8,6 +8,7 @@ Z0 = 50.0
 F_TONE = 2.15e9
 MATCH_BAND = (2.1e9, 2.2e9)
 STABILITY_BAND = (0.1e9, 20e9)
+LOW_BAND = (10e6, 100e6)
 
 # Relative slack on frequency comparisons: wrdata prints 9 significant digits.
 F_RTOL = 1e-8

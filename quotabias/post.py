@@ -34,6 +34,10 @@ def _ghz(f: float) -> str:
     return f"{f / 1e9:.4g} GHz"
 
 
+def _mhz(f: float) -> str:
+    return f"{f / 1e6:.4g} MHz"
+
+
 def post_sparam(where: Path) -> list[str]:
     # Each bench imports what it needs: skrf alone takes seconds to load.
     from quotabias import sparam
@@ -47,20 +51,32 @@ def post_sparam(where: Path) -> list[str]:
     ]
 
 
-def post_stability(where: Path) -> list[str]:
-    from quotabias import sparam
-
-    names = [(where / f"stab_fwd_{c:02d}.txt", where / f"stab_rev_{c:02d}.txt") for c in range(N_CODES)]
-    missing = [p.name for pair in names for p in pair if not p.is_file()]
+def _code_pairs(where: Path, lead: str) -> list[tuple[Path, Path]]:
+    pairs = [(where / f"{lead}_fwd_{c:02d}.txt", where / f"{lead}_rev_{c:02d}.txt") for c in range(N_CODES)]
+    missing = [p.name for pair in pairs for p in pair if not p.is_file()]
     if missing:
         raise PostError(f"missing stability file(s): {', '.join(missing)}")
-    nets = [sparam.read_two_port(fwd, rev) for fwd, rev in names]
+    return pairs
+
+
+def post_stability(where: Path) -> list[str]:
+    """K and |Delta| from 0.1 to 20 GHz, then K and |S11| from 10 to 100 MHz, where the bias
+    loops cross over and the input is nearly open."""
+    from quotabias import sparam
+
+    nets = [sparam.read_two_port(fwd, rev) for fwd, rev in _code_pairs(where, "stab")]
+    low = [sparam.read_two_port(fwd, rev) for fwd, rev in _code_pairs(where, "stab_low")]
     wk, wd = sparam.stability_over_codes(nets)
+    lk, ls = sparam.input_over_codes(low)
     return [
         _figure("k_min", wk.value),
         _figure("delta_max", wd.value),
+        _figure("k_low_min", lk.value),
+        _figure("s11_low_max", ls.value),
         f"least K is at code {wk.code:02d} and {_ghz(wk.freq)}; "
         f"largest |Delta| is at code {wd.code:02d} and {_ghz(wd.freq)}",
+        f"below 0.1 GHz, least K is at code {lk.code:02d} and {_mhz(lk.freq)}; "
+        f"largest |S11| is at code {ls.code:02d} and {_mhz(ls.freq)}",
     ]
 
 

@@ -7,6 +7,7 @@ import skrf
 from quotabias.band import (
     F_RTOL,
     F_TONE,
+    LOW_BAND,
     MATCH_BAND,
     STABILITY_BAND,
     Z0,
@@ -134,3 +135,32 @@ def stability_over_codes(
         if worst_d is None or wd.value > worst_d.value:
             worst_d = Worst(wd.value, wd.freq, code)
     return worst_k, worst_d
+
+
+def s11_mag_max(net: skrf.Network, f_lo: float = LOW_BAND[0], f_hi: float = LOW_BAND[1]) -> Worst:
+    """Largest |S11| (linear) over the band; above 1 the input returns more than it takes."""
+    fb, s11 = band_values(net.f, net.s[:, 0, 0], f_lo, f_hi)
+    return pick_worst(fb, np.abs(s11), largest=True)
+
+
+def input_over_codes(
+    nets: Sequence[skrf.Network],
+    f_lo: float = LOW_BAND[0],
+    f_hi: float = LOW_BAND[1],
+) -> tuple[Worst, Worst]:
+    """Least K and largest |S11| over the band and over codes (code = index in nets).
+
+    On a tie the lowest code and frequency win.
+    """
+    if not nets:
+        raise MeasureError("no code to judge")
+    worst_k: Worst | None = None
+    worst_s: Worst | None = None
+    for code, net in enumerate(nets):
+        wk = k_min(net, f_lo, f_hi)
+        ws = s11_mag_max(net, f_lo, f_hi)
+        if worst_k is None or wk.value < worst_k.value:
+            worst_k = Worst(wk.value, wk.freq, code)
+        if worst_s is None or ws.value > worst_s.value:
+            worst_s = Worst(ws.value, ws.freq, code)
+    return worst_k, worst_s

@@ -33,6 +33,28 @@ def stability_s(code: int) -> np.ndarray:
 
 K_WORST = (1 + 0.75**2) / (2 * 0.75)
 
+LOW_GRID = np.array([10.0, 20.0, 30.0, 50.0, 100.0]) * 1e6
+S11_LOW_CODE, S11_LOW_AT = 13, 2  # 30 MHz
+K_LOW_CODE, K_LOW_AT = 6, 3  # 50 MHz
+
+
+def low_s(code: int) -> np.ndarray:
+    # S22 = 0, S21 = 3: K = (1 - |S11|^2 + g^2) / (2 g) with g = 3 |S12|. S11 = 0.5 and
+    # g = 0.03 give K = 12.5. The S11 code reaches 0.95 at 30 MHz (K = 1.64 there), and
+    # the K code has g = 0.3 at 50 MHz (K = 1.4).
+    s = np.zeros((LOW_GRID.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.5j
+    s[:, 1, 0] = 3.0
+    s[:, 0, 1] = 0.01
+    if code == S11_LOW_CODE:
+        s[S11_LOW_AT, 0, 0] = -0.95
+    if code == K_LOW_CODE:
+        s[K_LOW_AT, 0, 1] = 0.1
+    return s
+
+
+K_LOW = (1 - 0.25 + 0.09) / 0.6
+
 
 def populate(where):
     run_ngspice(CASES / "twoport.cir", where)
@@ -44,6 +66,7 @@ def populate(where):
     )
     for code in range(16):
         write_sweeps(where, f"stab_fwd_{code:02d}.txt", f"stab_rev_{code:02d}.txt", STAB_GRID, stability_s(code))
+        write_sweeps(where, f"stab_low_fwd_{code:02d}.txt", f"stab_low_rev_{code:02d}.txt", LOW_GRID, low_s(code))
     run_ngspice(CASES / "pad_noise_290k.cir", where)
     pins = -25.5 + 2.5 * np.arange(8)
     t, v_emf, v_out = cubic_step_transient(4.0, -58.0, pins, seed=7)
@@ -92,12 +115,30 @@ def test_post_stability(good_dir):
     assert done.returncode == 0, done.stderr
     no_stray_equals(done.stdout + done.stderr)
     got = figures(done.stdout)
-    assert set(got) == {"k_min", "delta_max"}
+    assert set(got) == {"k_min", "delta_max", "k_low_min", "s11_low_max"}
     assert got["k_min"] == pytest.approx(K_WORST, rel=1e-5)
     assert got["delta_max"] == pytest.approx(0.75, rel=1e-5)
+    assert got["k_low_min"] == pytest.approx(K_LOW, rel=1e-5)
+    assert got["s11_low_max"] == pytest.approx(0.95, rel=1e-6)
     sentence = [ln for ln in done.stdout.splitlines() if not FIGURE_LINE.match(ln)]
-    assert len(sentence) == 1
+    assert len(sentence) == 2
     assert sentence[0].count("code 09") == 2 and sentence[0].count("7 GHz") == 2
+    assert "code 06 and 50 MHz" in sentence[1] and "code 13 and 30 MHz" in sentence[1]
+
+
+def test_post_stability_low_band_is_its_own(bad_dir, monkeypatch, capsys):
+    # A gain of 1.2 at 30 MHz in the main sweeps' files must not reach the low-band figure,
+    # and a negative resistance in the low files must show as |S11| above 1.
+    for code in range(16):
+        s = low_s(code)
+        if code == 2:
+            s[1, 0, 0] = 1.02
+        write_sweeps(bad_dir, f"stab_low_fwd_{code:02d}.txt", f"stab_low_rev_{code:02d}.txt", LOW_GRID, s)
+    monkeypatch.setenv("SIGNOFF_DIR", str(bad_dir))
+    assert post.main(["stability"]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["s11_low_max"] == pytest.approx(1.02, rel=1e-6)
+    assert got["k_min"] == pytest.approx(K_WORST, rel=1e-5)
 
 
 def test_post_noise(good_dir):
@@ -168,6 +209,8 @@ FILES = [
     ("sparam", "untrimmed_fwd.txt"),
     ("stability", "stab_fwd_00.txt"),
     ("stability", "stab_rev_15.txt"),
+    ("stability", "stab_low_fwd_00.txt"),
+    ("stability", "stab_low_rev_15.txt"),
     ("noise", "noise.txt"),
     ("p1db", "p1db.txt"),
 ]
@@ -207,11 +250,12 @@ def test_swapped_header_names_change_the_answer(bad_dir, monkeypatch, capsys):
     assert "never falls 1 dB" in capsys.readouterr().err
 
 
-def test_missing_stability_code(bad_dir, monkeypatch, capsys):
-    (bad_dir / "stab_rev_07.txt").unlink()
+@pytest.mark.parametrize("name", ["stab_rev_07.txt", "stab_low_fwd_11.txt"])
+def test_missing_stability_code(name, bad_dir, monkeypatch, capsys):
+    (bad_dir / name).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(bad_dir))
     assert post.main(["stability"]) == 1
-    assert "stab_rev_07.txt" in capsys.readouterr().err
+    assert name in capsys.readouterr().err
 
 
 def test_unset_and_missing_signoff_dir(monkeypatch, tmp_path, capsys):

@@ -250,3 +250,52 @@ def test_read_ports_needs_frequency_scale(tmp_path):
     path = write_wrdata(tmp_path / "t.txt", "time", [0.0], [("v(p1)", [0.5j]), ("v(p2)", [0.1j])])
     with pytest.raises(MeasureError, match="scale is 'time'"):
         sparam.read_ports(path)
+
+
+LOW_GRID = np.array([10.0, 20.0, 30.0, 50.0, 100.0]) * 1e6
+
+
+@pytest.mark.parametrize("worst_at", [0, 4])
+def test_s11_mag_max_picks_worst_either_end(worst_at):
+    s11 = np.array([-0.9995, 0.7, 0.5j, 0.6, 0.98])
+    if worst_at == 4:
+        s11 = s11[::-1].copy()
+    net = flat(LOW_GRID, s11=s11, s22=0.2, s12=0.01, s21=0.01)
+    worst = sparam.s11_mag_max(net)
+    assert worst.freq == LOW_GRID[worst_at]
+    assert worst.value == pytest.approx(0.9995)
+
+
+def test_s11_mag_max_sees_a_negative_resistance():
+    # Z = -10 + 2000j ohm reflects more than it takes: |S11| > 1.
+    z = -10 + 2000j
+    s11 = (z - 50) / (z + 50)
+    net = flat(LOW_GRID, s11=np.full(LOW_GRID.size, s11), s22=0.0, s12=0.0, s21=0.0)
+    assert sparam.s11_mag_max(net).value == pytest.approx(abs(s11)) and abs(s11) > 1
+
+
+def test_s11_mag_max_needs_the_band():
+    net = flat(LOW_GRID[2:], s11=0.5, s22=0.0, s12=0.01, s21=0.01)
+    with pytest.raises(MeasureError, match="does not cover"):
+        sparam.s11_mag_max(net)
+
+
+@pytest.mark.parametrize("worst_code", [0, 15])
+def test_input_over_codes_picks_worst_either_end(worst_code):
+    # S22 = 0, S21 = 3: K = (1 - |S11|^2 + g^2) / (2 g) with g = 3 |S12|. Every code has
+    # S11 = 0.5 and S12 = 0.01 (K = 12.5), and at 20 MHz S11 of 0.9 + 0.005 code with g = 0.01
+    # (K of 2 or more). The K code has S12 = 0.1 at 50 MHz (K = 1.4).
+    k_code = 15 - worst_code
+    nets = []
+    for code in range(16):
+        s11 = np.full(LOW_GRID.size, 0.5)
+        s11[1] = 0.98 if code == worst_code else 0.9 + 0.005 * code
+        s12 = np.full(LOW_GRID.size, 0.01)
+        s12[1] = 0.01 / 3
+        if code == k_code:
+            s12[3] = 0.1
+        nets.append(flat(LOW_GRID, s11=s11, s22=0.0, s12=s12, s21=3.0))
+    wk, ws = sparam.input_over_codes(nets)
+    assert ws.code == worst_code and ws.freq == 20e6 and ws.value == pytest.approx(0.98)
+    assert wk.code == k_code and wk.freq == 50e6
+    assert wk.value == pytest.approx((1 - 0.25 + 0.09) / 0.6)
