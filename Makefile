@@ -30,11 +30,20 @@ runs: trim sweep crossings nf_known_answer
 	rm -f runs/p1db_codes.csv
 	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=0
 	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=15
+	rm -f runs/overload.csv
+	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv $(CORNERS) --at=fixed_code=15
+	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv tt --at=fixed_code=6
+	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv ss_hot --at=fixed_code=14
+	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv ss_cold ff_cold --at=fixed_code=1
 	$(PYTHON) -m quotabias.record open $(CONFIG) runs/open_pins.csv tt
 	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt
+	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt --at=code=6
+	{ echo "noise shares at tt, trimmed code 6, made by make runs (signoff sim runs/runs.toml oppoint --corner tt --at code=6)"; \
+	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt_code_6.0/post.log; } > runs/noise_shares_tt.txt
 	$(PYTHON) -m quotabias.record settle $(RUNS) runs/settle.csv tt
-	{ echo "noise shares at tt, typical code, made by make runs (signoff sim runs/runs.toml oppoint --corner tt)"; \
-	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt/post.log; } > runs/noise_shares_tt.txt
+	rm -f runs/gain_corners.csv
+	$(PYTHON) -m quotabias.record oppoint runs/gain_corners.toml runs/gain_corners.csv tt_cold tt_hot \
+	  tt_res_high_cap_high tt_res_high_cap_low tt_res_low_cap_high tt_res_low_cap_low ss_typical ff_typical tt_low_supply
 
 # CROSSINGS OF THE CORNER RANGES
 crossings: $(STAMP)

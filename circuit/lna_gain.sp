@@ -2,18 +2,18 @@
 
 * STAGE 1
 XCin G1 RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=2 m=2      ; 3.6 pF dc block, bottom plate on the low-impedance pad side
-XCex G1 LS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1          ; 32 fF centres the input on 2.15 GHz with Lg of 8 nH
+XCex G1 LS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 m=1          ; 72 fF, less input Q keeps K above 1 at code 15 and ff cold
 XM1 D1 G1 LS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 mult=64 m=64 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 64 x 5 um for noise match at 1.5 mA
 XRb1a VB1 bias_feed1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.9   ; 21 kohm, half of the gate feed
 XRb1b bias_feed1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.9   ; 21 kohm, damps G1 below 0.1 GHz with XCfeed1
 XCfeed1 bias_feed1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 ; 1.8 pF, shorts the feed midpoint near the bias loop crossover
-XR1 D1 S2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.5 m=1            ; 159 ohm, stage 1 takes most of the gain
+XR1 D1 S2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.7 m=1            ; 171 ohm, stage 1 takes most of the gain
 
 * STAGE 2
-XCc G2 D1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1         ; 0.29 pF, divides with Cgs2 so M2 sees less swing
+XCc G2 D1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1 m=1         ; 0.24 pF, divides with Cgs2 so M2 sees less swing
 XRb2 VB2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=42              ; 43 kohm bias feed
 XM2 D2 G2 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 mult=32 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 32 x 5 um, moderate inversion keeps VB2 low
 XCb S2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4         ; 7.2 pF source bypass
-XR2 D2 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.1               ; 135 ohm, sets the tt gain near code 4
+XR2 D2 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.1               ; 135 ohm, sets the tt gain near code 6
 
 .ends lna_gain

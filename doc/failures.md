@@ -40,10 +40,52 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 ## Gate resistance of M1
 - Seen: 9 ohm in series with M1's gate raised NF at ss_hot from 3.77 to 4.14 dB and moved the trim from code 11 to 13 (noise testbench on a copy of lna_gain.sp, signoff sim).
 - Cause: the kit's model has no gate resistance and a C-only extraction adds none, so the rows cannot see it.
-- Fix: not made yet. The layout must contact M1's fingers at both ends, and the extracted benches must add the drawn gate, RFIN and LS wiring resistance. It is on signoff/pending.
+- Fix: M1's fingers are contacted at both ends (3.3 ohm), and circuit/lna.sp holds the gate, RFIN and LS resistance of the planned drawing as noisy resistors (doc/design.md, Input loop resistance).
+
+## NF of 4.2 dB at tt with the input loop resistance and the new loads
+- Seen: with Cin's bottom plate on RFIN, 64 fF at RFIN, 20 fF at G1, and 3.35, 1.5 and 1.4 ohm of gate, RFIN and LS resistance, NF at tt and code 4 was 3.94 to 4.19 dB over the band, against 3.40 to 3.67 dB without the resistors (signoff sim of a parameterised copy of the blocks, tt).
+- Cause: the real part of the input loop at the core's RFIN is only about 38 ohm, so each ohm in series cost about 0.09 dB, twice the first estimate. The 34 fF moved to RFIN and the 20 fF at G1 cost another 0.2 dB.
+- Fix: wiring planned at 0.5 ohm (RFIN) and 0.4 ohm (LS), Cex from 200 to 72 fF, R1 171 ohm, R2 135 ohm and Cc 0.24 pF. NF at ss_hot is 3.48 dB.
+
+## Narrow fingers for M1
+- Seen: M1 as 128 fingers of 2.5 um (gate resistance 1.1 ohm) cut the stack current at tt and code 4 from 1.41 to 1.20 mA, and NF rose to 4.65 dB at 2.15 GHz (signoff sim of a parameterised copy, tt).
+- Cause: M1's replica in lna_bias has 5 um fingers, and the narrow-width effect breaks the 1:32 ratio.
+- Fix: M1 stays at 64 fingers of 5 um, with 3.3 ohm of gate resistance.
+
+## Spirals resonating below the band
+- Seen: with the coil's self-capacitance at 20.7 fF a nH, Ld of 14 nH (290 fF) and Lo of 22 nH (455 fF) gave S21 of -10.7 dB at tt and code 4 (signoff sim of a parameterised copy, tt).
+- Cause: the spirals self-resonate at 2.5 and 1.6 GHz.
+- Fix: Ld 10.35 nH and Lo 11.5 nH, retuned on 2.15 GHz with their capacitance counted.
+
+## P1dB below -24 dBm with more stage-1 gain
+- Seen: R1 of 183 ohm with R2 of 129 ohm gave -24.13 dBm at ss_cold, and R1 of 195 ohm with R2 of 123 ohm gave -24.48 dBm (`signoff sim signoff/lna.toml noise p1db --corner tt,ss_hot,ss_cold,ff_cold` on copies of lna_gain.sp).
+- Cause: the trimmed cold parts run at code 1, and the stack compresses once M1's or M2's signal current nears it.
+- Fix: R1 171 ohm and R2 135 ohm, with -23.69 dBm at ss_cold and 3.48 dB at ss_hot (doc/design.md, Noise against P1dB).
+
+## K below 1 at the ff_cold_high crossing
+- Seen: with Cex 32 fF, R1 159 ohm and Cc 0.29 pF, k_min was 0.883 at code 15 and 1.59 GHz at ff at -40 C with res and cap high (`python3 -m quotabias.record stability runs/crossings.toml runs/crossings.csv ff_hot_low ss_cold_low ff_cold_high`). The four locked corners read 1.047 or more.
+- Cause: S21 reaches 21 dB at that crossing and code 15, and the die VSS bondwire makes S12 -23 dB near 1.6 GHz. With 0.25 nH in place of 0.5 nH, K was 1.98.
+- Fix: Cex 72 fF and Cc 0.24 pF lower the input Q and the gain at the top codes, and R1 of 171 ohm keeps the NF. k_min there is now 1.064.
+
+## |S11| above 1 near 35 MHz
+- Seen: |S11| of 1.0001 at ss_cold code 15 and ff_cold codes 11 and 15 in the first cut. Doubling Rb1 to 86 kohm raised it to 1.0005, and 0.8 pF from the midpoint of Rb2 to VSS to 1.0004 (signoff sim of a parameterised copy at ss_cold and ff_cold, codes 0, 11 and 15).
+- Cause: a negative real part at the input near the bias loop crossover, which Rb1 damps rather than feeds.
+- Fix: Rb1 in two 21 kohm halves with 1.8 pF from the midpoint to VSS. s11_low_max is at most 0.9986 (stability testbench, four corners).
+
+## Clamps against input overload
+- Seen: the absolute maximum input power at ff_cold and code 0 stayed at -2 dBm with each of three clamp sets on an earlier cut (signoff sim of the overload testbench on parameterised copies, ff_cold, fixed_code=0): diode-connected 5 um lvt devices both ways across Lo, the same with a 2 um device from LS to G1, and the same with a pair across Ld.
+- Cause: small clamps do not hold nodes that the tanks drive with milliamperes, and larger ones would load the tanks and the gate.
+- Fix: none. The figures are in doc/design.md, Overload.
+
+## Fixed-code P1dB at code 0
+- Seen: `python3 -m quotabias.record p1db_fixed runs/runs.toml runs/p1db_codes.csv tt --at=fixed_code=0` failed with "gain never falls 1 dB below 9.237 dB".
+- Cause: at 9 dB of gain, code 0 compresses above the -19 dBm top step of the p1db testbench.
+- Fix: p1db_fixed steps from -34 to -13 dBm, 6 dB above the p1db testbench.
 
 ## Tool behaviour met on the way
 - sky130_fd_pr__res_high_po_5p73 with m=9 simulated as one resistor (129 ohm instead of 14.4 ohm), because the width wrapper nests a second subcircuit and the multiplier does not reach it. We use sky130_fd_pr__res_high_po with w and l, which takes m.
 - The temp instance parameter of an ngspice resistor acted as an offset (temp=16.85 gave 317 K). @r[temp] reads zero before the first analysis. The port resistor is therefore set to 290 K through dtemp after an operating point (benches/source_290k.ctl).
 - A vector that a let makes while an analysis plot is current is lost with that plot's destroy. The trim search and the open and vss testbenches make their vectors in the const plot first.
 - In wrdata, stab_fwd_$code.txt is read as the variable code.txt. The stability testbench writes stab_fwd_{$code}.txt.
+- Each meas in a control loop prints a "name = value" line, which signoff judges as a figure. The overload testbench takes its maxima from masked vectors with vecmax instead.
+- In the same testbench, a let with the conditional operator (a > b ? a : b) over vecmax results gave wrong maxima, so the comparisons are if blocks.
