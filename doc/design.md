@@ -138,8 +138,8 @@ The output noise shares at 2.15 GHz, tt, code 6, from runs/noise_shares_tt.txt:
 | R2 | 3.4 % | 0.07 |
 | Lg loss | 2.7 % | 0.06 |
 | Rgate | 2.4 % | 0.05 |
-| M4 | 1.5 % | 0.03 |
 | Rg | 1.7 % | 0.04 |
+| M4 | 1.5 % | 0.03 |
 | Rb1b | 0.6 % | 0.01 |
 
 F is 1 / 0.490 = 2.04, or 3.10 dB at 2.15 GHz, and the band's largest is 3.18 dB (noise testbench, tt). Stage 2 and the follower (M2, R2, M3, M4, Rg) make 27 % of the output noise.
