@@ -1,6 +1,6 @@
 .subckt lna_core RFIN LS D1 S2 D2 MIX RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
-Xgain RFIN LS D1 S2 D2 VB1 VB2 VDD VSS lna_gain
+Xgain RFIN LS D1 S2 D2 G1 G2 VB1 VB2 VDD VSS lna_gain
 Xfollower D2 MIX RFOUT VBF VDD VSS lna_follower
 Xbias IREF TRIM0 TRIM1 TRIM2 TRIM3 VB1 VB2 VBF VDD VSS lna_bias
 
