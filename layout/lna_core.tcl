@@ -1,51 +1,82 @@
 # SIZES
 # Transistors: name generator w l fingers. A row splits or repeats these, so a size change is one edit here.
+# XMclamp (w 10) is drawn as two fingers of 5 um so that it fits the cascode row.
 set sizes {
     M1      nfet_01v8_lvt   5     0.15  64
-    M1r     nfet_01v8_lvt   5     0.15  2
+    M1r     nfet_01v8_lvt   5     0.15  8
     M2      nfet_01v8_lvt   5     0.15  32
     M3      nfet_01v8_lvt   5     0.15  16
     M4      nfet_01v8       2     0.5   25
     M4r     nfet_01v8       2     0.5   1
     unit    nfet_01v8       2     1     1
-    fixed   nfet_01v8       2.115 1     1
     cascode nfet_01v8_lvt   5     0.5   1
     switch  nfet_01v8       1     0.15  1
-    M2ra    nfet_01v8_lvt   5     0.15  1
+    M2ra    nfet_01v8_lvt   5     0.15  4
     M2rb    nfet_01v8_lvt   5     0.15  1
+    clamp   nfet_01v8       5     0.5   2
     Mpd     pfet_01v8       5     1     48
-    Mpo     pfet_01v8       5     1     48
-    Mpco    pfet_01v8       5     1     12
+    Mpo     pfet_01v8       5     1     96
+    Mpco    pfet_01v8       5     1     20
+    Mpld    pfet_01v8       5     1     4
     Mpfd    pfet_01v8       5     1     2
     Mpfo    pfet_01v8       5     1     24
+    Mta     pfet_01v8       2     4     4
+    Mtf     pfet_01v8       2     1     128
 }
-# DAC and mirror units: drain net and count of unit devices (fixed leg drawn with the fixed size)
-set units {
-    reference_tap 12  fixed_tap 6  bit0_tap 1  bit1_tap 2  bit2_tap 4  bit3_tap 8  follower_tap 2
-}
-# Cascodes on IREF: name fingers drain source
+# Unit arrays: drain net and count of units, one array on mirror_gate and one on dac_gate
+set mirror_units {reference_tap 12 track_gate 1 follower_tap 2}
+set dac_units {dac_tap 3 fixed_tap 11 bit0_tap 1 bit1_tap 2 bit2_tap 4 bit3_tap 8 level_tap 2}
+# Cascode row: name kind fingers gate drain source
 set cascodes {
-    Mrefc 12 mirror_gate reference_tap
-    Mfixc 6  dac_sum     fixed_tap
-    Mb0c  1  bit0_drain  bit0_tap
-    Mb1c  2  bit1_drain  bit1_tap
-    Mb2c  4  bit2_drain  bit2_tap
-    Mb3c  8  bit3_drain  bit3_tap
-    Mflc  2  follower_gate follower_tap
+    Mrefc  cascode 12 IREF   mirror_gate   reference_tap
+    Mflc   cascode 2  IREF   follower_gate follower_tap
+    Mdacc  cascode 3  dac_in dac_gate      dac_tap
+    Mfixc  cascode 11 dac_in dac_sum       fixed_tap
+    Mb0c   cascode 1  dac_in bit0_drain    bit0_tap
+    Mb1c   cascode 2  dac_in bit1_drain    bit1_tap
+    Mb2c   cascode 4  dac_in bit2_drain    bit2_tap
+    Mb3c   cascode 8  dac_in bit3_drain    bit3_tap
+    Mlevc  cascode 2  dac_in level_gate    level_tap
+    M2ra   M2ra    4  VB2    VB1           replica_drain
+    M2rb   M2rb    1  VB2    VB2           level_shift
+    Mclamp clamp   2  VB1    VB1           VB2
 }
 # DAC switches: fingers of one bit
 set switches {0 1 1 2 2 4 3 8}
-# Resistors: name generator w l segments
+# PMOS kinds: gate and drain, with the source on the ring
+set pnets {
+    Mpd  dac_sum       dac_sum
+    Mpo  dac_sum       VB1
+    Mpco level_gate    VB2
+    Mpld level_gate    level_gate
+    Mpfd follower_gate follower_gate
+    Mpfo follower_gate VBF
+    Mta  track_gate    track_gate
+    Mtf  track_gate    dac_in
+}
+# PMOS rows bottom to top: ring net, then kind and fingers of each device between the end dummies.
+# The sum mirror is cross-coupled over two rows. Mtf has its own wells, tied to track_source.
+set prows {
+    VDD          {Mpd 24 Mpo 48}
+    VDD          {Mpo 48 Mpd 24}
+    VDD          {Mpco 10 Mpfo 12 Mpld 2 Mpfd 2 Mpld 2 Mpfo 12 Mpco 10}
+    VDD          {Mta 4}
+    track_source {Mtf 64}
+    track_source {Mtf 64}
+}
+# Resistors: name generator w l segments (the segments of Rpull in series)
 set resistors {
-    R1     res_high_po_5p73 5.73 1    1
-    R2     res_high_po_5p73 5.73 1.2  1
-    Rg     res_high_po_5p73 5.73 0.51 3
-    Rb1    res_high_po_0p35 0.35 42   1
-    Rb2    res_high_po_0p35 0.35 42   1
-    Rref   res_high_po_0p35 0.35 1    1
-    Rlevel res_high_po_0p35 0.35 9    1
-    Rpull  res_high_po_0p35 0.35 50   10
-    Rsnub  res_high_po_5p73 5.73 0.51 6
+    R1     res_high_po_5p73 5.73 1     1
+    R2     res_high_po_5p73 5.73 1.2   1
+    Rg     res_high_po_5p73 5.73 0.51  3
+    Rb1    res_high_po_0p35 0.35 42    1
+    Rb2    res_high_po_0p35 0.35 42    1
+    Rref   res_high_po_0p35 0.35 1     1
+    Rdac   res_high_po_0p35 0.35 6     1
+    Rlevel res_high_po_0p35 0.35 9     1
+    Rtrack res_high_po_1p41 1    61    1
+    Rpull  res_high_po_0p35 0.35 25    20
+    Rsnub  res_high_po_5p73 5.73 0.51  6
 }
 # MIM arrays: name w l columns rows units
 set capacitors {
@@ -64,6 +95,7 @@ set capacitors {
 foreach {name gen w l nf} $sizes { set size($name) [list $gen $w $l $nf] }
 foreach {name gen w l nx} $resistors { set rsize($name) [list $gen $w $l $nx] }
 foreach {name w l cols rows n} $capacitors { set csize($name) [list $w $l $cols $rows $n] }
+foreach {kind gate drain} $pnets { dict set pnet $kind [list $gate $drain] }
 
 drc off
 snap internal
@@ -253,16 +285,18 @@ proc rowring {names type {margin 1.3}} {
     return $box
 }
 
-# Place a row of devices left to right with the given gap between diffusions
-proc row {specs x y gap} {
+# Place a row of devices left to right with the given gaps between diffusions (the last one repeats)
+proc row {specs x y gaps} {
     set names {}
+    set i 0
     foreach spec $specs {
         lassign $spec name kind nf
         if {$nf eq {}} { set nf [lindex $::size($kind) 3] }
         set half [lindex [pitch $kind $nf] 1]
         fet $name $kind [expr {$x + $half}] $y $nf
-        set x [expr {$x + 2 * $half + $gap}]
+        set x [expr {$x + 2 * $half + [lindex $gaps [expr {min($i, [llength $gaps] - 1)}]]}]
         lappend names $name
+        incr i
     }
     return $names
 }
@@ -375,7 +409,9 @@ proc csize_of {name} { set ::csize($name) }
 proc res {name kind x y {turn 0}} {
     global R rsize
     lassign $rsize($kind) gen w l nx
-    place [generated $gen l $l nx $nx] $name $x $y [expr {$turn ? 90 : 0}]
+    # The kit has no generator for 1 um, so the 1.41 um one draws it with its minimum width lowered
+    set width [expr {$gen eq "res_high_po_1p41" ? [list w $w wmin $w] : {}}]
+    place [generated $gen l $l nx $nx {*}$width] $name $x $y [expr {$turn ? 90 : 0}]
     set pitch [expr {$w + ($w > 1 ? 0.32 : 0.48)}]
     dict set R $name [dict create x $x y $y w $w l $l nx $nx turn $turn pitch $pitch]
 }
@@ -493,26 +529,45 @@ proc biasfet {name gatech gate drainch drain sourcech source ringy} {
 set yc 88.0
 
 # INPUT STAGE ROW
-# Dummy, M1 half, replica, M1 half, dummy in one ring, so the replica sits at M1's centroid
+# Dummy, M1 half, replica, M1 half, dummy in one ring, so the replica sits at M1's centroid. Gaps
+# of 0.6 um keep the gate bars as short as they were with a replica of two fingers. The last gap
+# stays at 1.6 um, so that the VSS riser at the ring's corner keeps clear of Rb1's VB1 head.
 set m1half [expr {[lindex $size(M1) 3] / 2}]
-set m1row [row [list {DL M1r} [list M1a M1 $m1half] {M1r M1r} [list M1b M1 [expr {[lindex $size(M1) 3] - $m1half}]] {DR M1r}] 43.61 $yc 1.6]
+set m1row [row [list {DL M1r 2} [list M1a M1 $m1half] {M1r M1r} [list M1b M1 [expr {[lindex $size(M1) 3] - $m1half}]] {DR M1r 2}] 43.61 $yc {0.6 0.6 0.6 1.6}]
 set m1ring [rfrow $m1row {M1a M1b}]
 lassign $m1ring r1x0 r1y0 r1x1 r1y1
 enddummies $m1row $m1ring
 
-# D1 and LS buses join the two halves over the replica, and D1 runs on to its column
+# D1 and LS buses on metal3 over each half, and D1 on to its column. The halves' drains join on
+# metal4 over the replica, and their sources through the LS strap, to keep both nets off the replica.
 set d1x [expr {$r1x1 + 2.8}]
 lassign [band M1a drain] d0 d1
-busjoin M1a M1b drain [expr {$d1x + 2}]
-busjoin M1a M1b source
+busjoin M1a M1a drain
+busjoin M1b M1b drain [expr {$d1x + 2}]
+busjoin M1a M1a source
+busjoin M1b M1b source
+set jx0 [strip M1a [expr {[get M1a nf] - 3}]]
+set jx1 [strip M1b 3]
+via 3 $jx0 [expr {$d0 + 0.1}] [strip M1a [expr {[get M1a nf] - 1}]] [expr {$d1 - 0.1}]
+via 3 [strip M1b 1] [expr {$d0 + 0.1}] $jx1 [expr {$d1 - 0.1}]
+rect metal4 $jx0 $d0 $jx1 $d1
 
-# Replica: drains and gate go up to the tier-1 tracks, source down to the ring
-lassign [gatebar M1r 1 1.0] rb0 rb1
+# Replica: the drains (even strips) join on metal2 between the buses and go up to the tier-1
+# tracks in one drop, the gate in one more. The sources (odd strips) drop to the ring.
+lassign [gatebar M1r 1] rb0 rb1
 gatebar M1r -1
-set rgx [expr {[strip M1r 2] + 0.7}]
-via 1 [expr {$rgx - 0.15}] [expr {$rb0 + 0.12}] [expr {$rgx + 0.15}] [expr {$rb1 - 0.12}]
-foreach k {0 1 2} { sdvia M1r $k -1.0 1.0 }
-toring M1r 1 $r1y0 -1.0
+set nr [get M1r nf]
+for {set k 0} {$k <= $nr} {incr k} {
+    if {$k % 2} {
+        sdvia M1r $k -1.0 -0.2
+        toring M1r $k $r1y0 -1.0
+    } else {
+        sdvia M1r $k 0.3 1.0
+    }
+}
+rect metal2 [expr {[strip M1r 0] - 0.13}] [expr {$yc + 0.24}] [expr {[strip M1r $nr] + 0.13}] [expr {$yc + 1.06}]
+set rgx [strip M1r [expr {$nr / 2 + 1}]]
+via 1 [expr {$rgx - 0.13}] [expr {$rb0 + 0.12}] [expr {$rgx + 0.13}] [expr {$rb1 - 0.12}] 0 0.06
 
 # INPUT CAPACITORS
 # RFIN to Cin on the spine, and Cin's bottom plate to the gate C on a short metal3 strap
@@ -638,7 +693,7 @@ rect metal4 [expr {[strip M3 1] - 0.2}] [expr {$yc - 2.3}] $c1 [lindex [band M3 
 rect metal4 $r3x1 [expr {$yc - 2.3}] $c1 [expr {$yc + 1.0}]
 label_port MIX metal4 [expr {$r4x1 + 1}] [expr {$yc - 2.3}] [expr {$r4x1 + 3}] [expr {$yc + 1.0}]
 lassign [cap Cout plate] p0 p1 p2 p3
-set fx 150.0
+set fx 160.0
 lassign $csize(Cdec) w l cols rows n
 set width [expr {max($p2 + 6, $fx + ($cols - 1) * ($w + 2.9) + $w / 2.0 + 5.5)}]
 label_port RFOUT metal3 $p2 [expr {$yc - 14}] $width [expr {$yc - 10}]
@@ -671,179 +726,241 @@ rect metal3 $p2 [expr {$p3 - 6}] [expr {$r4x1 + 3}] [expr {$p3 - 2}]
 rect metal3 [expr {$r4x1 + 1}] [expr {$p3 - 6}] [expr {$r4x1 + 3}] [expr {$vss0 + 2}]
 
 # ==== BIAS BLOCK ====
-set bx 32.0
+# Risers on the left join the tracks of a net in every channel that holds it
+set taps {reference_tap follower_tap dac_tap fixed_tap bit0_tap bit1_tap bit2_tap bit3_tap level_tap}
+set drains {bit0_drain bit1_drain bit2_drain bit3_drain}
+set rx 4.0
+foreach net [concat IREF mirror_gate dac_in dac_gate dac_sum follower_gate level_gate VB1 VB2 VBF \
+        replica_drain level_shift track_gate $taps $drains] {
+    set riserx($net) $rx
+    set rx [expr {$rx + 1.0}]
+}
+set bx [expr {$rx + 2.0}]
 set by [expr {$yc + 43}]
 
 # Routing channel C0 between the rails and the bias block, for nets that leave the block
-set y [channel C0 [expr {$vdd0 + 2.9}] {VB1 replica_drain VB2 VBF}]
+channel C0 [expr {$vdd0 + 2.9}] {VB1 replica_drain VB2 VBF}
 
-# UNIT ROW
-# Common centroid on one line: pairs of each net mirrored about the centre, odd units at the centre
-set left {}; set centre {}
-set pending $units
-set more 1
-while {$more} {
-    set more 0
-    set next {}
-    foreach {net count} $pending {
-        if {$count >= 2} { lappend left $net; incr count -2; set more 1 }
-        lappend next $net $count
+# UNIT ARRAYS
+# Common centroid on one line: pairs of each net mirrored about the centre, and the odd units at
+# the centre with the smallest leg in the middle
+proc centroid {units} {
+    set left {}
+    set pending $units
+    set more 1
+    while {$more} {
+        set more 0
+        set next {}
+        foreach {net count} $pending {
+            if {$count >= 2} { lappend left $net; incr count -2; set more 1 }
+            lappend next $net $count
+        }
+        set pending $next
     }
-    set pending $next
+    set centre {}
+    set side 0
+    foreach {net count} [lsort -integer -stride 2 -index 1 $units] {
+        if {$count % 2 == 0} { continue }
+        if {$side} { lappend centre $net } else { set centre [linsert $centre 0 $net] }
+        set side [expr {!$side}]
+    }
+    return [concat $left $centre [lreverse $left]]
 }
-foreach {net count} $pending { for {set i 0} {$i < $count} {incr i} { lappend centre $net } }
-set order [concat $left $centre [lreverse $left]]
-set uw [lindex $size(fixed) 1]
-set uy [expr {$by + $uw / 2.0 + 1.71}]
-set specs {{UL unit}}
-set i 0
-foreach net $order {
-    lappend specs [list U$i [expr {$net eq "fixed_tap" ? "fixed" : "unit"}]]
-    incr i
+
+# One array with a dummy at each end and one gate bar over the active units, its via at the centre
+# gap. Drains go up to the channel above, sources down to the ring. Returns the ring and the channel top.
+proc unitarray {prefix units gate y channel} {
+    set order [centroid $units]
+    set n [llength $order]
+    set uw [lindex $::size(unit) 1]
+    set uy [expr {$y + $uw / 2.0 + 1.71}]
+    set specs [list [list ${prefix}L unit]]
+    for {set i 0} {$i < $n} {incr i} { lappend specs [list $prefix$i unit] }
+    lappend specs [list ${prefix}R unit]
+    set names [row $specs $::bx $uy 0.9]
+    set ring [rowring $names p]
+    set nets {}
+    foreach {net count} $units { lappend nets $net }
+    set top [channel $channel [expr {[lindex $ring 3] + 0.2}] [concat $gate $nets]]
+    enddummies $names $ring
+    set gy0 [expr {$uy + $uw / 2.0 + 0.16}]
+    set gy1 [expr {$gy0 + 0.5}]
+    rect metal1 [expr {[strip ${prefix}0 0] - 0.1}] $gy0 [expr {[strip $prefix[expr {$n - 1}] 1] + 0.1}] $gy1
+    set mid [expr {$n / 2}]
+    set gx [expr {([strip $prefix[expr {$mid - 1}] 1] + [strip $prefix$mid 0]) / 2.0}]
+    via 1 [expr {$gx - 0.15}] [expr {$gy0 + 0.1}] [expr {$gx + 0.15}] [expr {$gy1 - 0.1}]
+    drop $gx $gy0 $channel $gate
+    set i 0
+    foreach net $order {
+        sdvia $prefix$i 0 -0.7 0.7
+        drop [strip $prefix$i 0] [expr {$uy + 0.7}] $channel $net
+        sdvia $prefix$i 1 -0.7 0.7
+        toring $prefix$i 1 [lindex $ring 1] -0.7
+        incr i
+    }
+    return [list $ring $top]
 }
-lappend specs {UR unit}
-set urow [row $specs $bx $uy 0.9]
-set uring [rowring $urow p]
-set taps {reference_tap fixed_tap bit0_tap bit1_tap bit2_tap bit3_tap follower_tap}
-set c1y [channel C1 [expr {[lindex $uring 3] + 0.2}] [concat mirror_gate $taps]]
-set c1y [channel C1b $c1y [concat $taps replica_drain level_shift]]
-enddummies $urow $uring
-# One gate bar over the active units, one via at the centre gap
-set ga [expr {[strip U0 0] - 0.1}]
-set last U[expr {[llength $order] - 1}]
-set gb [expr {[strip $last 1] + 0.1}]
-set gy0 [expr {$uy + $uw / 2.0 + 0.16}]
-set gy1 [expr {$uy + $uw / 2.0 + 0.16 + 0.5}]
-rect metal1 $ga $gy0 $gb $gy1
-set mid [expr {[llength $order] / 2}]
-set gx [expr {([strip U[expr {$mid - 1}] 1] + [strip U$mid 0]) / 2.0}]
-via 1 [expr {$gx - 0.15}] [expr {$gy0 + 0.1}] [expr {$gx + 0.15}] [expr {$gy1 - 0.1}]
-drop $gx $gy0 C1 mirror_gate
-set i 0
-foreach net $order {
-    set name U$i
-    sdvia $name 0 -0.7 0.7
-    drop [strip $name 0] [expr {$uy + 0.7}] C1 $net
-    sdvia $name 1 -0.7 0.7
-    toring $name 1 [lindex $uring 1] -0.7
-    incr i
-}
+
+lassign [unitarray N $mirror_units mirror_gate $by C1m] mring y
+lassign [unitarray U $dac_units dac_gate [expr {$y + 0.6}] C1] uring y
+set y [channel C1b $y [concat $taps replica_drain level_shift VB2]]
 
 # CASCODE ROW
 set cw [lindex $size(cascode) 1]
-set cy [expr {$c1y + 0.6 + $cw / 2.0 + 1.71}]
+set cy [expr {$y + 0.6 + $cw / 2.0 + 1.71}]
 set specs {}
-foreach {name nf drain source} $cascodes { lappend specs [list $name cascode $nf] }
-lappend specs {M2ra M2ra} {M2rb M2rb}
+foreach {name kind nf gate drain source} $cascodes { lappend specs [list $name $kind $nf] }
 set crow [row $specs $bx $cy 1.9]
 set cring [rowring $crow p]
-set drains {bit0_drain bit1_drain bit2_drain bit3_drain}
-set c2y [channel C2 [expr {[lindex $cring 3] + 0.2}] [concat IREF mirror_gate dac_sum $drains follower_gate VB1 VB2]]
-set c2y [channel C2b $c2y $drains]
-foreach {name nf drain source} $cascodes {
-    biasfet $name C2 IREF C2 $drain C1b $source 0
+set y [channel C2 [expr {[lindex $cring 3] + 0.2}] \
+    [concat IREF dac_in mirror_gate dac_gate dac_sum $drains follower_gate level_gate VB1 VB2]]
+set y [channel C2b $y $drains]
+foreach {name kind nf gate drain source} $cascodes {
+    biasfet $name C2 $gate C2 $drain C1b $source 0
 }
-biasfet M2ra C2 VB2 C2 VB1 C1b replica_drain 0
-biasfet M2rb C2 VB2 C2 VB2 C1b level_shift 0
 
 # SWITCH ROW
 set sw [lindex $size(switch) 1]
-set sy [expr {$c2y + 0.6 + $sw / 2.0 + 1.71}]
+set sy [expr {$y + 0.6 + $sw / 2.0 + 1.71}]
 set specs {}
 foreach {bit nf} $switches { lappend specs [list S$bit switch $nf] }
 set srow [row $specs $bx $sy 1.9]
 set sring [rowring $srow p]
-set c3y [channel C3 [expr {[lindex $sring 3] + 0.2}] {TRIM0 TRIM1 TRIM2 TRIM3 dac_sum}]
+set y [channel C3 [expr {[lindex $sring 3] + 0.2}] {TRIM0 TRIM1 TRIM2 TRIM3 dac_sum}]
 foreach {bit nf} $switches {
     biasfet S$bit C3 TRIM$bit C3 dac_sum C2b bit${bit}_drain 0
 }
 
 # PMOS ROWS
-# The DAC sum mirror is split in four and cross-coupled over two rows. Every row has a 2-finger
-# dummy at each end.
-set pw [lindex $size(Mpd) 1]
-set top $c3y
-set prows {}
-foreach rowname {P1 P2 P3} channel {C4 C5 C6} {
-    set py [expr {$top + 0.9 + $pw / 2.0 + 1.71}]
-    set half [expr {[lindex $size(Mpd) 3] / 2}]
-    set ohalf [expr {[lindex $size(Mpo) 3] / 2}]
-    set fhalf [expr {[lindex $size(Mpfo) 3] / 2}]
-    switch $rowname {
-        P1 { set specs [list [list ${rowname}d Mpd $half] [list ${rowname}o Mpo $ohalf]] }
-        P2 { set specs [list [list ${rowname}o Mpo $ohalf] [list ${rowname}d Mpd $half]] }
-        P3 { set specs [list [list P3fa Mpfo $fhalf] {P3c Mpco} {P3f Mpfd} [list P3fb Mpfo [expr {[lindex $size(Mpfo) 3] - $fhalf}]]] }
+# A 2-finger dummy of the row's first kind at each end. Gates and drains land in the channel above
+# the row, sources on its ring.
+set used {}
+set pboxes {}
+set i 0
+foreach {well devices} $prows {
+    set pw 0
+    foreach {kind nf} $devices { set pw [expr {max($pw, [lindex $size($kind) 1])}] }
+    set py [expr {$y + 0.9 + $pw / 2.0 + 1.71}]
+    set specs [list [list P${i}L [lindex $devices 0] 2]]
+    set nets {}
+    set j 0
+    foreach {kind nf} $devices {
+        lappend specs [list P${i}_$j $kind $nf]
+        set pkind(P${i}_$j) $kind
+        dict incr used $kind $nf
+        lappend nets {*}[dict get $pnet $kind]
+        incr j
     }
-    set names [row [concat [list [list ${rowname}L Mpd 2]] $specs [list [list ${rowname}R Mpd 2]]] $bx $py 1.9]
+    lappend specs [list P${i}R [lindex $devices 0] 2]
+    set names [row $specs $bx $py 1.9]
     set box [rowring $names n]
     enddummies $names $box
-    lappend prows $box
-    set nets [expr {$rowname eq "P3" ? {VB2 follower_gate VBF} : {dac_sum VB1}}]
-    set top [channel $channel [expr {[lindex $box 3] + 0.3}] $nets]
-    set ringy [lindex $box 1]
+    lappend pboxes $well $box
+    set y [channel P$i [expr {[lindex $box 3] + 0.3}] [lsort -unique $nets]]
     foreach name [lrange $names 1 end-1] {
-        switch -glob $name {
-            *d { biasfet $name $channel dac_sum $channel dac_sum ring VDD $ringy }
-            *o { biasfet $name $channel dac_sum $channel VB1 ring VDD $ringy }
-            P3f { biasfet $name $channel follower_gate $channel follower_gate ring VDD $ringy }
-            P3c { biasfet $name $channel follower_gate $channel VB2 ring VDD $ringy }
-            default { biasfet $name $channel follower_gate $channel VBF ring VDD $ringy }
-        }
+        lassign [dict get $pnet $pkind($name)] gate drain
+        biasfet $name P$i $gate P$i $drain ring {} [lindex $box 1]
     }
+    incr i
 }
-set btop $top
-
-# RESISTORS OF THE BIAS BLOCK
-res Rref Rref [expr {$bx + 3}] [expr {$btop + 6}]
-res Rlevel Rlevel [expr {$bx + 8}] [expr {$btop + 10}]
-set pullx [expr {$bx + 20}]
-foreach bit {0 1 2 3} {
-    set name Rpull$bit
-    res $name Rpull [expr {$pullx + $bit * 11.0}] [expr {$btop + 30}]
-    set nx [lindex $rsize(Rpull) 3]
-    for {set i 0} {$i < $nx - 1} {incr i} {
-        set side [expr {$i % 2 == 0 ? 1 : -1}]
-        lassign [rhead $name $i $side] ax ay
-        lassign [rhead $name [expr {$i + 1}] $side] bx2 by2
-        rect metal1 [expr {$ax - 0.125}] [expr {$ay - 0.6}] [expr {$bx2 + 0.125}] [expr {$ay + 0.6}]
-    }
+foreach kind [dict keys $pnet] {
+    set nf [expr {[dict exists $used $kind] ? [dict get $used $kind] : 0}]
+    if {$nf != [lindex $size($kind) 3]} { error "PMOS rows hold $nf fingers of $kind" }
 }
+set btop $y
 
 # RISERS
-set rx 4.0
-foreach net [concat mirror_gate IREF dac_sum follower_gate VB1 VB2 VBF replica_drain level_shift $taps $drains] {
-    set riserx($net) $rx
-    set rx [expr {$rx + 1.0}]
+foreach net [array names riserx] {
+    set channels {}
+    foreach channel [dict keys $T] {
+        if {[dict exists $T $channel $net]} { lappend channels $channel }
+    }
+    riser $net $riserx($net) $channels
 }
-riser mirror_gate $riserx(mirror_gate) {C1 C2}
-riser dac_sum $riserx(dac_sum) {C2 C3 C4 C5}
-riser follower_gate $riserx(follower_gate) {C2 C6}
-riser VB1 $riserx(VB1) {C0 C2 C4 C5}
-riser VB2 $riserx(VB2) {C0 C2 C6}
-riser VBF $riserx(VBF) {C0 C6}
-riser replica_drain $riserx(replica_drain) {C0 C1b}
-riser level_shift $riserx(level_shift) {C1b} {} [expr {$btop + 10}]
-foreach net $taps { riser $net $riserx($net) {C1 C1b} }
-foreach net $drains { riser $net $riserx($net) {C2 C2b} }
-riser IREF $riserx(IREF) {C2} {} [expr {$btop + 6}]
 
-# Rref between IREF and mirror_gate, Rlevel between level_shift and VSS
-# Head to riser on metal3, since metal4 here is all risers
+# SUPPLY RISERS
+# VSS on the left bands of the NMOS rings, VDD on metal3 from the right bands of the VDD rings
+set vssx [expr {$bx - 1.4}]
+foreach box [list $mring $uring $cring $sring] {
+    stack 1 4 [expr {$vssx - 0.16}] [expr {[lindex $box 1] + 1}] [expr {$vssx + 0.16}] [expr {[lindex $box 1] + 1.8}]
+}
+set tfx 0
+foreach {well box} $pboxes {
+    if {$well eq "VDD"} { set tfx [expr {max($tfx, [lindex $box 2])}] }
+}
+set tf {}
+foreach {well box} $pboxes {
+    if {$well ne "VDD"} { lappend tf $box; set tfx [expr {max($tfx, [lindex $box 2] + 10)}] }
+}
+set vddx [expr {$tfx + 1.0}]
+foreach {well box} $pboxes {
+    if {$well ne "VDD"} { continue }
+    lassign $box x0 y0 x1 y1
+    stack 1 3 [expr {$x1 - 0.36}] [expr {$y0 + 0.8}] [expr {$x1 - 0.04}] [expr {$y0 + 1.6}]
+    rect metal3 [expr {$x1 - 0.4}] [expr {$y0 + 0.9}] [expr {$vddx + 0.3}] [expr {$y0 + 1.5}]
+    via 3 [expr {$vddx - 0.16}] [expr {$y0 + 1.04}] [expr {$vddx + 0.16}] [expr {$y0 + 1.36}] 0.06 0.06
+}
+set vddbottom [expr {[lindex [lindex $pboxes 1] 1] + 0.9}]
+
+# TRACKING RESISTOR
+# One straight segment right of the Mtf rows. Segments in series would each add a head, about
+# 300 ohm at 1 um, which the schematic's single resistor does not have. The bottom head joins the
+# right bands of the Mtf rings on metal2, the top head VDD on metal3.
+lassign [lindex $tf 0] t0 t1 t2 t3
+lassign [lindex $tf end] u0 u1 u2 u3
+set tl [lindex $rsize(Rtrack) 2]
+set rtx [expr {$t2 + 5.5}]
+res Rtrack Rtrack $rtx [expr {$t1 - 18.0 + $tl / 2.0 + 1.0}]
+rect metal1 [expr {$t2 - 0.41}] $t1 $t2 $u3
+lassign [rtap Rtrack 0 -1 2] hx hy
+rect metal2 [expr {$hx - 0.3}] $hy [expr {$hx + 0.3}] [expr {$t1 + 1.3}]
+rect metal2 [expr {$t2 - 0.4}] [expr {$t1 + 0.7}] [expr {$hx + 0.3}] [expr {$t1 + 1.3}]
+via 1 [expr {$t2 - 0.34}] [expr {$t1 + 0.7}] [expr {$t2 - 0.07}] [expr {$t1 + 1.3}] 0 0.06
+lassign [rtap Rtrack 0 1 3] hx rtvdd
+rect metal3 $hx [expr {$rtvdd - 0.3}] [expr {$vddx + 0.3}] [expr {$rtvdd + 0.3}]
+via 3 [expr {$vddx - 0.16}] [expr {$rtvdd - 0.16}] [expr {$vddx + 0.16}] [expr {$rtvdd + 0.16}] 0.06 0.06
+
+# RESISTORS ABOVE THE ROWS
+# Rref, Rdac and Rlevel side by side, their heads on metal3 jogs to the risers
 proc jog {x hx hy} {
     rect metal3 [expr {$x - 0.3}] [expr {$hy - 0.3}] [expr {$hx + 0.3}] [expr {$hy + 0.3}]
     via 3 [expr {$x - 0.16}] [expr {$hy - 0.16}] [expr {$x + 0.16}] [expr {$hy + 0.16}] 0.06 0.06
 }
-lassign [rtap Rref 0 1 3] hx hy
-jog $riserx(IREF) $hx $hy
-lassign [rtap Rref 0 -1 3] hx hy
-jog $riserx(mirror_gate) $hx $hy
-rect metal4 [expr {$riserx(mirror_gate) - 0.3}] [track C2 mirror_gate] [expr {$riserx(mirror_gate) + 0.3}] $hy
-lassign [rtap Rlevel 0 1 3] hx hy
-jog $riserx(level_shift) $hx $hy
-rect metal4 [expr {$riserx(level_shift) - 0.3}] [expr {$btop + 10}] [expr {$riserx(level_shift) + 0.3}] $hy
+proc reach {net y} {
+    set x $::riserx($net)
+    set ys {}
+    dict for {channel nets} $::T { if {[dict exists $nets $net]} { lappend ys [dict get $nets $net] } }
+    rect metal4 [expr {$x - 0.3}] [tcl::mathfunc::min $y {*}$ys] [expr {$x + 0.3}] [tcl::mathfunc::max $y {*}$ys]
+}
+set ry [expr {$btop + 8}]
+foreach name {Rref Rdac Rlevel} dx {3 8 13} top {IREF dac_in level_shift} bottom {mirror_gate dac_gate {}} {
+    res $name $name [expr {$bx + $dx}] $ry
+    lassign [rtap $name 0 1 3] hx hy
+    jog $riserx($top) $hx $hy
+    reach $top $hy
+    if {$bottom ne {}} {
+        lassign [rtap $name 0 -1 3] hx hy
+        jog $riserx($bottom) $hx $hy
+        reach $bottom $hy
+    }
+}
 
+# TRIM PULLS
+set pullx [expr {$bx + 26}]
+lassign $rsize(Rpull) gen w l nx
+set pitch [expr {$nx * ($w + 0.48) + 2.5}]
+foreach bit {0 1 2 3} {
+    set name Rpull$bit
+    res $name Rpull [expr {$pullx + $bit * $pitch}] [expr {$btop + 5 + $l / 2.0}]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set side [expr {$k % 2 == 0 ? 1 : -1}]
+        lassign [rhead $name $k $side] ax ay
+        lassign [rhead $name [expr {$k + 1}] $side] bx2 by2
+        rect metal1 [expr {$ax - 0.125}] [expr {$ay - 0.6}] [expr {$bx2 + 0.125}] [expr {$ay + 0.6}]
+    }
+}
 # Replica, VB1 and VB2 down to tier 1 through C0
-foreach k {0 2} { drop [strip M1r $k] [expr {$yc + 1.0}] C0 replica_drain }
+drop [strip M1r [expr {$nr / 2}]] [expr {$yc + 1.0}] C0 replica_drain
 drop $rgx $rb0 C0 VB1
 foreach name {Rb1 Rb2} net {VB1 VB2} {
     lassign [rtap $name 0 -1 4] hx hy
@@ -853,6 +970,7 @@ set vbfx [expr {($gx0 + $gx1) / 2.0}]
 land C0 VBF $vbfx [expr {$g1 + 0.2}]
 via 2 [expr {$vbfx - 0.5}] [expr {$g1 + 0.1}] [expr {$vbfx + 0.5}] [expr {$g1 + 0.6}] 0.05 0.05
 via 3 [expr {$vbfx - 0.5}] [expr {$g1 + 0.1}] [expr {$vbfx + 0.5}] [expr {$g1 + 0.6}]
+if {$vddx + 1.0 > $fx - 18.5} { error "bias block reaches the decoupling field at x = $vddx" }
 
 # ==== DECOUPLING FIELD ====
 # Bias decoupling in one row above the rails, Cdec above it, Csnub and Rsnub on top
@@ -898,52 +1016,42 @@ foreach i {0 1} {
     lassign [rtap $name 5 -1 3] hx hy
     rect metal3 [expr {$hx - 0.5}] [lindex [cap Cdec plate] 3] [expr {$hx + 0.5}] [expr {$hy + 0.5}]
 }
-set height [expr {[lindex [cap Csnub band] 1] + 1}]
 
 # ==== BIAS SUPPLIES AND PINS ====
-# VSS riser on the left bands of the NMOS rings, down to the VSS rail
-set vssx [expr {$bx - 1.4}]
-foreach box [list $uring $cring $sring] {
-    stack 1 4 [expr {$vssx - 0.16}] [expr {[lindex $box 1] + 1}] [expr {$vssx + 0.16}] [expr {[lindex $box 1] + 1.8}]
-}
-rect metal4 [expr {$vssx - 0.3}] [expr {$vss0 + 0.2}] [expr {$vssx + 0.3}] [expr {$btop + 60}]
-railvia [expr {$vssx - 0.16}] [expr {$vssx + 0.16}] $vss0
-# VDD: right bands of the PMOS rings to the Cdec spine
-set vddx [expr {[lindex [lindex $prows 0] 2] - 0.2}]
-foreach box $prows {
-    stack 1 4 [expr {[lindex $box 2] - 0.36}] [expr {[lindex $box 1] + 0.8}] [expr {[lindex $box 2] - 0.04}] [expr {[lindex $box 1] + 1.6}]
-    rect metal4 [expr {[lindex $box 2] - 0.4}] [expr {[lindex $box 1] + 0.9}] [expr {$vddx + 0.6}] [expr {[lindex $box 1] + 1.5}]
-}
-set vtop [expr {$btop + 50}]
-rect metal4 [expr {$vddx - 0.3}] [expr {[lindex [lindex $prows 0] 1] + 0.9}] [expr {$vddx + 0.6}] $vtop
-rect metal4 [expr {$vddx - 0.3}] [expr {[lindex [lindex $prows end] 1] + 0.9}] [lindex [cap Cdec spine] 1] [expr {[lindex [lindex $prows end] 1] + 2.0}]
-
-
-# TRIM pulls: one end to the TRIM track and pin, the other to VSS (TRIM2 to VDD)
+# TRIM1 and TRIM2 go to VDD on metal2 at the right, TRIM0 and TRIM3 to VSS on metal3 at the left
 set nx [lindex $rsize(Rpull) 3]
+set height [expr {max([lindex [cap Csnub band] 1], [lindex [rhead Rpull0 0 1] 1] + 2.5) + 1}]
 foreach bit {0 1 2 3} {
     set name Rpull$bit
     lassign [rtap $name 0 -1 4] hx hy
     land C3 TRIM$bit $hx $height
     label_port TRIM$bit metal4 [expr {$hx - 0.3}] [expr {$height - 1}] [expr {$hx + 0.3}] $height
-    if {$bit == 2} {
+    if {$bit == 1 || $bit == 2} {
         lassign [rtap $name [expr {$nx - 1}] -1 2] hx hy
         rect metal2 [expr {$hx - 0.3}] [expr {$hy - 3.3}] [expr {$hx + 0.3}] $hy
         rect metal2 $hx [expr {$hy - 3.3}] [expr {$vddx + 0.3}] [expr {$hy - 2.7}]
         stack 2 4 [expr {$vddx - 0.16}] [expr {$hy - 3.3}] [expr {$vddx + 0.16}] [expr {$hy - 2.7}]
+        set vtop [expr {$hy - 2.7}]
     } else {
         lassign [rtap $name [expr {$nx - 1}] -1 3] hx hy
         rect metal3 [expr {$vssx - 0.3}] [expr {$hy - 2.0}] [expr {$hx + 0.3}] [expr {$hy - 1.4}]
         rect metal3 [expr {$hx - 0.3}] [expr {$hy - 2.0}] [expr {$hx + 0.3}] $hy
+        set vsstop [expr {$hy - 1.4}]
     }
 }
-via 3 [expr {$vssx - 0.16}] [expr {$hy - 1.86}] [expr {$vssx + 0.16}] [expr {$hy - 1.54}] 0.06 0.06
-# Rlevel bottom drops onto the pulls' VSS jog
-set jog [expr {$hy - 2.0}]
+via 3 [expr {$vssx - 0.16}] [expr {$vsstop - 0.46}] [expr {$vssx + 0.16}] [expr {$vsstop - 0.14}] 0.06 0.06
 lassign [rtap Rlevel 0 -1 3] hx hy
-rect metal3 [expr {$hx - 0.3}] $jog [expr {$hx + 0.3}] $hy
-rect metal4 [expr {$riserx(IREF) - 0.3}] [expr {$btop + 6}] [expr {$riserx(IREF) + 0.3}] $height
+rect metal3 [expr {$hx - 0.3}] [expr {$vsstop - 0.6}] [expr {$hx + 0.3}] $hy
+rect metal4 [expr {$vssx - 0.3}] [expr {$vss0 + 0.2}] [expr {$vssx + 0.3}] $vsstop
+railvia [expr {$vssx - 0.16}] [expr {$vssx + 0.16}] $vss0
+reach IREF $height
 label_port IREF metal4 [expr {$riserx(IREF) - 0.3}] [expr {$height - 1}] [expr {$riserx(IREF) + 0.3}] $height
+
+# The VDD riser of the bias block joins the Cdec spine on metal4
+lassign [cap Cdec spine] s0 s1
+set strap [expr {[cap Cdec first] + 0.2}]
+rect metal4 [expr {$vddx - 0.3}] $strap $s1 [expr {$strap + 1.6}]
+rect metal4 [expr {$vddx - 0.3}] [expr {min($vddbottom, $strap)}] [expr {$vddx + 0.3}] [expr {max($vtop, $rtvdd + 0.3, $strap + 1.6)}]
 
 tracks
 

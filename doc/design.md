@@ -207,72 +207,109 @@ Once IREF arrives, the unit sink XMts pulls the gate of XMtf down from VDD, then
 
 ## Layout
 
-The core is drawn by layout/lna_core.tcl in Magic from the kit's device generators and is 368 x 308 um. Every device size and count sits in the tables at the top of the script, and the rows, buses and tracks are computed from them. The signal path runs along the bottom, the bias block sits above it on the left and the decoupling capacitors fill the upper right. Two metal3 rails (VSS below VDD) run across the core at y = 120 to 126 um between the signal path and the rest.
+The core is drawn by layout/lna_core.tcl in Magic from the kit's device generators and is 378 x 308 um (116,355 um2). Every device size and count sits in the tables at the top of the script, and the rows, buses and tracks are computed from them. A table that does not add up to the sizes (the PMOS rows against the finger counts) stops the script, so no GDS is written. The signal path runs along the bottom, the bias block sits above it on the left and the decoupling capacitors fill the upper right. Two metal3 rails (VSS below VDD) run across the core at y = 120 to 126 um between the signal path and the rest.
 
 | Region | Place (um) | Holds |
 |---|---|---|
-| Signal path | y 0 to 117 | Cin, M1 row with Cex and Rb1, Cc, R1, Rb2, M2 row over Cb, R2, Rg, M3 row, M4 row, Cout |
-| Bias block | x 4 to 125, y 131 to 265 | risers, unit row, cascode row, switch row, three PMOS rows, Rref, Rlevel, TRIM pulls |
-| Decoupling field | x 132 to 368, y 133 to 308 | Cvb1, Cvb2 and Cvbf in one row, Cdec (7 x 2) above, Csnub (5 x 2) and Rsnub on top |
+| Signal path | y 0 to 117 | Cin, M1 row with its replica, Cex and Rb1, Cc, R1, Rb2, M2 row over Cb, R2, Rg, M3 row, M4 row, Cout |
+| Bias block | x 4 to 140, y 127 to 294 | risers, the two NMOS unit arrays, cascode row, switch row, four PMOS rows, two Mtf rows, Rtrack, Rref, Rdac, Rlevel, TRIM pulls |
+| Decoupling field | x 142 to 378, y 133 to 308 | Cvb1, Cvb2 and Cvbf in one row, Cdec (7 x 2) above, Csnub (5 x 2) and Rsnub on top |
+
+The bias block is built from the bottom up. Each row has its own tap ring and a channel of metal3 tracks above it, and a metal4 riser at the left edge joins the tracks of each net in every channel that holds it.
+
+| Row (bottom to top) | Devices |
+|---|---|
+| Mirror array | XMref1 to XMref12, XMts, XMfl (two units), all on mirror_gate |
+| DAC array | XMdac1 to XMdac3, XMfix1 to XMfix11, XMb0u1 to XMb3u8, XMlev1 and XMlev2, all on dac_gate |
+| Cascode row | XMrefc, XMflc (gate IREF), XMdacc, XMfixc, XMb0c to XMb3c, XMlevc (gate dac_in), XM2ra, XM2rb, XMclamp |
+| Switch row | XMb0s to XMb3s |
+| Sum mirror, two rows | XMpd and XMpo |
+| VB2 and VBF row | XMpco, XMpfo, XMpld, XMpfd |
+| Tracking diodes | XMta1 to XMta4 |
+| Mtf, two rows of 64 | XMtf, in its own n-wells |
+| Top | XRref, XRdac, XRlevel, XRpull0 to XRpull3 (20 segments of 25 um each) |
+
+XRtrack is one straight segment of 61 um right of the Mtf rows, between them and the VDD riser of the block. XMclamp (w 10 um) is drawn as two fingers of 5 um so that it fits the cascode row.
 
 The ports are labelled on metal in the top cell. RFIN (left edge), LS, D1 (bottom edge) and RFOUT (right edge) are on the boundary, as are VDD and VSS (left ends of the rails), IREF and TRIM0 to TRIM3 (top edge). D2, S2 and MIX are labelled on their metal next to M2, Cb and the M4 row. The substrate is VSS and every row has its own tap ring.
 
 ### Signal path
 RFIN lands on the metal4 spine of Cin. Cin's bottom plate (metal3) is G1 and reaches M1 on a metal3 strap 2 um wide, into a metal3 C that closes both gate bars. M1 is 64 fingers of 5 um at a 0.48 um pitch, in two halves of 32. The generator staggers the poly contacts at this length, one end a finger, so the script adds a poly bar at each end with a licon and an mcon on every finger. Each gate bar is 0.5 um wide, with metal1, metal2 and metal3 stacked on one footprint, and runs the length of the row. The top bar sits 0.6 um further out than the generator's contacts, with every finger drawn out to it, because the drain strips couple to whatever lies at their ends. The ring of an RF row is 1 um further from the devices than in the bias rows.
 
-The metal1 on M1's strips covers only the top 20% of the drain strips and the bottom 55% of the source strips (70% on M2). Full strips side by side made more than half of the drain-source capacitance. The drain bus (metal2 and metal3) lies over the top end of the strips and the source bus over the lower half, 1.8 um apart. LS leaves the source bus through a via3 array onto a metal4 strap 34 um wide and 88 um long that ends at the LS pin and also covers the bottom-plate strip of Cex. D1 leaves the end of the drain bus on a metal4 column 2 um wide, 7 um from the LS strap, that feeds R1, the D1 pin and the top plate of Cc. M2 is drawn the same way, with S2 going down on metal4 onto the top plates of Cb. M3 has the same buses and gate bars, with full metal1 and no raised bar, and MIX goes right on metal4 over the drain bus of M4 to the spine of Cout.
+The metal1 on M1's strips covers only the top 20% of the drain strips and the bottom 55% of the source strips (70% on M2). Full strips side by side made more than half of the drain-source capacitance. The drain bus (metal2 and metal3) lies over the top end of the strips and the source bus over the lower half, 1.8 um apart. LS leaves the source buses through via3 arrays onto a metal4 strap 34 um wide and 88 um long that ends at the LS pin and also covers the bottom-plate strip of Cex. The two halves' sources join only through this strap, and their drains join on a metal4 bridge over the replica, so neither net runs on metal3 over it. D1 leaves the end of the drain bus of the right half on a metal4 column 2 um wide, 7 um from the LS strap, that feeds R1, the D1 pin and the top plate of Cc. M2 is drawn the same way, with S2 going down on metal4 onto the top plates of Cb. M3 has the same buses and gate bars, with full metal1 and no raised bar, and MIX goes right on metal4 over the drain bus of M4 to the spine of Cout.
 
 ### Matching
-- M1's replica (XM1r, 2 fingers) sits between the two halves of M1 in the same ring, with a 2-finger dummy at each end of the row. The replica's drains and gate leave upward on metal2 under the G1 bar, and its source drops to the ring.
+- The M1 replica (XM1r1 to XM1r8) is one row of eight fingers between the two halves of M1 in the same ring, 0.6 um from each half, with a 2-finger dummy at each end of the row. It sees the same finger pitch, gate bars and ring as M1. Its drains (even strips) join on metal2 between the buses and leave in one drop, its gate in another, and its sources drop to the ring.
+- The mirror array is one row of 15 single-finger units with a dummy at each end. Each net's units are placed in mirrored pairs about the centre, one pair of each net in turn, and XMts sits at the centre, so the reference, XMts and XMfl all have their centroid at the centre.
+- The DAC array is one row of 31 units with a dummy at each end, placed the same way. Three legs have an odd count. Bit 0 sits at the centre, with the odd units of the DAC reference and of the fixed leg on either side, so these two legs are off the centre by a third and by an eleventh of the 2.48 um unit pitch. Every other leg has its centroid at the centre.
+- The sum mirror (XMpd, 48 fingers, and XMpo, 96) is cross-coupled over two rows, XMpd then XMpo on the first and XMpo then XMpd on the second, so both centroids are at the centre of the rows.
+- In the VB2 and VBF row, XMpco, XMpfo and XMpld are split in halves placed symmetrically about XMpfd.
+- Each PMOS row has a 2-finger dummy of its own size at each end, with gate, drain and source tied to its ring.
+- XMtf sits in two n-wells of its own, whose tap rings are track_source. The rings are joined on metal1 and to XRtrack on metal2, and the wells keep 2 um from the VDD wells.
 - The M4 sink row holds its replica XM4r between two halves of M4 (12 and 13 fingers), with a dummy at each end and one gate bar for all of them.
-- The DAC units, the fixed leg, the reference and the follower units form one row of single-finger devices with a dummy at each end. Each net's units are placed in mirrored pairs about the centre, one pair of each net in turn, and the odd unit of bit 0 sits at the centre, so every leg has its centroid at the centre of the row.
-- The DAC sum mirror (Mpd and Mpo) is split into four halves on two PMOS rows and cross-coupled (Mpd then Mpo on the first row, Mpo then Mpd on the second).
-- Each of the three PMOS rows (the two mirror rows and the row of Mpfo, Mpco and Mpfd) has a 2-finger dummy at each end, with gate, drain and source tied to the VDD ring.
+
+XRtrack is drawn 1 um wide, as the schematic has it, by the kit's 1.41 um generator with its minimum width lowered, because the kit has no 1 um generator. The kit's Magic technology file notes that only its discrete widths of this resistor (0.35 to 5.73 um) are allowed, so a kit width for XRtrack should be chosen in the schematic.
 
 ### Checks
-`signoff run signoff/lna_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, the s21_core row at the four corners and the layout fault (tests/faults/d1_via_missing.patch, caught by LVS). It takes 35 s on this machine, of which DRC is 27 s and LVS 5 s. The extracted wiring capacitance (lna_core.wiring_fF) is 5093 fF. The table gives the extracted capacitance of the signal nets, from build/extracted/lna_core.spice after `signoff extract signoff/lna_core.toml` (extracted layout).
+`signoff run -j 2 signoff/lna_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, the s21_core row at the four corners and the layout fault (tests/faults/d1_via_missing.patch, caught by LVS as a drain net of M1 cut off from D1). It takes 61 s on this machine, of which DRC is 27 s and LVS 15 s. The extracted wiring capacitance (lna_core.wiring_fF) is 5944 fF. The table gives the extracted capacitance of the signal and bias nets, from build/extracted/lna_core.spice after `signoff extract signoff/lna_core.toml` (extracted layout).
 
 | Net | Total | Largest parts |
 |---|---|---|
 | RFIN | 176 fF | 170 fF to G1, 6 fF to VSS |
 | G1 | 272 fF | 170 fF to RFIN, 62 fF to VSS, 29 fF to LS, 11 fF to D1 |
 | G2 | 60 fF | 25 fF to D1, 22 fF to VSS, 9 fF to S2, 5 fF to D2 |
-| D1 | 81 fF | 31 fF to LS, 25 fF to G2, 13 fF to VSS, 11 fF to G1 |
+| D1 | 81 fF | 31 fF to LS, 25 fF to G2, 13 fF to VSS, 11 fF to G1, 1 fF to the replica drain |
 | S2 | 385 fF | 358 fF to VSS, 18 fF to D2, 9 fF to G2 |
 | D2 | 35 fF | 18 fF to S2, 9 fF to VSS, 5 fF to G2 |
 | MIX | 224 fF | 170 fF to RFOUT, 28 fF to VSS, 16 fF to VDD |
-| RFOUT | 222 fF | 170 fF to MIX, 52 fF to VSS |
+| RFOUT | 223 fF | 170 fF to MIX, 53 fF to VSS |
+| VB1 | 398 fF | 192 fF to VSS, 84 fF to VDD, 64 fF to dac_sum, 25 fF to VB2 |
+| VB2 | 308 fF | 191 fF to VSS, 39 fF to VBF, 25 fF to VB1, 21 fF to VDD |
 
-Most of what is left sits inside the devices or the capacitors and does not follow the wiring:
+Against the core drawn for the former bias, G1 to VSS is 62.2 fF (62.1 before), D1 to LS 31.0 fF (30.8) and D1 in total 81.3 fF (80.9). The small rise on D1 comes from the end strips of the eight-finger replica, which face the end drains of M1's halves across 0.6 um. RFOUT gains 1.3 fF because the core is 10 um wider. The wiring on VB1 and VB2 is small beside the 3.6 pF of MIM on each.
+
+Most of what is left on the signal nets sits inside the devices or the capacitors and does not follow the wiring:
 - D1 to LS and D2 to S2 come from the li strips of M1 and M2, which run side by side over the whole finger width.
 - G1 to D1 and G2 to D2 come mostly from the gate fingers next to the drain strips.
 - D1 to G2 is Cc's own, and part of G1 to LS is Cex's own. The extraction adds about 5% to every MIM between its own plates (170 fF on Cin and Cout). A bare unit from the generator shows the same, so it does not come from the metal4 bands of the arrays.
 - About half of G1 to VSS is the bottom plate of Cin, which is G1 in the schematic's orientation. Most of the rest is the two gate bars of M1, which the low gate resistance needs.
 
 ### Extracted figures
-The s21_core row of `signoff run signoff/lna_core.toml` (extracted core with the coils, bondwires and fixture) gives the following.
+The s21_core row of `signoff run -j 2 signoff/lna_core.toml` (extracted core with the coils, bondwires and fixture) gives the following.
 
-| Corner | Code | S21 after trim |
-|---|---|---|
-| tt | 5 | 12.90 dB |
-| ss_hot | 14 | 13.04 dB |
-| ss_cold | 1 | 12.78 dB |
-| ff_cold | 1 | 13.35 dB |
+| Corner | Code | S21 after trim | S11 over the band |
+|---|---|---|---|
+| tt | 8 | 12.94 dB | -8.19 dB |
+| ss_hot | 15 | 12.89 dB | -9.41 dB |
+| ss_cold | 5 | 12.89 dB | -6.76 dB |
+| ff_cold | 4 | 12.92 dB | -7.33 dB |
 
 The whole-amplifier testbenches run on the extracted core through the layout key in signoff/lna.toml. Against the schematic without the wire-load estimates (`--schematic`), they give:
 
 | Figure | Schematic | Extracted | Command |
 |---|---|---|---|
-| S21 after trim, tt | 12.73 dB (code 3) | 12.90 dB (code 5) | `signoff sim signoff/lna.toml sparam --corner tt` |
-| S21 before trim, tt | 13.43 dB | 12.28 dB | the same |
-| S11 over the band, tt | -12.27 dB | -8.18 dB | the same |
-| NF over the band, ss_hot | 3.79 dB (code 10) | 3.90 dB (code 14) | `signoff sim signoff/lna.toml noise --corner ss_hot` |
+| S21 after trim, tt | 12.93 dB (code 5) | 12.94 dB (code 8) | `signoff sim signoff/lna.toml sparam --corner tt` |
+| S21 before trim (code 6), tt | 13.35 dB | 12.19 dB | the same |
+| S11 over the band, tt | -12.46 dB | -8.19 dB | the same |
+| S21 after trim, ss_hot | 12.96 dB (code 11) | 12.89 dB (code 15) | `signoff sim signoff/lna.toml sparam --corner ss_hot` |
+| S21 before trim (code 6), ss_hot | 11.31 dB | 10.21 dB | the same |
+| S11 over the band, ss_hot | -15.06 dB | -9.41 dB | the same |
 
-The extracted core loses 1.2 dB of untrimmed gain against the schematic. The first drawn core lost 1.5 dB (11.88 dB before trim at tt from the same command), landed on the top code at ss_hot and read 3.92 dB of NF there. ss_hot now lands on code 14 with one code to spare, and the noise margin there is 0.10 dB. S11 did not improve, because the match follows the capacitance on G1, which the layout could cut only from 67 to 62 fF (Design failures, S11 after the input-stage rework). The gate, RFIN and LS wiring resistance is not in these figures, because the extraction is C only. The same holds for the li left bare on the source strips, estimated at 0.3 ohm in M1's source and 0.1 ohm in M2's.
+On the extracted core alone:
+
+| Figure | Extracted | Command |
+|---|---|---|
+| Tester at tt | code 8, 12.90 dB, 0.10 dB from 13 dB | `signoff sim -j 2 signoff/lna.toml trim --corner tt` |
+| Tester at tt, 10 mismatch samples | codes 7 to 10, at most 0.14 dB from 13 dB (sample 7) | the same |
+| Overshoot after the IREF step, ss_cold | 0% at codes 0 and 15 | `signoff sim -j 2 signoff/lna.toml bias_step --corner ss_cold` |
+| Supply and stack steps, ss_cold | 7.8% and 3.4% (code 0), 6.7% and 3.3% (code 15) | the same |
+
+The extracted core loses 1.1 to 1.2 dB of untrimmed gain against the schematic, as the core drawn for the former bias did. With the finer DAC this moves every corner up by three to four codes. ss_hot then lands on the top code and stops 0.11 dB short of 13 dB, so the DAC has no code to spare there. A unit added to the fixed leg (Moving the range) would move every corner down by one code. At ss_cold, S11 on the extracted core is -6.76 dB, just outside the -7 dB limit, because the match follows the capacitance on G1 (Design failures, S11 after the input-stage rework). Both belong to the input stage, which is being resized, and are left to that work. The gate, RFIN and LS wiring resistance is not in these figures, because the extraction is C only. The same holds for the li left bare on the source strips, estimated at 0.3 ohm in M1's source and 0.1 ohm in M2's.
 
 ## What was not run
 
-- The whole-amplifier sign-off on the extracted core. Only the sparam (tt) and noise (ss_hot) testbenches were run on it, and every figure above the Layout section is from the schematic.
+- The whole-amplifier sign-off on the extracted core. On the core as now drawn only the sparam (tt and ss_hot), trim (tt) and bias_step (ss_cold) testbenches were run, and every figure above the Layout section is from the schematic.
+- The noise testbench on the core as now drawn. The last extracted figure, 3.90 dB at ss_hot, belongs to the core drawn for the former bias.
 - The drawn gate, RFIN and LS wiring resistance as noisy resistors in the extracted benches.
 - `signoff run` on the whole configuration with the tracking bias. Each testbench was run through signoff sim at the four corners instead.
 - The Verilog-A model, its IIP3 and its S21 check.

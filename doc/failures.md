@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, in which run, its cause and the fix. Every run is on the schematic.
+Each note gives what failed, in which run, its cause and the fix. Every run is on the schematic unless the note names the layout or the extracted core.
 
 ## VB2 above the supply with a stacked replica
 - Seen: with the M2 replica diode stacked on the M1 replica diode, VB2 came out at 1.45 to 1.71 V at tt and 1.52 to 1.87 V at ss. At ss_hot and ss_cold (1.62 V) the PMOS that feeds the replica left saturation at every code, and the stack current fell to 0.58 to 1.20 mA whatever the code (block testbench of lna_bias with M1, M2 and M4 as loads, all 16 codes at the four corners).
@@ -105,3 +105,18 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - Seen: with the top gate bar of M1 and M2 raised 0.4 um from the strip ends, DRC flagged 378 'poly spacing < 0.21um (poly.2)' and 144 'Metal1 minimum area < 0.083um^2 (met1.6)' (signoff run signoff/lna_core.toml --only drc,lvs).
 - Cause: below 0.26 um of gate length the generator always draws its own staggered gate pads, whatever topc and botc say, each with a small metal1 square. The raised bar left a poly notch of 0.07 um above the pads and their metal1 squares on their own.
 - Fix: the bar is raised 0.6 um, so the notch is wider than 0.21 um, and the generator is called with viagate 0, so its pads carry no metal1. DRC and LVS pass.
+
+## Replica of eight fingers in the input row
+- Seen: with the eight-finger M1 replica between M1's halves at the former gaps of 1.6 um, and D1 and LS joined on metal3 over it, G1 to VSS rose from 62.07 to 62.49 fF, G1 to LS from 28.98 to 29.53 fF and D1 from 80.87 to 81.51 fF (signoff extract signoff/lna_core.toml, extracted layout, against the core drawn for the former bias).
+- Cause: the replica made the row 2.9 um longer, so the gate bars and the bus joins grew, and five drain drops of the replica crossed the D1 bus and the top gate bar.
+- Fix: gaps of 0.6 um on both sides of the replica and before the left dummy, the replica's drains joined on metal2 with one drop, D1 bridged over the replica on metal4 and LS joined through its strap only. G1 to VSS is now 62.23 fF, G1 to LS 28.66 fF and D1 81.31 fF. The rest on D1 comes from the replica's end strips facing M1's end drains.
+
+## VB1 shorted to VSS by a shorter input row
+- Seen: with all four gaps of the M1 row at 0.6 um, LVS merged VB1 into VSS (signoff extract signoff/lna_core.toml).
+- Cause: the row ended 1 um further left, and the metal2 riser from the corner of its ring to the VSS rail then overlapped the metal2 of Rb1's VB1 head, whose place is set by the gate C.
+- Fix: the gap before the right dummy stays at 1.6 um. DRC and LVS pass.
+
+## Tracking resistor in four segments
+- Seen: with XRtrack drawn as four series segments of 15.25 um, the extracted core landed tt on code 9 with 11.84 dB before trim (s21_core of signoff run signoff/lna_core.toml), and ss_hot on code 15 with 12.61 dB after trim (signoff sim signoff/lna.toml sparam --corner ss_hot). LVS passed.
+- Cause: in the kit's model every segment has its own head, about 300 ohm at 1 um, so the four segments read about 6% above the schematic's single resistor and the tracking current fell by as much. LVS adds the lengths and does not see the heads.
+- Fix: XRtrack is one straight segment of 61 um. The extracted core now lands tt on code 8 with 12.19 dB before trim and ss_hot on code 15 with 12.89 dB (signoff sim signoff/lna.toml sparam --corner tt and --corner ss_hot). ss_hot still has no code to spare (quotabias-lna design notes, Layout).
