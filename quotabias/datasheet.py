@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -13,21 +14,33 @@ ROWS = [
     ("trim_landing", "Distance from 13 dB", "dB"),
     ("k", "Least K, 0.1 to 20 GHz", ""),
     ("delta", "Largest abs(Delta), 0.1 to 20 GHz", ""),
-    ("s21_untrimmed_{corner}", "S21 before trim (code 6)", "dB"),
+    ("s21_untrimmed_{corner}", "S21 before trim (code {code})", "dB"),
     ("power", "Supply power", "mW"),
-    ("open_pins", "Open pins against code 6", "dB"),
+    ("open_pins", "Open pins against code {code} driven", "dB"),
     ("vss_feedback", "S21 shift from the VSS bondwire", "dB"),
+    ("k_low", "Least K, 10 to 100 MHz", ""),
+    ("s11_low", "Largest abs(S11), 10 to 100 MHz", ""),
+    ("bias_loop", "Supply current overshoot after a 10 % IREF step", "%"),
 ]
 
 
+def typical_code() -> int:
+    found = re.search(r"^\.param code=(\d+)", Path("benches/fixture.sp").read_text(), re.M)
+    if not found:
+        raise SystemExit("datasheet: benches/fixture.sp sets no typical code")
+    return int(found.group(1))
+
+
 def main() -> int:
+    code = typical_code()
     values = {}
     with (RUN / "values.csv").open() as table:
         for row in csv.DictReader(table):
             values[(row["row"], row["where"])] = float(row["value"])
     lines = [
         "Made by `make datasheet` from spec/values.csv and spec/table.md of `signoff run signoff/lna.toml`. "
-        "Every figure comes from the schematic with estimated wire loads.",
+        "Every figure comes from the transistors of the extracted core (C only, layout/lna_core.tcl), with the coils, "
+        "bondwires and the gate and wiring resistance of circuit/lna.sp attached.",
         "",
         "| Figure | Unit | " + " | ".join(CORNERS) + " |",
         "|---|---|" + "---|" * len(CORNERS),
@@ -37,7 +50,7 @@ def main() -> int:
         for corner in CORNERS:
             key = (name.format(corner=corner), corner)
             cells.append(f"{values[key]:.4g}" if key in values else "")
-        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {label.format(code=code)} | {unit} | " + " | ".join(cells) + " |")
     samples = [value for (row, where), value in values.items() if row == "trim_mismatch"]
     if not samples:
         print("datasheet: no trim_mismatch samples in values.csv", file=sys.stderr)
