@@ -8,9 +8,21 @@ class RecordError(Exception):
     pass
 
 
-def figures(bench: str, config: str, corner: str, at: str | None = None) -> tuple[str, dict[str, float]]:
-    """Run one testbench at one corner through signoff sim and return the command and
-    the figures that it printed."""
+def netlist_kind(output: str) -> str:
+    """Which netlist of the core a signoff sim run simulated, from its closing line."""
+    closing = [line for line in output.splitlines() if line.startswith("Not a sign-off.")]
+    if len(closing) != 1:
+        raise RecordError("signoff sim printed no closing line naming its netlist")
+    if "Schematic of" in closing[0]:
+        return "schematic"
+    if "Configured netlists" in closing[0]:
+        return "extracted"
+    raise RecordError(f"unknown netlist in {closing[0]!r}")
+
+
+def figures(bench: str, config: str, corner: str, at: str | None = None) -> tuple[str, str, dict[str, float]]:
+    """Run one testbench at one corner through signoff sim and return the command, the
+    netlist that it simulated and the figures that it printed."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
     if at:
         command += ["--at", at]
@@ -28,7 +40,7 @@ def figures(bench: str, config: str, corner: str, at: str | None = None) -> tupl
             values[name] = float(value)
         except ValueError:
             raise RecordError(f"unreadable figure {item.strip()!r} from {' '.join(command)}")
-    return " ".join(command), values
+    return " ".join(command), netlist_kind(run.stdout), values
 
 
 def main(argv: list[str]) -> int:
@@ -41,9 +53,9 @@ def main(argv: list[str]) -> int:
     rows = []
     try:
         for corner in corners:
-            command, values = figures(bench, config, corner, at)
+            command, netlist, values = figures(bench, config, corner, at)
             rows += [{"bench": bench, "corner": corner, "figure": name, "value": value,
-                      "netlist": "schematic", "command": command} for name, value in values.items()]
+                      "netlist": netlist, "command": command} for name, value in values.items()]
     except RecordError as failure:
         print(f"record: {failure}", file=sys.stderr)
         return 1
