@@ -20,6 +20,16 @@ def netlist_kind(output: str) -> str:
     raise RecordError(f"unknown netlist in {closing[0]!r}")
 
 
+def only_missed_rows(output: str) -> bool:
+    """signoff sim exits 1 when a figure misses its row. A recorded run keeps such a figure,
+    since misses are recorded too, but not a run that errs or measures nothing."""
+    rows = [line for line in output.splitlines() if line.startswith("row ")]
+    missed = [line for line in rows if line.split(", ", 1)[-1].startswith("missed")]
+    failed = [line for line in output.splitlines()
+              if "no value" in line or line.lower().startswith(("error", "fail"))]
+    return bool(missed) and not failed
+
+
 def figures(bench: str, config: str, corner: str, at: str | None = None) -> tuple[str, str, dict[str, float]]:
     """Run one testbench at one corner through signoff sim and return the command, the
     netlist that it simulated and the figures that it printed."""
@@ -27,7 +37,7 @@ def figures(bench: str, config: str, corner: str, at: str | None = None) -> tupl
     if at:
         command += ["--at", at]
     run = subprocess.run(command, capture_output=True, text=True)
-    if run.returncode != 0:
+    if run.returncode != 0 and not only_missed_rows(run.stdout):
         raise RecordError(f"{' '.join(command)} exited {run.returncode}: {run.stdout[-400:]}{run.stderr[-400:]}")
     lead = f"{bench} {corner}"
     lines = [line for line in run.stdout.splitlines() if line.startswith(lead) and ": " in line]
