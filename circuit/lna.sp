@@ -12,8 +12,10 @@ XLo D2 VDD coil l=11.5n q=8 c=238f                                  ; resonates 
 * These stay when the core is replaced by its C-only extraction, which has no resistance. Sheet
 * and contact values are the kit's typical ones (rescap/res_typical__cap_typical.spice). M1's gate
 * resistance belongs behind Cin and is lumped here, in series with it, because the core ends at RFIN.
-Rrfin RFIN pad_feed 0.5                                              ; met5 20 x 20 um to Cin, met4 30 x 15 um to the straps, 40-cut via arrays
-Rgate pad_feed gate_feed 3.3                                         ; 48.2 x 5 / (12 x 0.15 x 64) + (145.28 + 9.3) / 128, both finger ends contacted
-Rls LS source_feed 0.4                                               ; met2 source bus, 40-cut via arrays to met5, met5 40 x 20 um to the pad
+* A finger of R = 48.2 x 5 / 0.15 = 1607 ohm fed through Ra = 378 ohm (top) and Rb = 214 ohm
+* (bottom) reads (Ra Rb + (Ra + Rb) R / 3 + R^2 / 12) / (Ra + Rb + R) = 279 ohm.
+Rrfin RFIN pad_feed 0.09                                             ; metal3 pin and Cin bottom plate, 0.047 ohm/sq grid with the plate's load spread evenly
+Rgate pad_feed gate_feed 5.2                                         ; 279 / 64 fingers = 4.36, gate bars 0.49, via3 0.07, Cin strap and top plates 0.29
+Rls LS source_feed 0.63                                              ; bare li 13.2 / 32 strips = 0.41, mcon and via1 0.07, via2 and via3 0.02, metal4 strap 0.12
 
 .ends lna

@@ -29,7 +29,7 @@ XMta2 track_gate track_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0
 XMta3 track_gate track_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, strong inversion at 4.17 uA
 XMta4 track_gate track_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, strong inversion at 4.17 uA
 XMtf dac_in track_gate track_source track_source sky130_fd_pr__pfet_01v8 w=2 l=1 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak inversion at 15 uA, 1/35 of the diodes' density
-XRtrack VDD track_source VSS sky130_fd_pr__res_high_po w=1 l=61     ; 20 kohm, 0.3 V at 15 uA
+XRtrack VDD track_source VSS sky130_fd_pr__res_high_po w=1.41 l=86.5 ; 20 kohm, 0.3 V at 15 uA, a kit width
 
 * DAC REFERENCE
 * A DAC unit is a third of the tracking current, 5 uA at tt. More units here give a smaller unit
@@ -41,7 +41,7 @@ XMdac2 dac_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 XMdac3 dac_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
 
 * FIXED LEG
-* The fixed part is 11 units. One unit more or less moves every corner's code by one.
+* The fixed part is 16 units. One unit more or less moves every corner's code by one.
 XMfix1 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
 XMfix2 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
 XMfix3 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
@@ -53,7 +53,12 @@ XMfix8 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.5
 XMfix9 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
 XMfix10 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
 XMfix11 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
-XMfixc dac_sum dac_in fixed_tap VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=11 mult=11 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one finger a unit
+XMfix12 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
+XMfix13 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
+XMfix14 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
+XMfix15 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
+XMfix16 fixed_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
+XMfixc dac_sum dac_in fixed_tap VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one finger a unit
 
 * DAC BIT 0
 XMb0u1 bit0_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 5 uA at tt
@@ -128,11 +133,11 @@ XMpfo VBF follower_gate VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=24 mult=24 ad=
 XM4r VBF VBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/25 of M4
 
 * TRIM PULLS
-* Open pins read code 6, the typical part's code.
+* Open pins read code 8, the typical part's code.
 XRpull0 TRIM0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=500          ; about 500 kohm, weak against 1 kohm
-XRpull1 VDD TRIM1 VSS sky130_fd_pr__res_high_po_0p35 l=500          ; about 500 kohm, weak against 1 kohm
-XRpull2 VDD TRIM2 VSS sky130_fd_pr__res_high_po_0p35 l=500          ; about 500 kohm, weak against 1 kohm
-XRpull3 TRIM3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=500          ; about 500 kohm, weak against 1 kohm
+XRpull1 TRIM1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=500          ; about 500 kohm, weak against 1 kohm
+XRpull2 TRIM2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=500          ; about 500 kohm, weak against 1 kohm
+XRpull3 VDD TRIM3 VSS sky130_fd_pr__res_high_po_0p35 l=500          ; about 500 kohm, weak against 1 kohm
 
 * DECOUPLING
 XCvb1_1 VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30                ; 1.8 pF at the largest side

@@ -25,13 +25,13 @@ set sizes {
 }
 # Unit arrays: drain net and count of units, one array on mirror_gate and one on dac_gate
 set mirror_units {reference_tap 12 track_gate 1 follower_tap 2}
-set dac_units {dac_tap 3 fixed_tap 11 bit0_tap 1 bit1_tap 2 bit2_tap 4 bit3_tap 8 level_tap 2}
+set dac_units {dac_tap 3 fixed_tap 16 bit0_tap 1 bit1_tap 2 bit2_tap 4 bit3_tap 8 level_tap 2}
 # Cascode row: name kind fingers gate drain source
 set cascodes {
     Mrefc  cascode 12 IREF   mirror_gate   reference_tap
     Mflc   cascode 2  IREF   follower_gate follower_tap
     Mdacc  cascode 3  dac_in dac_gate      dac_tap
-    Mfixc  cascode 11 dac_in dac_sum       fixed_tap
+    Mfixc  cascode 16 dac_in dac_sum       fixed_tap
     Mb0c   cascode 1  dac_in bit0_drain    bit0_tap
     Mb1c   cascode 2  dac_in bit1_drain    bit1_tap
     Mb2c   cascode 4  dac_in bit2_drain    bit2_tap
@@ -43,6 +43,8 @@ set cascodes {
 }
 # DAC switches: fingers of one bit
 set switches {0 1 1 2 2 4 3 8}
+# Code that the TRIM pulls give open pins
+set open_code 8
 # PMOS kinds: gate and drain, with the source on the ring
 set pnets {
     Mpd  dac_sum       dac_sum
@@ -66,23 +68,24 @@ set prows {
 }
 # Resistors: name generator w l segments (the segments of Rpull in series)
 set resistors {
-    R1     res_high_po_5p73 5.73 1     1
-    R2     res_high_po_5p73 5.73 1.2   1
+    R1     res_high_po_5p73 5.73 1.7   1
+    R2     res_high_po_5p73 5.73 1.1   1
     Rg     res_high_po_5p73 5.73 0.51  3
-    Rb1    res_high_po_0p35 0.35 42    1
+    Rb1    res_high_po_0p35 0.35 20.9  1
     Rb2    res_high_po_0p35 0.35 42    1
     Rref   res_high_po_0p35 0.35 1     1
     Rdac   res_high_po_0p35 0.35 6     1
     Rlevel res_high_po_0p35 0.35 9     1
-    Rtrack res_high_po_1p41 1    61    1
+    Rtrack res_high_po_1p41 1.41 86.5  1
     Rpull  res_high_po_0p35 0.35 25    20
     Rsnub  res_high_po_5p73 5.73 0.51  6
 }
 # MIM arrays: name w l columns rows units
 set capacitors {
     Cin  30 30 1 2 2
-    Cex  10 10 1 1 1
-    Cc   16 16 1 1 1
+    Cex  6  6  1 1 1
+    Cc   11 11 1 1 1
+    Cfeed1 30 30 1 1 1
     Cb   30 30 2 2 4
     Cout 30 30 1 2 2
     Cvb1 30 30 2 1 2
@@ -161,7 +164,8 @@ proc place {cell name x y {orient 0}} {
 # end a finger, so the rows add a poly bar with a contact on every finger at each end.
 # On M1 and M2 the metal1 covers only the outer part of each strip (percent of drain, of source),
 # because full strips side by side made more than half of the drain-source capacitance. The li
-# left bare adds under 0.3 ohm to each source. The generator calls our drain strips its source.
+# left bare on the source strips adds about 0.4 ohm to M1's source. The generator's viasrc sets the
+# bottom end of our source strips and viadrn the top end of our drain strips.
 set cover {M1 {20 55} M2 {20 70}}
 
 # Finger pitch (half of it) and half width of nf fingers of a kind
@@ -176,7 +180,7 @@ proc fet {name kind x y nf} {
     set raise 0
     if {[dict exists $::cover $kind]} {
         lassign [dict get $::cover $kind] drain source
-        set extra [list viasrc +$drain viadrn -$source viagate 0]
+        set extra [list viasrc +$source viadrn -$drain viagate 0]
         set raise 0.6
     }
     place [generated $gen w $w l $l nf $nf guard 0 topc 1 botc 1 {*}$extra] $name $x $y
@@ -195,11 +199,17 @@ proc right {name} { expr {[get $name x] + [get $name half]} }
 # Metal1 gate bar over the poly contacts at one end (side 1 top, -1 bottom), extended past the
 # last strip by ext for the gate via. Returns the bar's y span. The top bar of M1 and M2 sits
 # further out (raise), with the fingers drawn out to it, since the drain strips couple to it.
-proc gatebar {name side {ext 0.1}} {
-    set y [get $name y]; set w [get $name w]; set nf [get $name nf]; set l [get $name l]
+proc barspan {name side} {
+    set y [get $name y]
     set pc [expr {[get $name pc] + ($side > 0 ? [get $name raise] : 0)}]
     set y0 [expr {$y + $side * ($pc - 0.03)}]
     set y1 [expr {$y + $side * ($pc + 0.47)}]
+    return [list [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]]
+}
+proc gatebar {name side {ext 0.1}} {
+    set y [get $name y]; set w [get $name w]; set nf [get $name nf]; set l [get $name l]
+    set pc [expr {[get $name pc] + ($side > 0 ? [get $name raise] : 0)}]
+    lassign [barspan $name $side] y0 y1
     rect metal1 [expr {[strip $name 0] - 0.1}] $y0 [expr {[strip $name $nf] + $ext}] $y1
     if {$l < 0.26 && $nf > 1} {
         set f0 [expr {[finger $name 0] - 0.165}]
@@ -213,7 +223,7 @@ proc gatebar {name side {ext 0.1}} {
             rect mcon [expr {$fx - 0.085}] [expr {$y + $side * $pc}] [expr {$fx + 0.085}] [expr {$y + $side * ($pc + 0.17)}]
         }
     }
-    return [list [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]]
+    return [list $y0 $y1]
 }
 
 # Via1 on one source or drain strip, between y0 and y1 relative to the device centre
@@ -367,8 +377,9 @@ proc rfrow {names gates} {
 # MIM ARRAYS
 # Units on a 32.9 x 33.4 um pitch. Bottom plates merge on metal3, top plates join through metal4
 # bands above each row and a spine on the left. The generator puts a via3 strip to the bottom plate
-# on the right of every unit, so no metal4 crosses a unit sideways.
-proc caps {name x y} {
+# on the right of every unit, so no metal4 crosses a unit sideways. A bare array (joined 0) gets
+# neither bands nor tabs, and a turned one (orient 180) has its strips on the left.
+proc caps {name x y {joined 1} {orient 0}} {
     global C csize
     lassign $csize($name) w l cols rows n
     set cell [generated cap_mim_m3_1 w $w l $l]
@@ -378,8 +389,10 @@ proc caps {name x y} {
         for {set c 0} {$c < $cols} {incr c} {
             if {$index >= $n} { break }
             set ux [expr {$x + $c * $px}]; set uy [expr {$y + $r * $py}]
-            place $cell ${name}_$index $ux $uy
-            rect metal4 [expr {$ux - $w / 2.0 + 1}] [expr {$uy + $l / 2.0 - 0.5}] [expr {$ux + $w / 2.0 - 3}] [expr {$uy + $l / 2.0 + 1.5}]
+            place $cell ${name}_$index $ux $uy $orient
+            if {$joined} {
+                rect metal4 [expr {$ux - $w / 2.0 + 1}] [expr {$uy + $l / 2.0 - 0.5}] [expr {$ux + $w / 2.0 - 3}] [expr {$uy + $l / 2.0 + 1.5}]
+            }
             incr index
         }
     }
@@ -392,11 +405,13 @@ proc caps {name x y} {
     set spine0 [expr {$x - $w / 2.0 - 2.5}]
     set spine1 [expr {$x - $w / 2.0 - 1.0}]
     set top1 [expr {$x + ($used - 1) * $px + $w / 2.0 - 0.925}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set uy [expr {$y + $r * $py}]
-        rect metal4 $spine0 [expr {$uy + $l / 2.0 + 0.6}] $top1 [expr {$uy + $l / 2.0 + 2.6}]
+    if {$joined} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set uy [expr {$y + $r * $py}]
+            rect metal4 $spine0 [expr {$uy + $l / 2.0 + 0.6}] $top1 [expr {$uy + $l / 2.0 + 2.6}]
+        }
+        rect metal4 $spine0 [expr {$y + $l / 2.0 + 0.6}] $spine1 [expr {$y + ($rows - 1) * $py + $l / 2.0 + 2.6}]
     }
-    rect metal4 $spine0 [expr {$y + $l / 2.0 + 0.6}] $spine1 [expr {$y + ($rows - 1) * $py + $l / 2.0 + 2.6}]
     dict set C $name [dict create plate [list $x0 $y0 $x1 $y1] spine [list $spine0 $spine1] \
         band [list [expr {$y + ($rows - 1) * $py + $l / 2.0 + 0.6}] [expr {$y + ($rows - 1) * $py + $l / 2.0 + 2.6}]] \
         first [expr {$y + $l / 2.0 + 0.6}] top1 $top1]
@@ -409,9 +424,7 @@ proc csize_of {name} { set ::csize($name) }
 proc res {name kind x y {turn 0}} {
     global R rsize
     lassign $rsize($kind) gen w l nx
-    # The kit has no generator for 1 um, so the 1.41 um one draws it with its minimum width lowered
-    set width [expr {$gen eq "res_high_po_1p41" ? [list w $w wmin $w] : {}}]
-    place [generated $gen l $l nx $nx {*}$width] $name $x $y [expr {$turn ? 90 : 0}]
+    place [generated $gen l $l nx $nx] $name $x $y [expr {$turn ? 90 : 0}]
     set pitch [expr {$w + ($w > 1 ? 0.32 : 0.48)}]
     dict set R $name [dict create x $x y $y w $w l $l nx $nx turn $turn pitch $pitch]
 }
@@ -526,12 +539,15 @@ proc biasfet {name gatech gate drainch drain sourcech source ringy} {
 }
 
 # ==== TIER 1: SIGNAL PATH ====
+# The rails sit 34 um above the row centre, so that Cfeed1 fits over the input row
 set yc 88.0
+set vss0 [expr {$yc + 34}]
+set vdd0 [expr {$vss0 + 3.5}]
 
 # INPUT STAGE ROW
 # Dummy, M1 half, replica, M1 half, dummy in one ring, so the replica sits at M1's centroid. Gaps
 # of 0.6 um keep the gate bars as short as they were with a replica of two fingers. The last gap
-# stays at 1.6 um, so that the VSS riser at the ring's corner keeps clear of Rb1's VB1 head.
+# stays at 1.6 um, so that the VSS riser at the ring's corner keeps clear of Rb1a's VB1 head.
 set m1half [expr {[lindex $size(M1) 3] / 2}]
 set m1row [row [list {DL M1r 2} [list M1a M1 $m1half] {M1r M1r} [list M1b M1 [expr {[lindex $size(M1) 3] - $m1half}]] {DR M1r 2}] 43.61 $yc {0.6 0.6 0.6 1.6}]
 set m1ring [rfrow $m1row {M1a M1b}]
@@ -570,34 +586,61 @@ set rgx [strip M1r [expr {$nr / 2 + 1}]]
 via 1 [expr {$rgx - 0.13}] [expr {$rb0 + 0.12}] [expr {$rgx + 0.13}] [expr {$rb1 - 0.12}] 0 0.06
 
 # INPUT CAPACITORS
-# RFIN to Cin on the spine, and Cin's bottom plate to the gate C on a short metal3 strap
-caps Cin 20 [expr {$yc - 22}]
-label_port RFIN metal4 0 [expr {$yc - 8}] [lindex [cap Cin spine] 1] [expr {$yc - 4}]
-rect metal3 [lindex [cap Cin plate] 2] [expr {$yc - 1}] [expr {$r1x0 - 0.6}] [expr {$yc + 1}]
-caps Cex [expr {$r1x0 + 1}] [expr {$yc - 17}]
+# Cin's bottom plate is RFIN, fed from the pin on metal3. Its two top plates join on metal4
+# between the units, and one strap 1.5 um wide takes G1 from there to the gate C, passing between
+# the units' bottom-plate strips.
+caps Cin 20 [expr {$yc - 22}] 0
+lassign [csize_of Cin] w l
+set u0 [expr {$yc - 22 + $l / 2.0 - 0.5}]
+set u1 [expr {$yc - 22 + $l / 2.0 + 3.9}]
+rect metal4 [expr {20 - $w / 2.0 + 1}] $u0 [expr {20 + $w / 2.0 - 3}] $u1
+set g1y [expr {($u0 + $u1) / 2.0}]
+rect metal4 [expr {20 + $w / 2.0 - 3}] [expr {$g1y - 0.75}] [expr {$r1x0 - 0.6}] [expr {$g1y + 0.75}]
+label_port RFIN metal3 0 [expr {$yc - 8}] [expr {[lindex [cap Cin plate] 0] + 0.5}] [expr {$yc - 4}]
 
-# LS strap: metal4 from the source bus to the LS pin, over the Cex bottom-plate strip
+# Cex with its bottom-plate strip under the LS strap, its top plate up to the gate C. The via3
+# array runs up the whole C, so that the top gate bar is fed on metal4 as well.
 set lsx0 [expr {$r1x0 + 6.0}]
 set lsx1 [expr {[strip M1b [get M1b nf]] + 0.13}]
+caps Cex [expr {$lsx0 + 0.5 - [lindex [csize_of Cex] 0] / 2.0 - 0.43}] [expr {$yc - 17}]
+lassign [cap Cex band] cb0 cb1
+lassign [barspan M1a 1] t0 t1
+lassign [barspan M1a -1] b0 b1
+rect metal4 [expr {$r1x0 - 2.1}] $cb0 [expr {$r1x0 - 0.6}] $t1
+via 3 [expr {$r1x0 - 1.95}] [expr {$b0 + 0.15}] [expr {$r1x0 - 0.75}] [expr {$t1 - 0.15}]
+
+# LS strap: metal4 from the source bus to the LS pin, over the Cex bottom-plate strip
 bandvia3 M1a source
 bandvia3 M1b source
 rect metal4 $lsx0 0 $lsx1 [lindex [band M1a source] 1]
 label_port LS metal4 $lsx0 0 $lsx1 1
 
-# Cex top plate up to the gate C
-lassign [cap Cex band] cb0 cb1
-rect metal4 [expr {$r1x0 - 2.1}] $cb0 [expr {$r1x0 - 0.6}] [expr {$yc - 2.2}]
-via 3 [expr {$r1x0 - 1.95}] [expr {$yc - 3.0}] [expr {$r1x0 - 0.75}] [expr {$yc - 2.3}]
+# GATE FEED
+# Rb1b rises from the right end of the top gate bar and Rb1a falls to VB1 beside it. Their top
+# heads meet as bias_feed1, which joins the top plate of Cfeed1 on metal4. Cfeed1 is turned, so
+# its bottom-plate strip faces away from the resistors, and its plate is part of the VSS rail.
+# Other metal3 keeps 1.4 um from a MIM (capm.11), which sets Cfeed1 below the VDD rail and the
+# resistors' heads away from its right edge.
+set xa [expr {$r1x1 - 3.05}]
+set xb [expr {$xa - 2.0}]
+set rby [expr {$r1y1 + 2.6 + [lindex $rsize(Rb1) 2] / 2.0 + 1.0}]
+res Rb1b Rb1 $xb $rby
+res Rb1a Rb1 $xa $rby
+lassign [rtap Rb1b 0 -1 3] hx hy
+rect metal3 [expr {$hx - 0.3}] $t0 [expr {$hx + 0.3}] $hy
+rtap Rb1a 0 1 1
+lassign [rtap Rb1b 0 1 4] hx hy
+rect metal1 $hx [expr {$hy - 0.56}] $xa [expr {$hy + 0.56}]
+set feedx [expr {$xb - 17.43}]
+caps Cfeed1 $feedx [expr {$vdd0 - 16.4}] 0 180
+rect metal4 [expr {$feedx + 15.2}] [expr {$hy - 0.56}] [expr {$hx + 0.28}] [expr {$hy + 0.56}]
 
-# Gate feed: Rb1 runs above the row from VB1 and ends over the gate C
-res Rb1 Rb1 [expr {$r1x0 + 20.65}] [expr {$yc + 12}] 1
-lassign [rtap Rb1 0 1 3] hx hy
-rect metal3 [expr {$hx - 0.3}] [expr {$yc + 3}] [expr {$hx + 0.3}] [expr {$hy + 0.3}]
-
-# D1 column: 2 um of metal4 from the bus end to the D1 pin, R1 and the top plate of Cc, with 7 um
-# to the LS strap
+# D1 column: 2 um of metal4 from the bus end to the D1 pin, R1 and the bottom plate of Cc, with
+# 7 um to the LS strap. Cc sits 1.4 um above the level of the gate bars (capm.11).
+lassign [csize_of Cc] w l
+set ccy [expr {[lindex [barspan M1a 1] 1] + 1.4 + $l / 2.0}]
 via 3 [expr {$d1x + 0.2}] [expr {$d0 + 0.1}] [expr {$d1x + 1.8}] [expr {$d1 - 0.1}]
-rect metal4 $d1x 0 [expr {$d1x + 2}] [expr {$yc + 18}]
+rect metal4 $d1x 0 [expr {$d1x + 2}] [expr {$ccy + $l / 2.0 + 0.14}]
 label_port D1 metal4 $d1x 0 [expr {$d1x + 2}] 1
 
 # ==== SECOND STAGE ====
@@ -608,12 +651,15 @@ set d2x [expr {$r2x1 + 3}]
 busjoin M2 M2 drain $d2x
 busjoin M2 M2 source
 
-# Cc over the D1 column, its bottom plate (G2) down to the metal3 C of M2
-caps Cc [expr {$d1x + 7.5}] [expr {$yc + 16}]
-rect metal3 [expr {$r2x0 - 2.1}] [expr {$yc + 3}] [expr {$r2x0 - 0.6}] [lindex [cap Cc plate] 1]
-res Rb2 Rb2 [expr {$d1x + 26}] [expr {$yc + 29}] 1
-lassign [rtap Rb2 0 1 3] hx hy
-rect metal3 [expr {$hx - 0.3}] [lindex [cap Cc plate] 3] [expr {$hx + 0.5}] [expr {$hy + 0.3}]
+# Cc is turned, so that its bottom-plate strip (D1) lies on the top of the D1 column. Its top
+# plate (G2) drops on metal4 to a via3 array on the metal3 C of M2, and Rb2 runs just above it.
+lassign [barspan M2 1] t0 t1
+caps Cc [expr {$d1x + 1.0 + $w / 2.0 + 0.67}] $ccy 0 180
+via 3 [expr {$r2x0 - 1.95}] [expr {$t0 - 0.3}] [expr {$r2x0 - 0.75}] [expr {$t1 - 0.15}]
+rect metal4 [expr {$r2x0 - 2.1}] [expr {$t0 - 0.4}] [expr {$r2x0 - 0.6}] [expr {$ccy - $l / 2.0 + 1.0}]
+res Rb2 Rb2 [expr {$d1x + 26}] [expr {$ccy + $l / 2.0 + 2.0}] 1
+lassign [rtap Rb2 0 1 4] hx hy
+rect metal4 [expr {$hx - 0.3}] [expr {$ccy + $l / 2.0 - 0.5}] [expr {$hx + 0.3}] $hy
 
 # R1 between D1 and S2, turned, under the gap
 res R1 R1 [expr {$d1x + 7}] [expr {$yc - 26}] 1
@@ -699,8 +745,6 @@ set width [expr {max($p2 + 6, $fx + ($cols - 1) * ($w + 2.9) + $w / 2.0 + 5.5)}]
 label_port RFOUT metal3 $p2 [expr {$yc - 14}] $width [expr {$yc - 10}]
 
 # ==== SUPPLY RAILS ====
-set vss0 [expr {$yc + 32}]
-set vdd0 [expr {$yc + 35.5}]
 rect metal3 0 $vss0 $width [expr {$vss0 + 2.9}]
 rect metal3 0 $vdd0 $width [expr {$vdd0 + 2.9}]
 label_port VSS metal3 0 $vss0 1 [expr {$vss0 + 2.9}]
@@ -736,7 +780,7 @@ foreach net [concat IREF mirror_gate dac_in dac_gate dac_sum follower_gate level
     set rx [expr {$rx + 1.0}]
 }
 set bx [expr {$rx + 2.0}]
-set by [expr {$yc + 43}]
+set by [expr {$vdd0 + 7.5}]
 
 # Routing channel C0 between the rails and the bias block, for nets that leave the block
 channel C0 [expr {$vdd0 + 2.9}] {VB1 replica_drain VB2 VBF}
@@ -903,14 +947,15 @@ foreach {well box} $pboxes {
 set vddbottom [expr {[lindex [lindex $pboxes 1] 1] + 0.9}]
 
 # TRACKING RESISTOR
-# One straight segment right of the Mtf rows. Segments in series would each add a head, about
-# 300 ohm at 1 um, which the schematic's single resistor does not have. The bottom head joins the
-# right bands of the Mtf rings on metal2, the top head VDD on metal3.
+# One straight segment right of the Mtf rows, from just above the sum mirror up to the top of the
+# core. Segments in series would each add a head, about 220 ohm at 1.41 um, which the schematic's
+# single resistor does not have. The bottom head joins the right bands of the Mtf rings on metal2,
+# the top head VDD on metal3.
 lassign [lindex $tf 0] t0 t1 t2 t3
 lassign [lindex $tf end] u0 u1 u2 u3
 set tl [lindex $rsize(Rtrack) 2]
 set rtx [expr {$t2 + 5.5}]
-res Rtrack Rtrack $rtx [expr {$t1 - 18.0 + $tl / 2.0 + 1.0}]
+res Rtrack Rtrack $rtx [expr {[lindex $pboxes 3 3] + 3.5 + $tl / 2.0 + 1.0}]
 rect metal1 [expr {$t2 - 0.41}] $t1 $t2 $u3
 lassign [rtap Rtrack 0 -1 2] hx hy
 rect metal2 [expr {$hx - 0.3}] $hy [expr {$hx + 0.3}] [expr {$t1 + 1.3}]
@@ -962,7 +1007,7 @@ foreach bit {0 1 2 3} {
 # Replica, VB1 and VB2 down to tier 1 through C0
 drop [strip M1r [expr {$nr / 2}]] [expr {$yc + 1.0}] C0 replica_drain
 drop $rgx $rb0 C0 VB1
-foreach name {Rb1 Rb2} net {VB1 VB2} {
+foreach name {Rb1a Rb2} net {VB1 VB2} {
     lassign [rtap $name 0 -1 4] hx hy
     land C0 $net $hx $hy
 }
@@ -1018,25 +1063,28 @@ foreach i {0 1} {
 }
 
 # ==== BIAS SUPPLIES AND PINS ====
-# TRIM1 and TRIM2 go to VDD on metal2 at the right, TRIM0 and TRIM3 to VSS on metal3 at the left
+# A pull of a 1 bit of the open code goes to VDD on metal2 at the right, one of a 0 bit to VSS on
+# metal3 at the left. The VSS line also takes the bottom of Rlevel.
 set nx [lindex $rsize(Rpull) 3]
-set height [expr {max([lindex [cap Csnub band] 1], [lindex [rhead Rpull0 0 1] 1] + 2.5) + 1}]
+set height [expr {max([lindex [cap Csnub band] 1], [lindex [rhead Rpull0 0 1] 1] + 2.5, [lindex [rhead Rtrack 0 1] 1] + 1.0) + 1}]
+set py [lindex [rhead Rpull0 [expr {$nx - 1}] -1] 1]
+set vsstop [expr {$py - 1.4}]
+set vtop [expr {$py - 2.7}]
+rect metal3 [expr {$vssx - 0.3}] [expr {$py - 2.0}] [expr {[lindex [rhead Rlevel 0 -1] 0] + 0.3}] $vsstop
 foreach bit {0 1 2 3} {
     set name Rpull$bit
     lassign [rtap $name 0 -1 4] hx hy
     land C3 TRIM$bit $hx $height
     label_port TRIM$bit metal4 [expr {$hx - 0.3}] [expr {$height - 1}] [expr {$hx + 0.3}] $height
-    if {$bit == 1 || $bit == 2} {
+    if {($open_code >> $bit) & 1} {
         lassign [rtap $name [expr {$nx - 1}] -1 2] hx hy
         rect metal2 [expr {$hx - 0.3}] [expr {$hy - 3.3}] [expr {$hx + 0.3}] $hy
         rect metal2 $hx [expr {$hy - 3.3}] [expr {$vddx + 0.3}] [expr {$hy - 2.7}]
         stack 2 4 [expr {$vddx - 0.16}] [expr {$hy - 3.3}] [expr {$vddx + 0.16}] [expr {$hy - 2.7}]
-        set vtop [expr {$hy - 2.7}]
     } else {
         lassign [rtap $name [expr {$nx - 1}] -1 3] hx hy
         rect metal3 [expr {$vssx - 0.3}] [expr {$hy - 2.0}] [expr {$hx + 0.3}] [expr {$hy - 1.4}]
         rect metal3 [expr {$hx - 0.3}] [expr {$hy - 2.0}] [expr {$hx + 0.3}] $hy
-        set vsstop [expr {$hy - 1.4}]
     }
 }
 via 3 [expr {$vssx - 0.16}] [expr {$vsstop - 0.46}] [expr {$vssx + 0.16}] [expr {$vsstop - 0.14}] 0.06 0.06

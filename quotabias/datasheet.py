@@ -13,9 +13,9 @@ ROWS = [
     ("trim_landing", "Distance from 13 dB", "dB"),
     ("k", "Least K, 0.1 to 20 GHz", ""),
     ("delta", "Largest abs(Delta), 0.1 to 20 GHz", ""),
-    ("s21_untrimmed_{corner}", "S21 before trim (code 6)", "dB"),
+    ("s21_untrimmed_{corner}", "S21 before trim (code 8)", "dB"),
     ("power", "Supply power", "mW"),
-    ("open_pins", "Open pins against code 6", "dB"),
+    ("open_pins", "Open pins against code 8", "dB"),
     ("vss_feedback", "S21 shift from the VSS bondwire", "dB"),
 ]
 

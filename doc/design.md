@@ -15,7 +15,7 @@ Every figure below comes from the schematic unless it names the extracted layout
 | lna | circuit/lna.sp | lna_core with Ld (10.35 nH) and Lo (11.5 nH), both Q 8, and the input loop resistance Rrfin, Rgate and Rls |
 | coil | circuit/coil.sp | L with a shunt C for its self-resonance and a series R that gives Q at 2.15 GHz, kept at DC |
 
-The fixture (benches/fixture.sp) holds Lg (8 nH, Q 40), the Ls1 bondwire (1.5 nH, Q 30), the VDD bondwire (1 nH, Q 30), the VSS bondwire (0.5 nH, Q 30), 100 fF of pad capacitance at RFIN, the 200 fF mixer load, IREF (50 uA with 1 Mohm across it), the TRIM drivers (CMOS levels through 1 kohm, with an optional 1 ns edge, at the typical code 6 unless a testbench sets another) and the two 50 ohm ports. The pad capacitance and the mixer load go to die VSS, not to board ground.
+The fixture (benches/fixture.sp) holds Lg (8 nH, Q 40), the Ls1 bondwire (1.5 nH, Q 30), the VDD bondwire (1 nH, Q 30), the VSS bondwire (0.5 nH, Q 30), 100 fF of pad capacitance at RFIN, the 200 fF mixer load, IREF (50 uA with 1 Mohm across it), the TRIM drivers (CMOS levels through 1 kohm, with an optional 1 ns edge, at the typical code 8 unless a testbench sets another) and the two 50 ohm ports. The pad capacitance and the mixer load go to die VSS, not to board ground.
 
 Every MIM has its bottom plate (second terminal, met3) on the lower-impedance node: Cin on RFIN, Cex on LS, Cc on D1, Cout on RFOUT, and Cb, Cfeed1 and Cdec on VSS. G1 and G2 are ports of lna_gain, so that their loads sit with the others in the wire-load section of lna_core.
 
@@ -32,17 +32,9 @@ Every MIM has its bottom plate (second terminal, met3) on the lower-impedance no
 
 The kit's MOS models have no gate resistance, and the C-only extraction adds none. Three ideal noisy resistors in circuit/lna.sp stand for it, at the level above the core, so that they stay when the extracted core replaces the schematic. The sheet and contact values are the typical ones of the kit's libs.tech/combined/rescap/res_typical__cap_typical.spice (rp1, rcp1, rcl1, rcvia to rcvia4, rm4, rm5).
 
-M1's gate fingers are contacted at both ends, which gives one twelfth of the end-to-end finger resistance. Each finger end has one licon (145.28 ohm) and one mcon (9.3 ohm):
+The values come from the drawn core (Layout, Input loop resistance as drawn). They are 5.2 ohm for Rgate, 0.09 ohm for Rrfin and 0.63 ohm for Rls. The plan had 3.3, 0.5 and 0.4 ohm, and the noise shares in Noise split were taken with those.
 
-R_gate = rp1 W / (12 L n) + (rcp1 + rcl1) / (2 n) = 48.2 x 5 / (12 x 0.15 x 64) + (145.28 + 9.3) / 128 = 2.09 + 1.21 = 3.3 ohm
-
-| Resistor | Value | Planned geometry |
-|---|---|---|
-| Rgate | 3.3 ohm | 64 poly fingers of 5 x 0.15 um, both ends contacted, as above |
-| Rrfin | 0.5 ohm | pad to Cin in met5 (20 x 20 um, 0.03 ohm), via4 and via3 arrays of 40 cuts (0.09 ohm), Cin to the gate straps in met4 (30 x 15 um, 0.09 ohm), via3, via2 and via1 arrays of 40 cuts to met1 (0.28 ohm) |
-| Rls | 0.4 ohm | M1 source bus in met2, via1 to via4 arrays of 40 cuts (0.29 ohm), met5 to the LS pad (40 x 20 um, 0.06 ohm) |
-
-Rgate belongs behind Cin and is lumped ahead of it, because the core ends at RFIN. The shunt loads at G1 are small against Cgs1 and Cex, so the position changes little. The layout must draw at least the cut counts and widths above. At the kit's high resistance corner the same geometry gives 4.4 ohm for the gate, about 0.05 dB more NF. At tt the three resistors make 2.4 % (Rgate) and under 0.5 % each (Rrfin, Rls) of the output noise.
+Rgate belongs behind Cin and is lumped ahead of it, because the core ends at RFIN. The shunt loads at G1 are small against Cgs1 and Cex, so the position changes little. The resistors hold their typical values at every corner, so the gate resistance at the kit's high resistance corner (about a third more) is not in the figures.
 
 ## Operating point
 
@@ -60,14 +52,14 @@ Rgate belongs behind Cin and is lumped ahead of it, because the core ends at RFI
 | MIX | D2 - Vgs3 = 0.93 V | 0.935 V |
 | gm1, gm2, gm3 | 27.7, 25, 26 mS | 27.4, 24.4, 25.9 mS |
 
-The tracking current comes from the bias_op testbench (runs/bias_op.csv) and the supply power from `signoff sim signoff/lna.toml power --corner tt`. The stack current is 4% above the DAC formula with the simulated tracking current (1.39 mA). We did not split this error further. The trim absorbs it, because the tester sets the gain and not the current.
+The table was taken with a fixed leg of 11 units, before the drawn core moved the range (Layout). The same code now gives 22/17 of the stack current. XRtrack is now 1.41 um by 86.5 um, a width that the kit allows. It gives a tracking current of 15.371 uA at tt against 15.374 uA for the former 1 um by 61 um (schematic, `signoff sim runs/runs.toml bias_op --corner tt --schematic`). The tracking current comes from the bias_op testbench (runs/bias_op.csv) and the supply power from `signoff sim signoff/lna.toml power --corner tt`. The stack current is 4% above the DAC formula with the simulated tracking current (1.39 mA). We did not split this error further. The trim absorbs it, because the tester sets the gain and not the current.
 
 M1 sees 0.51 V of Vds against a Vdsat of 0.08 V, and M2 sees 1.22 V against 0.10 V.
 
 ### Bias chain
-IREF feeds a cascoded NMOS reference of 12 units, 4.17 uA each. One unit sinks the current of four long PMOS diodes (XMta1 to XMta4, 2 um by 4 um). Their Vsg less that of a wide PMOS in weak inversion (XMtf, 128 units of 2 um by 1 um, at about 1/35 of the diodes' density) falls across XRtrack, a res_high_po of 20 kohm. This tracking current feeds a second cascoded NMOS reference of three units, so a DAC unit is a third of it. The fixed leg holds 11 units and the bits 1, 2, 4 and 8. The PMOS sum mirror copies the total at twice its value into the M1 replica, eight single fingers of M1's size (1/8 of M1), which sets VB1. The stack current is therefore
+IREF feeds a cascoded NMOS reference of 12 units, 4.17 uA each. One unit sinks the current of four long PMOS diodes (XMta1 to XMta4, 2 um by 4 um). Their Vsg less that of a wide PMOS in weak inversion (XMtf, 128 units of 2 um by 1 um, at about 1/35 of the diodes' density) falls across XRtrack, a res_high_po of 20 kohm. This tracking current feeds a second cascoded NMOS reference of three units, so a DAC unit is a third of it. The fixed leg holds 16 units and the bits 1, 2, 4 and 8. The PMOS sum mirror copies the total at twice its value into the M1 replica, eight single fingers of M1's size (1/8 of M1), which sets VB1. The stack current is therefore
 
-I_stack = 2 x 8 x (I_track / 3) x (11 + code).
+I_stack = 2 x 8 x (I_track / 3) x (16 + code).
 
 At a fixed current the gain falls with temperature, because the mobility falls, and rises with the sheet resistance of R1 and R2. The tracking current moves the other way. Its Vsg difference grows with temperature, and it flows in a res_high_po like R1 and R2. It is 15.4 uA at tt, 18.9 uA at ss_hot (+23%), 12.1 uA at ss_cold (-21%) and 12.2 uA at ff_cold (-21%), from the bias_op testbench. This halves the spread of the gain at a fixed code (see Trim).
 
@@ -249,10 +241,10 @@ The replica is eight single fingers, 6 um2 of gate against 1.5 um2 before, and t
 | ff_cold_high | 2 | 13.25 dB | 0.25 dB |
 
 ### Moving the range
-Two device counts set the range, so a change of the gain stage can be met in the bias. Each unit added to or taken from the fixed leg (XMfix1 to XMfix11, with the m of XMfixc) moves the code of every corner by one. A unit added to the DAC reference (XMdac1 to XMdac3, with the m of XMdacc) makes the DAC unit a quarter of the tracking current instead of a third, which scales the whole range down by 25%. XRtrack scales it continuously. The VB2 level follows the DAC unit, so XRlevel must move with the second count to keep D1 near 0.5 V.
+Two device counts set the range, so a change of the gain stage can be met in the bias. Each unit added to or taken from the fixed leg (XMfix1 to XMfix16, with the m of XMfixc) moves the code of every corner by one. A unit added to the DAC reference (XMdac1 to XMdac3, with the m of XMdacc) makes the DAC unit a quarter of the tracking current instead of a third, which scales the whole range down by 25%. XRtrack scales it continuously. The VB2 level follows the DAC unit, so XRlevel must move with the second count to keep D1 near 0.5 V.
 
 ### TRIM pins
-The typical part lands on code 6, so the TRIM pulls set code 6 (TRIM1 and TRIM2 to VDD, TRIM0 and TRIM3 to VSS) when the pins are left open. The open-pin row gives the same S21 as code 6 driven within 0.001 dB at every corner (`signoff sim signoff/lna.toml open --corner tt,ss_hot,ss_cold,ff_cold`).
+The typical part lands on code 8 on the extracted core (Layout), so the TRIM pulls set code 8 (TRIM3 to VDD, TRIM0 to TRIM2 to VSS) when the pins are left open. On the extracted core at tt, the open-pin row gives S21 within 0.003 dB of code 8 driven (`signoff sim signoff/lna.toml open --corner tt`). The other corners were not run with these pulls.
 
 The pins drive the gates of the DAC switches, so a level between the rails acts as an analog current control. The trim_levels testbench (`signoff sim runs/runs.toml trim_levels --corner C`, runs/trim_levels.csv) sweeps one pin at a time through the 1 kohm driver, the others at code 6, and reads the pin voltage at 10% (VIL) and 90% (VIH) of the current step. The four pins agree within 4 mV.
 
@@ -299,20 +291,20 @@ Once IREF arrives, the unit sink XMts pulls the gate of XMtf down from VDD, then
 
 ## Layout
 
-The core is drawn by layout/lna_core.tcl in Magic from the kit's device generators and is 378 x 308 um (116,355 um2). Every device size and count sits in the tables at the top of the script, and the rows, buses and tracks are computed from them. A table that does not add up to the sizes (the PMOS rows against the finger counts) stops the script, so no GDS is written. The signal path runs along the bottom, the bias block sits above it on the left and the decoupling capacitors fill the upper right. Two metal3 rails (VSS below VDD) run across the core at y = 120 to 126 um between the signal path and the rest.
+The core is drawn by layout/lna_core.tcl in Magic from the kit's device generators and is 378 x 315 um (118,970 um2). Every device size and count sits in the tables at the top of the script, and the rows, buses and tracks are computed from them. A table that does not add up to the sizes (the PMOS rows against the finger counts) stops the script, so no GDS is written. The signal path runs along the bottom, the bias block sits above it on the left and the decoupling capacitors fill the upper right. Two metal3 rails (VSS below VDD) run across the core at y = 122 to 128.4 um between the signal path and the rest. They sit 2 um higher than before, so that Cfeed1 fits over the input row.
 
 | Region | Place (um) | Holds |
 |---|---|---|
-| Signal path | y 0 to 117 | Cin, M1 row with its replica, Cex and Rb1, Cc, R1, Rb2, M2 row over Cb, R2, Rg, M3 row, M4 row, Cout |
-| Bias block | x 4 to 140, y 127 to 294 | risers, the two NMOS unit arrays, cascode row, switch row, four PMOS rows, two Mtf rows, Rtrack, Rref, Rdac, Rlevel, TRIM pulls |
-| Decoupling field | x 142 to 378, y 133 to 308 | Cvb1, Cvb2 and Cvbf in one row, Cdec (7 x 2) above, Csnub (5 x 2) and Rsnub on top |
+| Signal path | y 0 to 124 | Cin, M1 row with its replica, Cex, Rb1a, Rb1b and Cfeed1, Cc, R1, Rb2, M2 row over Cb, R2, Rg, M3 row, M4 row, Cout |
+| Bias block | x 4 to 140, y 133 to 315 | risers, the two NMOS unit arrays, cascode row, switch row, four PMOS rows, two Mtf rows, Rtrack, Rref, Rdac, Rlevel, TRIM pulls |
+| Decoupling field | x 142 to 378, y 135 to 309 | Cvb1, Cvb2 and Cvbf in one row, Cdec (7 x 2) above, Csnub (5 x 2) and Rsnub on top |
 
 The bias block is built from the bottom up. Each row has its own tap ring and a channel of metal3 tracks above it, and a metal4 riser at the left edge joins the tracks of each net in every channel that holds it.
 
 | Row (bottom to top) | Devices |
 |---|---|
 | Mirror array | XMref1 to XMref12, XMts, XMfl (two units), all on mirror_gate |
-| DAC array | XMdac1 to XMdac3, XMfix1 to XMfix11, XMb0u1 to XMb3u8, XMlev1 and XMlev2, all on dac_gate |
+| DAC array | XMdac1 to XMdac3, XMfix1 to XMfix16, XMb0u1 to XMb3u8, XMlev1 and XMlev2, all on dac_gate |
 | Cascode row | XMrefc, XMflc (gate IREF), XMdacc, XMfixc, XMb0c to XMb3c, XMlevc (gate dac_in), XM2ra, XM2rb, XMclamp |
 | Switch row | XMb0s to XMb3s |
 | Sum mirror, two rows | XMpd and XMpo |
@@ -321,92 +313,97 @@ The bias block is built from the bottom up. Each row has its own tap ring and a 
 | Mtf, two rows of 64 | XMtf, in its own n-wells |
 | Top | XRref, XRdac, XRlevel, XRpull0 to XRpull3 (20 segments of 25 um each) |
 
-XRtrack is one straight segment of 61 um right of the Mtf rows, between them and the VDD riser of the block. XMclamp (w 10 um) is drawn as two fingers of 5 um so that it fits the cascode row.
+XRtrack is one straight segment, 1.41 um wide and 86.5 um long, right of the Mtf rows between them and the VDD riser of the block. It runs from just above the sum mirror to the top of the core, which it raises by 5 um. Series segments would each add a head of about 220 ohm at this width, which the schematic's single resistor does not have. XMclamp (w 10 um) is drawn as two fingers of 5 um so that it fits the cascode row. The TRIM pulls take their connections from the open code set at the top of the script.
 
 The ports are labelled on metal in the top cell. RFIN (left edge), LS, D1 (bottom edge) and RFOUT (right edge) are on the boundary, as are VDD and VSS (left ends of the rails), IREF and TRIM0 to TRIM3 (top edge). D2, S2 and MIX are labelled on their metal next to M2, Cb and the M4 row. The substrate is VSS and every row has its own tap ring.
 
 ### Signal path
-RFIN lands on the metal4 spine of Cin. Cin's bottom plate (metal3) is G1 and reaches M1 on a metal3 strap 2 um wide, into a metal3 C that closes both gate bars. M1 is 64 fingers of 5 um at a 0.48 um pitch, in two halves of 32. The generator staggers the poly contacts at this length, one end a finger, so the script adds a poly bar at each end with a licon and an mcon on every finger. Each gate bar is 0.5 um wide, with metal1, metal2 and metal3 stacked on one footprint, and runs the length of the row. The top bar sits 0.6 um further out than the generator's contacts, with every finger drawn out to it, because the drain strips couple to whatever lies at their ends. The ring of an RF row is 1 um further from the devices than in the bias rows.
+RFIN enters on metal3 at the left edge into the bottom plates of Cin, so their 35 fF to the substrate load the pad side. The two top plates join on metal4 in the 3.8 um between the units, and one metal4 strap, 1.5 um wide and 8 um long, takes G1 between the units' bottom-plate strips to a metal4 riser over the metal3 C that closes both gate bars of M1. A via3 array runs up the whole C, so that the top bar is fed on metal4 as well. Cex (6 x 6 um) sits below the C, with its top plate on the same riser and its bottom-plate strip under the LS strap. The strap crosses no VSS metal, and the riser stands 0.6 um from M1's ring, where the C stood before.
 
-The metal1 on M1's strips covers only the top 20% of the drain strips and the bottom 55% of the source strips (70% on M2). Full strips side by side made more than half of the drain-source capacitance. The drain bus (metal2 and metal3) lies over the top end of the strips and the source bus over the lower half, 1.8 um apart. LS leaves the source buses through via3 arrays onto a metal4 strap 34 um wide and 88 um long that ends at the LS pin and also covers the bottom-plate strip of Cex. The two halves' sources join only through this strap, and their drains join on a metal4 bridge over the replica, so neither net runs on metal3 over it. D1 leaves the end of the drain bus of the right half on a metal4 column 2 um wide, 7 um from the LS strap, that feeds R1, the D1 pin and the top plate of Cc. M2 is drawn the same way, with S2 going down on metal4 onto the top plates of Cb. M3 has the same buses and gate bars, with full metal1 and no raised bar, and MIX goes right on metal4 over the drain bus of M4 to the spine of Cout.
+M1 is 64 fingers of 5 um at a 0.48 um pitch, in two halves of 32. The generator staggers the poly contacts at this length, one end a finger, so the script adds a poly bar at each end with a licon and an mcon on every finger. Each gate bar is 0.5 um wide, with metal1, metal2 and metal3 stacked on one footprint, and runs the length of the row. The top bar sits 0.6 um further out than the generator's contacts, with every finger drawn out to it, because the drain strips couple to whatever lies at their ends. The ring of an RF row is 1 um further from the devices than in the bias rows.
+
+The metal1 on M1's strips covers only the top 20% of the drain strips and the bottom 55% of the source strips (70% on M2). Full strips side by side made more than half of the drain-source capacitance. The drain bus (metal2 and metal3) lies over the top end of the strips and the source bus over the lower half, 1.8 um apart. LS leaves the source buses through via3 arrays onto a metal4 strap 34 um wide and 88 um long that ends at the LS pin and also covers the bottom-plate strip of Cex. The two halves' sources join only through this strap, and their drains join on a metal4 bridge over the replica, so neither net runs on metal3 over it. D1 leaves the end of the drain bus of the right half on a metal4 column 2 um wide, 7 um from the LS strap, that feeds R1, the D1 pin and the bottom plate of Cc. M2 is drawn the same way, with S2 going down on metal4 onto the top plates of Cb. M3 has the same buses and gate bars, with full metal1 and no raised bar, and MIX goes right on metal4 over the drain bus of M4 to the spine of Cout.
+
+Rb1b rises from the right end of M1's top gate bar, and Rb1a comes down beside it to its VB1 head, which goes up on metal4 to the routing channel above the rails. Their top heads meet as bias_feed1 on the top plate of Cfeed1, which sits over the input row with its plate merged into the VSS rail. Cfeed1 is turned, so that its bottom-plate strip faces away from the resistors. Cc (11 x 11 um) is turned the same way, so that its bottom-plate strip lies on the top of the D1 column, and its top plate (G2) drops on metal4 to a via3 array on the metal3 C of M2. Rb2 runs 2 um above Cc. Other metal3 keeps 1.4 um from the capacitor layer of every MIM (capm.11).
 
 ### Matching
 - The M1 replica (XM1r1 to XM1r8) is one row of eight fingers between the two halves of M1 in the same ring, 0.6 um from each half, with a 2-finger dummy at each end of the row. It sees the same finger pitch, gate bars and ring as M1. Its drains (even strips) join on metal2 between the buses and leave in one drop, its gate in another, and its sources drop to the ring.
 - The mirror array is one row of 15 single-finger units with a dummy at each end. Each net's units are placed in mirrored pairs about the centre, one pair of each net in turn, and XMts sits at the centre, so the reference, XMts and XMfl all have their centroid at the centre.
-- The DAC array is one row of 31 units with a dummy at each end, placed the same way. Three legs have an odd count. Bit 0 sits at the centre, with the odd units of the DAC reference and of the fixed leg on either side, so these two legs are off the centre by a third and by an eleventh of the 2.48 um unit pitch. Every other leg has its centroid at the centre.
+- The DAC array is one row of 36 units with a dummy at each end, placed the same way. Two legs have an odd count, bit 0 and the DAC reference, and their single units sit on either side of the centre. Bit 0 is therefore off the centre by half of the 2.48 um unit pitch and the DAC reference by a sixth of it. Every other leg has its centroid at the centre.
 - The sum mirror (XMpd, 48 fingers, and XMpo, 96) is cross-coupled over two rows, XMpd then XMpo on the first and XMpo then XMpd on the second, so both centroids are at the centre of the rows.
 - In the VB2 and VBF row, XMpco, XMpfo and XMpld are split in halves placed symmetrically about XMpfd.
 - Each PMOS row has a 2-finger dummy of its own size at each end, with gate, drain and source tied to its ring.
 - XMtf sits in two n-wells of its own, whose tap rings are track_source. The rings are joined on metal1 and to XRtrack on metal2, and the wells keep 2 um from the VDD wells.
 - The M4 sink row holds its replica XM4r between two halves of M4 (12 and 13 fingers), with a dummy at each end and one gate bar for all of them.
 
-XRtrack is drawn 1 um wide, as the schematic has it, by the kit's 1.41 um generator with its minimum width lowered, because the kit has no 1 um generator. The kit's Magic technology file notes that only its discrete widths of this resistor (0.35 to 5.73 um) are allowed, so a kit width for XRtrack should be chosen in the schematic.
+### Input loop resistance as drawn
+The resistors of circuit/lna.sp are worked out from the drawing with the kit's typical sheet and contact values (rp1 48.2, rl1 12.2, rm1 and rm2 0.125, rm3 and rm4 0.047 ohm/sq, rcp1 145.28, rcl1 9.3, rcvia 4.5, rcvia2 and rcvia3 3.41 ohm a cut). Each finger of M1 is a poly line of R = rp1 W / L = 48.2 x 5 / 0.15 = 1607 ohm with its gate load spread along it, fed from both ends. The top end adds 0.71 um of 0.15 um poly out to the raised bar (on every other finger partly through the generator's 0.33 um pad, 199 ohm on average), half a square into the bar, a licon and an mcon, Ra = 378 ohm. The bottom end adds 0.11 um of poly, Rb = 214 ohm. Such a line reads (Ra Rb + (Ra + Rb) R / 3 + R^2 / 12) / (Ra + Rb + R) = 279 ohm, so the 64 fingers give 4.36 ohm. The gate bars (metal1, metal2 and metal3 in parallel, 53.7 mohm a um) fed from the C and loaded finger by finger add 0.49 ohm, the via3 array on the C 0.07 ohm, and the Cin strap with the top plates 0.29 ohm (0.25 ohm of it in the strap). Rgate is therefore 5.2 ohm, against the 3.3 ohm planned, most of the difference in the poly out to the raised top bar.
+
+Rrfin is the metal3 path from the RFIN pin into Cin's bottom plates. A resistive grid of the drawn plates at 0.25 um, with the capacitor's current drawn evenly over its area, gives 0.09 ohm. The same grid gives 0.12 ohm for the LS strap from the source buses to the LS pin.
+
+In M1's source, 7 of the 14 licon rows of a source strip lie above the metal1, and their current runs down bare li (0.17 um wide, 71.8 ohm a um) to the top mcon. Summed row by row, this is 13.2 ohm a strip, or 0.41 ohm for the 32 source strips. The 7 mcons and 5 via1 cuts of each strip add 0.07 ohm, the via2 and via3 arrays of the source buses 0.02 ohm and the LS strap 0.12 ohm, so Rls is 0.63 ohm. These figures are hand calculations from the drawing, not extracted. Magic extracts no resistance here.
 
 ### Checks
-`signoff run -j 2 signoff/lna_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS, the s21_core row at the four corners and the layout fault (tests/faults/d1_via_missing.patch, caught by LVS as a drain net of M1 cut off from D1). It takes 61 s on this machine, of which DRC is 27 s and LVS 15 s. The extracted wiring capacitance (lna_core.wiring_fF) is 5944 fF. The table gives the extracted capacitance of the signal and bias nets, from build/extracted/lna_core.spice after `signoff extract signoff/lna_core.toml` (extracted layout).
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. It passes DRC (the kit's KLayout deck and Magic's full rules), LVS, the s21_core row at the four corners (12.85 dB at least, at ss_hot) and the layout fault (tests/faults/d1_via_missing.patch, caught by LVS as a drain net of M1 cut off from D1). It takes 33 s on this machine, of which DRC is 23 s and LVS 6 s. The extracted wiring capacitance (lna_core.wiring_fF) is 6033 fF.
+
+The table gives the extracted capacitance of the signal nets, from build/extracted/lna_core.spice after `signoff extract signoff/lna_core.toml` (extracted layout).
 
 | Net | Total | Largest parts |
 |---|---|---|
-| RFIN | 176 fF | 170 fF to G1, 6 fF to VSS |
-| G1 | 272 fF | 170 fF to RFIN, 62 fF to VSS, 29 fF to LS, 11 fF to D1 |
-| G2 | 60 fF | 25 fF to D1, 22 fF to VSS, 9 fF to S2, 5 fF to D2 |
-| D1 | 81 fF | 31 fF to LS, 25 fF to G2, 13 fF to VSS, 11 fF to G1, 1 fF to the replica drain |
-| S2 | 385 fF | 358 fF to VSS, 18 fF to D2, 9 fF to G2 |
-| D2 | 35 fF | 18 fF to S2, 9 fF to VSS, 5 fF to G2 |
-| MIX | 224 fF | 170 fF to RFOUT, 28 fF to VSS, 16 fF to VDD |
+| RFIN | 202 fF | 167 fF to G1, 35 fF to VSS |
+| G1 | 233 fF | 167 fF to RFIN, 33 fF to VSS, 22 fF to LS, 10 fF to D1 |
+| G2 | 41 fF | 15 fF to VSS, 12 fF to D1, 9 fF to S2, 5 fF to D2 |
+| D1 | 68 fF | 29 fF to LS, 15 fF to VSS, 12 fF to G2, 10 fF to G1, 1 fF to the replica drain |
+| S2 | 382 fF | 358 fF to VSS, 15 fF to D2, 9 fF to G2 |
+| D2 | 32 fF | 15 fF to S2, 9 fF to VSS, 5 fF to G2, 3 fF to G3 |
+| MIX | 224 fF | 170 fF to RFOUT, 28 fF to VSS, 16 fF to VDD, 7 fF to VBF |
 | RFOUT | 223 fF | 170 fF to MIX, 53 fF to VSS |
-| VB1 | 398 fF | 192 fF to VSS, 84 fF to VDD, 64 fF to dac_sum, 25 fF to VB2 |
-| VB2 | 308 fF | 191 fF to VSS, 39 fF to VBF, 25 fF to VB1, 21 fF to VDD |
+| bias_feed1 | 85 fF | 83 fF to VSS |
 
-Against the core drawn for the former bias, G1 to VSS is 62.2 fF (62.1 before), D1 to LS 31.0 fF (30.8) and D1 in total 81.3 fF (80.9). The small rise on D1 comes from the end strips of the eight-finger replica, which face the end drains of M1's halves across 0.6 um. RFOUT gains 1.3 fF because the core is 10 um wider. The wiring on VB1 and VB2 is small beside the 3.6 pF of MIM on each.
+Against the core drawn before the gain stage was resized, G1 to VSS fell from 62 to 33 fF, because Cin's bottom plate now sits on RFIN, which gained 35 fF to VSS. G2 fell from 60 to 41 fF with the smaller Cc and its bottom plate on D1. D1 fell from 81 to 68 fF and D2 from 35 to 32 fF. Part of that comes from the metal1 cover of the RF strips, which the script had swapped (Design failures). The 170 fF between the plates of Cin and of Cout is the extraction's own addition of about 5% to every MIM, and part of G1 to LS is Cex's own in the same way.
 
 Most of what is left on the signal nets sits inside the devices or the capacitors and does not follow the wiring:
 - D1 to LS and D2 to S2 come from the li strips of M1 and M2, which run side by side over the whole finger width.
 - G1 to D1 and G2 to D2 come mostly from the gate fingers next to the drain strips.
-- D1 to G2 is Cc's own, and part of G1 to LS is Cex's own. The extraction adds about 5% to every MIM between its own plates (170 fF on Cin and Cout). A bare unit from the generator shows the same, so it does not come from the metal4 bands of the arrays.
-- About half of G1 to VSS is the bottom plate of Cin, which is G1 in the schematic's orientation. Most of the rest is the two gate bars of M1, which the low gate resistance needs.
+- G1 to VSS is mostly the two gate bars of M1 and the C, which the low gate resistance needs.
+- G2 to VSS and S2 is mostly M2's gate bars and fingers. G2 costs stage 2 about 0.6 dB, because Cc (0.24 pF) divides with Cgs2 and this load.
 
 ### Extracted figures
-The s21_core row of `signoff run -j 2 signoff/lna_core.toml` (extracted core with the coils, bondwires and fixture) gives the following.
+The whole-amplifier testbenches run on the extracted core through the layout key in signoff/lna.toml, with the coils, bondwires, fixture and the input loop resistance above. The extracted core has 1.33 dB less S21 than the schematic without wire loads at tt and a fixed code (11.84 against 13.17 dB at code 8 with a fixed leg of 11, `signoff sim runs/runs.toml sweep --corner tt` with and without `--schematic`). With 11 fixed units the tester then landed tt on code 13 and ss_hot on code 15 at 12.01 dB, 0.99 dB short (Design failures). From the extracted sweeps, 13 dB needs about 32 units of DAC current at ss_hot, 23.5 at tt, 18.3 at ss_cold and 19.2 at ff_cold. This spread of 13.5 codes does not fit between codes 2 and 12, so the fixed leg cannot put ss_hot at code 12 or below and both cold corners at 2 or above. We chose 16 fixed units, which keeps both cold corners at code 2 or above and lets ss_hot sit on the top code a little short of 13 dB.
 
-| Corner | Code | S21 after trim | S11 over the band |
-|---|---|---|---|
-| tt | 8 | 12.94 dB | -8.19 dB |
-| ss_hot | 15 | 12.89 dB | -9.41 dB |
-| ss_cold | 5 | 12.89 dB | -6.76 dB |
-| ff_cold | 4 | 12.92 dB | -7.33 dB |
+`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 10 -j 4` (extracted layout) gives:
 
-The whole-amplifier testbenches run on the extracted core through the layout key in signoff/lna.toml. Against the schematic without the wire-load estimates (`--schematic`), they give:
+| Corner | Code | Tone gain | Codes over 10 samples | Largest distance from 13 dB over the samples |
+|---|---|---|---|---|
+| tt | 8 | 13.08 dB | 6 to 9 | 0.10 dB (sample 1) |
+| ss_hot | 15 | 12.82 dB | 14 to 15 | 0.41 dB (sample 7) |
+| ss_cold | 2 | 12.87 dB | 1 to 4 | 0.19 dB (sample 2) |
+| ff_cold | 3 | 12.92 dB | 1 to 5 | 0.16 dB (sample 4) |
 
-| Figure | Schematic | Extracted | Command |
-|---|---|---|---|
-| S21 after trim, tt | 12.93 dB (code 5) | 12.94 dB (code 8) | `signoff sim signoff/lna.toml sparam --corner tt` |
-| S21 before trim (code 6), tt | 13.35 dB | 12.19 dB | the same |
-| S11 over the band, tt | -12.46 dB | -8.19 dB | the same |
-| S21 after trim, ss_hot | 12.96 dB (code 11) | 12.89 dB (code 15) | `signoff sim signoff/lna.toml sparam --corner ss_hot` |
-| S21 before trim (code 6), ss_hot | 11.31 dB | 10.21 dB | the same |
-| S11 over the band, ss_hot | -15.06 dB | -9.41 dB | the same |
+`signoff sim signoff/lna.toml sparam noise p1db stability --corner tt,ss_hot,ss_cold,ff_cold -j 4` (extracted layout) gives:
 
-On the extracted core alone:
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Code found by the S21 search | | 7 | 15 | 2 | 3 |
+| S21 at 2.15 GHz after trim | at least 11 dB | 12.90 dB | 12.85 dB | 12.91 dB | 12.96 dB |
+| S21 before trim (code 8) | | 13.12 dB | 11.64 dB | 14.59 dB | 14.20 dB |
+| NF over 2.1 to 2.2 GHz, largest | at most 4.0 dB | 3.29 dB | 3.55 dB | 2.95 dB | 2.77 dB |
+| S11 over 2.1 to 2.2 GHz, largest | at most -7 dB | -11.82 dB | -13.57 dB | -10.53 dB | -10.52 dB |
+| Input P1dB at 2.15 GHz | at least -25 dBm | -21.95 dBm | -21.76 dBm | -23.49 dBm | -22.30 dBm |
+| Least K, 0.1 to 20 GHz | above 1 | 1.154 | 1.138 | 1.159 | 1.172 |
+| Largest abs(Delta), 0.1 to 20 GHz | below 1 | 0.975 | 0.966 | 0.971 | 0.983 |
+| k_low_min, 10 to 100 MHz | above 1 | 993 | 1500 | 1286 | 630 |
+| s11_low_max, 10 to 100 MHz | below 1 | 0.9981 | 0.9977 | 0.9982 | 0.9985 |
 
-| Figure | Extracted | Command |
-|---|---|---|
-| Tester at tt | code 8, 12.90 dB, 0.10 dB from 13 dB | `signoff sim -j 2 signoff/lna.toml trim --corner tt` |
-| Tester at tt, 10 mismatch samples | codes 7 to 10, at most 0.14 dB from 13 dB (sample 7) | the same |
-| Overshoot after the IREF step, ss_cold | 0% at codes 0 and 15 | `signoff sim -j 2 signoff/lna.toml bias_step --corner ss_cold` |
-| Supply and stack steps, ss_cold | 7.8% and 3.4% (code 0), 6.7% and 3.3% (code 15) | the same |
+Every figure meets its limit, and S11 stays below -10.5 dB at every corner, so Cex stays at 72 fF. The input drawn before missed -7 dB at ss_cold (-6.76 dB). The spread of S21 after trim is 0.11 dB. At the ff_cold_high crossing, K is at least 1.17 and abs(Delta) at most 0.974 (`signoff sim runs/crossings.toml stability --corner ff_cold_high --samples 0`, run through quotabias.record, extracted layout). runs/crossings.csv was not rewritten. The rows of signoff/lna.toml that these benches do not cover also hold on the extracted core (`signoff sim signoff/lna.toml power bias_step vss --corner tt,ss_hot,ss_cold,ff_cold -j 4`). The supply power at the trimmed code is at most 10.09 mW (ss_hot), the IREF step overshoots by at most 0.24% (ff_cold, code 0), and the VSS bondwire shifts S21 by at most 0.91 dB (ff_cold).
 
-The extracted core loses 1.1 to 1.2 dB of untrimmed gain against the schematic, as the core drawn for the former bias did. With the finer DAC this moves every corner up by three to four codes. ss_hot then lands on the top code and stops 0.11 dB short of 13 dB, so the DAC has no code to spare there. A unit added to the fixed leg (Moving the range) would move every corner down by one code. At ss_cold, S11 on the extracted core is -6.76 dB, just outside the -7 dB limit, because the match follows the capacitance on G1 (Design failures, S11 after the input-stage rework). Both belong to the input stage, which is being resized, and are left to that work. The gate, RFIN and LS wiring resistance is not in these figures, because the extraction is C only. The same holds for the li left bare on the source strips, estimated at 0.3 ohm in M1's source and 0.1 ohm in M2's.
+The search of the sparam testbench uses small-signal S21 and lands tt on code 7, one below the tester's tone search, which sets the open code.
 
 ## What was not run
 
-- The whole-amplifier sign-off on the extracted core. On the core as now drawn only the sparam (tt and ss_hot), trim (tt) and bias_step (ss_cold) testbenches were run, and every figure above the Layout section is from the schematic.
-- The noise testbench on the core as now drawn. The last extracted figure, 3.90 dB at ss_hot, belongs to the core drawn for the former bias.
-- The drawn gate, RFIN and LS wiring resistance as noisy resistors in the extracted benches.
-- `signoff run` on the whole configuration with the tracking bias. Each testbench was run through signoff sim at the four corners instead.
+- `signoff run` on signoff/lna.toml as a whole. Its testbenches were run one by one through signoff sim on the extracted core, as listed under Layout.
+- The recorded schematic runs above the Layout section (runs/*.csv, the operating point, trim, sweep, noise shares, power-up, settling, overload and TRIM level runs, and the crossings other than the stability run at ff_cold_high). They were made with a fixed leg of 11 units, the planned input loop resistance and the pulls at code 6, and were not rerun.
+- The open-pin testbench at ss_hot, ss_cold and ff_cold with the pulls at code 8.
+- The input loop resistance at the kit's high and low resistance corners.
 - The Verilog-A model, its IIP3 and its S21 check.
-- The planted circuit faults.
-- The layout, extraction and extracted benches, so every figure is from the schematic, and the input loop resistance and wire loads are estimates from the planned drawing.
-- The Verilog-A model, its IIP3 and its S21 check.
-- The planted faults.
-- The bias_step testbench of the bias_loop row.
+- The planted circuit fault (tests/faults/ld_capacitance_unit.patch).

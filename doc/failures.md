@@ -162,3 +162,23 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - Seen: with XRtrack drawn as four series segments of 15.25 um, the extracted core landed tt on code 9 with 11.84 dB before trim (s21_core of signoff run signoff/lna_core.toml), and ss_hot on code 15 with 12.61 dB after trim (signoff sim signoff/lna.toml sparam --corner ss_hot). LVS passed.
 - Cause: in the kit's model every segment has its own head, about 300 ohm at 1 um, so the four segments read about 6% above the schematic's single resistor and the tracking current fell by as much. LVS adds the lengths and does not see the heads.
 - Fix: XRtrack is one straight segment of 61 um. The extracted core now lands tt on code 8 with 12.19 dB before trim and ss_hot on code 15 with 12.89 dB (signoff sim signoff/lna.toml sparam --corner tt and --corner ss_hot). ss_hot still has no code to spare (quotabias-lna design notes, Layout).
+
+## MIM spacing in the resized gain stage
+- Seen: the first drawing of the resized gain stage passed LVS but failed DRC with 6 'capm.2b_a' (KLayout) and 43 'capm.11' (Magic) errors. The VDD rail lay 0.8 um above the capacitor layer of Cfeed1, the metal3 heads of Rb1b 0.7 um from its plate, M2's gate C 0.6 um below Cc and the G2 head of Rb2 0.9 um above it (`signoff run signoff/lna_core.toml --only drc,lvs`).
+- Cause: metal3 that is not a MIM's own bottom plate must keep 1.34 um from its capacitor layer, and the script had kept only the 0.3 um of plain metal3 spacing. A rail merged into the bottom plate counts as the plate.
+- Fix: Cfeed1 sits 1.4 um below the VDD rail with its plate still merged into the VSS rail, the heads of Rb1a and Rb1b stand 1.4 um right of it, Cc sits 1.4 um above the gate bars and Rb2 2 um above Cc. DRC and LVS pass.
+
+## Metal1 cover of the RF strips swapped
+- Seen: working out Rls from the drawn core, M1's source strips carried metal1 and mcons over their bottom 0.9 um only (3 mcons) and the drain strips over their top 2.3 um (7 mcons), the reverse of the 55% source and 20% drain that the design notes give. The bare li came to 58 ohm a strip, 1.8 ohm in M1's source.
+- Cause: the script gave the drain share to the generator's viasrc and the source share to viadrn, on the belief that the generator calls our drain strips its source. viasrc sets the bottom end of our source strips.
+- Fix: the two parameters are exchanged for M1 and M2. Rls is 0.63 ohm, and the extracted D1 fell from 70.2 to 67.8 fF, D1 to LS from 31.0 to 29.4 fF and D2 from 35.1 to 31.6 fF (`signoff extract signoff/lna_core.toml`, extracted layout). DRC and LVS pass.
+
+## Gate resistance above the plan
+- Seen: from the drawn geometry, M1's gate resistance is 5.2 ohm against the 3.3 ohm planned.
+- Cause: the plan counted the channel poly and one licon and mcon at each finger end. The drawing adds 0.71 um of 0.15 um poly from each finger's active edge out to the raised top bar (199 ohm a finger on average), 0.49 ohm in the gate bars and 0.29 ohm in the Cin strap and plates.
+- Fix: none in the layout. circuit/lna.sp holds 5.2 ohm, and NF on the extracted core is at most 3.55 dB (ss_hot, `signoff sim signoff/lna.toml sparam noise p1db stability --corner tt,ss_hot,ss_cold,ff_cold -j 4`). A second licon row in each bar would take off about 0.6 ohm.
+
+## Trim range on the extracted core
+- Seen: with the fixed leg of 11 units, the extracted core landed tt on code 13, ss_cold on 7, ff_cold on 8, and ss_hot on the top code 15 at 12.01 dB, 0.99 dB short. 4 of the 40 mismatch samples missed 1 dB, the worst 1.12 dB at ss_hot (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 4`, extracted layout).
+- Cause: the extracted core has 1.33 dB less S21 than the schematic without wire loads at tt and code 8 (`signoff sim runs/runs.toml sweep --corner tt` with and without `--schematic`), and ss_hot sits where S21 rises by only 0.2 dB a unit. From the extracted sweeps at the four corners, 13 dB needs about 32 units at ss_hot and 18.3 at ss_cold, a spread of 13.5 codes against the 10 between codes 2 and 12.
+- Fix, in part: 16 fixed units. tt lands on code 8, ss_cold on 2, ff_cold on 3, and ss_hot on 15 at 12.82 dB, 0.18 dB short. Every sample is within 0.41 dB (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 10 -j 4`). A DAC reference of two units instead of three would make the unit half the tracking current and fit the spread with a fixed leg of about 10 units, with XRlevel at two thirds of its value to keep D1 near 0.5 V. That belongs to the bias block and was not tried.
