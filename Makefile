@@ -33,14 +33,14 @@ runs: trim sweep crossings nf_known_answer
 	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=15
 	rm -f runs/overload.csv
 	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv $(CORNERS) --at=fixed_code=15
-	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv tt --at=fixed_code=6
-	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv ss_hot --at=fixed_code=14
-	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv ss_cold ff_cold --at=fixed_code=1
+	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv tt --at=fixed_code=8
+	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv ss_cold --at=fixed_code=2
+	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv ff_cold --at=fixed_code=3
 	$(PYTHON) -m quotabias.record open $(CONFIG) runs/open_pins.csv tt
 	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt
-	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt --at=code=6
-	{ echo "noise shares at tt, trimmed code 6, made by make runs (signoff sim runs/runs.toml oppoint --corner tt --at code=6)"; \
-	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt_code_6.0/post.log; } > runs/noise_shares_tt.txt
+	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt --at=code=8
+	{ echo "noise shares at tt, trimmed code 8, made by make runs (signoff sim runs/runs.toml oppoint --corner tt --at code=8)"; \
+	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt_code_8.0/post.log; } > runs/noise_shares_tt.txt
 	$(PYTHON) -m quotabias.record settle $(RUNS) runs/settle.csv tt
 	$(PYTHON) -m quotabias.record power_up $(RUNS) runs/power_up.csv $(CORNERS)
 	$(PYTHON) -m quotabias.record trim_levels $(RUNS) runs/trim_levels.csv $(CORNERS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading it, before any circuit was drawn, and fixed as below. A second reading of the plan and the specification gave cases S1 and S2. Each row names the failing case, its severity, the fix, and the test or run that now covers it. Every run is on the schematic.
+The plan was broken by reading it, before any circuit was drawn, and fixed as below (R1 to R11). A second reading of the plan and the specification gave cases S1 and S2. A review of the first landing by simulation gave R12 to R20, and a review by simulation of the tracking bias, which changed the plan's DAC reference, gave T1 and T2. Each row names the failing case, its severity, the fix, and the test or run that now covers it. Rows R1 to R11 and S1, S2 were covered on the schematic. Unless a row says otherwise, R12 to R20 are covered by `signoff run signoff/lna.toml` on the extracted core (C only) with the coils, bondwires and the drawn gate and wiring resistance attached.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was broken by reading it, before any circuit was drawn, and fixed as be
    * - R8
      - Open TRIM pins left the bias undefined.
      - minor
-     - res_high_po pulls of about 500 kohm set code 4, the typical part's code.
-     - the project's row open_pins (under 0.001 dB from code 4 driven at every corner), runs/open_pins.csv
+     - res_high_po pulls of about 500 kohm set code 8, the typical part's code on the extracted core.
+     - the project's row open_pins (under 0.004 dB from code 8 driven at every corner, extracted), runs/open_pins.csv
    * - R9
      - A tester that reads at once after a code change picks the wrong code.
      - minor
@@ -65,15 +65,70 @@ The plan was broken by reading it, before any circuit was drawn, and fixed as be
    * - R11
      - The CPU budget left out the mismatch samples and faults, and Cdec fell short at cap low.
      - minor
-     - Cdec is 13 units (20 pF at cap low), with an 18 pF damping branch. A whole sign-off run takes about 30 s on 8 cores.
+     - Cdec is 13 units (20 pF at cap low), with an 18 pF damping branch. On the extracted core the spec check of a whole sign-off run took 632 s on 8 cores shared with other runs, and the drawn core's own run about 1 minute.
      - row k, ``signoff run signoff/lna.toml``
    * - S1
      - M1's gate resistance is in neither the kit's model nor a C-only extraction. 9 ohm in series with the gate raises NF at ss_hot from 3.77 to 4.14 dB, past the 4.0 dB limit, so the case holds.
      - serious
-     - M1's fingers are to be contacted at both ends, and the extracted benches are to add the drawn gate, RFIN and LS wiring resistance as noisy resistors.
-     - not built yet, on signoff/pending (gate_resistance); the run is in doc/failures.md
+     - M1's fingers are contacted at both ends, and Rgate (5.2 ohm), Rrfin (0.09 ohm) and Rls (0.63 ohm) in circuit/lna.sp are computed from the drawing. See R13.
+     - row nf on the extracted core (3.55 dB at ss_hot)
    * - S2
      - An ideal die VSS hides feedback through its bondwire. With 0.5 nH, S21 rises by 0.56 to 1.20 dB (row vss_feedback) and S11 at 2.2 GHz worsens by about 2 dB (first runs with ideal bias currents). With 1 nH, K falls to 0.86 at ff_cold, so the case holds.
      - serious
      - The fixture has a 0.5 nH VSS bondwire, and the pad capacitance and the mixer load return to die VSS. Every row runs with it. The datasheet states at most 0.5 nH from die VSS to board ground.
      - every row of signoff/lna.toml, the project's row vss_feedback
+   * - R12
+     - Cin's bottom plate sat on G1 and G1 and G2 had no load estimate. 50 fF at G1 took S11 at ss_cold to -6.80 dB.
+     - blocker
+     - Cin's and Cc's bottom plates are on the low-impedance side (RFIN and D1), and the input is matched on the extracted core, whose G1 carries 233 fF (33 fF to VSS).
+     - row s11 on the extracted core (-10.52 dB at ff_cold, the worst corner), ``signoff extract signoff/lna_core.toml``
+   * - R13
+     - M1's gate-finger resistance and the RFIN and LS wiring resistance were in no netlist. About 3.3 ohm with 50 fF at G1 took NF at ss_hot from 3.77 to 4.02 dB.
+     - serious
+     - M1's fingers are contacted at both ends by a poly bar at each end. Rgate, Rrfin and Rls in circuit/lna.sp are noisy resistors computed from the drawn geometry (doc/design.md, Layout), and stay when the core is replaced by its C-only extraction. More stage-1 gain (R1 171 ohm) won the margin back.
+     - row nf on the extracted core with the resistors (3.55 dB at ss_hot, against the 3.7 dB aim)
+   * - R14
+     - The match and both tanks sat below the band, and the coils had no self-capacitance.
+     - serious
+     - Ld and Lo carry 20.7 fF a nH of shunt capacitance (the kit's planar spiral sky130_fd_pr__ind_05_220) with Q held at 8, and are retuned to 10.35 and 11.5 nH. Cex sets the input on the extracted G1 load.
+     - rows s11 and s21 on the extracted core, doc/design.md (Input match, Tanks)
+   * - R15
+     - The pre-trim spread was 7.0 dB, both cold corners landed on code 0, and 3 of 40 mismatch samples missed 13 dB by more than 1 dB.
+     - serious
+     - The DAC unit follows a tracking current that rises with temperature and falls at the high-res corner, the fixed leg places the range, and the M1 replica is eight single fingers (1/8 of M1).
+     - rows trim_landing and trim_mismatch (0.41 dB over 40 samples, ss_hot sample 7), codes tt 8, ss_hot 15, ss_cold 2, ff_cold 3. Open in part: ss_hot lands on the top code with no code to spare above, and the crossing ff_hot_low misses by 1.09 dB (T1).
+   * - R16
+     - P1dB at ss_cold was -24.36 dBm, 0.64 dB from the limit.
+     - moderate
+     - Cc divides with Cgs2, so M2 sees less swing for the same D1 swing, and the cold corners land on higher codes.
+     - row p1db on the extracted core (-23.49 dBm at ss_cold)
+   * - R17
+     - No input power rating. M2 passed 1.98 V at -2 dBm and code 15 at ff_cold.
+     - moderate
+     - The absolute maximum input power is stated from the overload testbench at every corner. Three clamp sets did not raise it (doc/failures.md), so it is not raised by design.
+     - ``make runs`` (runs/overload.csv, see doc/design.md, Overload)
+   * - R18
+     - abs(S11) reached 1.0001 near 30 MHz at high codes, below the 0.1 GHz floor of the stability row.
+     - minor
+     - Rb1 is split in two with 1.8 pF from its midpoint to VSS, which damps G1 near the bias loop's crossover.
+     - the project's rows k_low and s11_low from 10 to 100 MHz at every code (0.9985 at ff_cold)
+   * - R19
+     - The bias loops had no testbench, and power-up settled in 1.42 us at ss_cold code 0.
+     - minor
+     - The bias_step testbench steps IREF by 10 % at codes 0 and 15. VB2's level comes from the DAC units, which removed a 10.5 % overshoot at ff_cold. A clamp from VB1 to VB2 holds VB1 at power-up. Power-up settling is recorded and not shortened (doc/failures.md).
+     - row bias_loop (0.24 % at ff_cold), ``make runs`` (runs/power_up.csv)
+   * - R20
+     - The TRIM pins' switching levels were not stated.
+     - minor
+     - VIL and VIH are recorded at every corner.
+     - ``make runs`` (runs/trim_levels.csv, VIL at least 0.63 V, VIH at most 0.99 V)
+   * - T1
+     - The DAC spans 5.0 to 5.5 dB a corner and its steps shrink to 0.18 dB at the top. On the extracted core ss_hot lands on code 15 with no code above, every ss_hot sample lands on code 14 or 15, and the crossing ff_hot_low lands on code 15 at 1.09 dB from 13 dB (``make crossings``, runs/crossings.csv).
+     - serious
+     - Open. On the schematic a DAC unit of half the tracking current (XMdac3 and one XMdacc finger removed), a fixed leg of 7 units and a VB2 level kept by XMpld of 6 fingers landed all seven corners and crossings within 0.42 dB on codes 1 to 14, over 10 samples each. It must be redrawn and rerun on the extracted core, with NF and P1dB checked.
+     - rows trim_landing and trim_mismatch (met at the four locked corners), ``make crossings``
+   * - T2
+     - The tracking sink XMts has no cascode, so the stack current moves 4.4 to 7.2 % from 1.62 to 1.98 V at a fixed code and S21 0.60 to 0.69 dB. A part trimmed at 1.98 V and run at 1.62 V reads 0.89 dB off at ss_cold (schematic).
+     - minor
+     - Open. A cascode has no headroom at ss_cold (-3 mV). Within the 1 dB row, and a part is trimmed at its own supply.
+     - not covered by a row, doc/failures.md

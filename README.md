@@ -11,50 +11,54 @@ quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier on SKY130, deliver
                         Lo (Q 8) from D2 to VDD               D2 (M2 drain) - Rg - M3 gate, R2 from D2 to VDD
                                                               M3 source = MIX (200 fF) - Cout - RFOUT - 50 ohm
                                                               M4 sink under MIX (2.5 mA)
- IREF (50 uA) ----------------------------------------------- lna_bias: mirror, DAC, replicas -> VB1, VB2, VBF
- TRIM3..TRIM0 (CMOS) ---------------------------------------- DAC switches, open pins read code 4
+ IREF (50 uA) ----------------------------------------------- lna_bias: mirror, tracking DAC, replicas -> VB1, VB2, VBF
+ TRIM3..TRIM0 (CMOS) ---------------------------------------- DAC switches, open pins read code 8
  VDD - bondwire ------------------------------------------------ Cdec and its damping branch
  VSS - at most 0.5 nH to board ground
 ```
 
 ## Results
 
-From `signoff run signoff/lna.toml` (spec/table.md). Every figure comes from the schematic with estimated wire loads. Nothing is extracted yet, and the model is not built. The figures at each corner are in doc/results.md.
+From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The model is not built. The figures at each corner are in doc/results.md.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| S21 at 2.15 GHz after trim | at least 11 dB | 12.69 dB | ss_cold | met |
-| Noise figure over 2.1 to 2.2 GHz after trim | at most 4 dB | 3.77 dB | ss_hot | met |
-| S11 over 2.1 to 2.2 GHz after trim | at most -7 dB | -8.50 dB | ss_cold | met |
-| Input P1dB at 2.15 GHz after trim | at least -25 dBm | -24.36 dBm | ss_cold | met |
-| Supply power at the trimmed code | at most 15 mW | 7.66 mW | tt | met |
-| Least K from 0.1 to 20 GHz | at least 1 | 1.077 | ss_hot | met |
-| Largest abs(Delta) from 0.1 to 20 GHz | at most 1 | 0.985 | ff_cold | met |
-| Tone gain after trim, typical | at least 11 dB | 13.24 dB | tt | met |
-| Tone gain after trim | at least 11 dB | 12.65 dB | ss_cold | met |
-| Distance of the trimmed gain from 13 dB | at most 1 dB | 0.35 dB | ss_cold | met |
-| The same over 10 mismatch samples | at most 1 dB | 0.34 dB | tt | met |
-| Spread of S21 after trim | at most 2 dB | 0.69 dB | | met |
-| Spread of S21 before trim | printed | 6.98 dB | | |
-| Noise figure at typical (stretch) | at most 3 dB | 3.40 dB | tt | missed |
-| S11 at typical (stretch) | at most -10 dB | -10.83 dB | tt | met |
-| Model S21 against the transistors | at most 0.5 dB | | | not built |
-| Input IP3, model | at least -16 dBm | | | not built |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| S21 at 2.15 GHz after trim | at least 11 dB | 12.85 dB | ss_hot | extracted | met |
+| Noise figure over 2.1 to 2.2 GHz after trim | at most 4 dB | 3.55 dB | ss_hot | extracted | met |
+| S11 over 2.1 to 2.2 GHz after trim | at most -7 dB | -10.52 dB | ff_cold | extracted | met |
+| Input P1dB at 2.15 GHz after trim | at least -25 dBm | -23.49 dBm | ss_cold | extracted | met |
+| Supply power at the trimmed code | at most 15 mW | 9.02 mW | tt | extracted | met |
+| Least K from 0.1 to 20 GHz | at least 1 | 1.138 | ss_hot | extracted | met |
+| Largest abs(Delta) from 0.1 to 20 GHz | at most 1 | 0.983 | ff_cold | extracted | met |
+| Supply current overshoot after a 10 % IREF step | at most 10 % | 0.24 % | ff_cold | extracted | met |
+| Tone gain after trim, typical | at least 11 dB | 13.08 dB | tt | extracted | met |
+| Tone gain after trim | at least 11 dB | 12.82 dB | ss_hot | extracted | met |
+| Distance of the trimmed gain from 13 dB | at most 1 dB | 0.18 dB | ss_hot | extracted | met |
+| The same over 10 mismatch samples at each corner | at most 1 dB | 0.41 dB | ss_hot | extracted | met |
+| Spread of S21 after trim | at most 2 dB | 0.11 dB | | extracted | met |
+| Spread of S21 before trim | printed | 2.95 dB | | extracted | |
+| Noise figure at typical (stretch) | at most 3 dB | 3.29 dB | tt | extracted | missed |
+| S11 at typical (stretch) | at most -10 dB | -11.82 dB | tt | extracted | met |
+| Model S21 against the transistors | at most 0.5 dB | | | model | not built |
+| Input IP3 | at least -16 dBm | | | model | not built |
+| S21 on the drawn core alone (s21_core) | at least 11 dB | 12.85 dB | ss_hot | extracted | met |
 
-The run ends in SIGNOFF OPEN, because the model rows stand on signoff/pending with the layout and the planted faults. Design notes are in doc/design.md, the datasheet in doc/datasheet.md, the review in doc/design_review.rst and the failures met in doc/failures.md.
+The project's own rows (open pins, the VSS bondwire, K and abs(S11) from 10 to 100 MHz) are met too. The trim lands ss_hot on the top code, 15, with no code to spare above, and the crossing ff_hot_low (ff, 1.62 V, 85 C, res and cap low) on code 15 at 1.09 dB from 13 dB. That finding (T1 in doc/design_review.rst) is open with a fix shown on the schematic.
+
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the model rows and the model's planted fault stand in signoff/pending. Design notes are in doc/design.md, the datasheet in doc/datasheet.md, the review in doc/design_review.rst and the failures met in doc/failures.md.
 
 ## Set-up and use
 
-The project needs the `signoff` command, which judges every row at every corner. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice and the SKY130 kit under $PDK_ROOT, and Python 3.11 with the packages in requirements.txt, which the make targets install.
+The project needs the `signoff` command, which judges every row at every corner. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and Python 3.11 with the packages in requirements.txt, which the make targets install.
 
 On a fresh machine, one command runs the main job and one passes the tests:
 
 ```
-make signoff      # the whole sign-off run
+make signoff      # draws the core, then signs off lna_core and the whole amplifier
 make test         # the measurement tests, as .ci/run calls them
 ```
 
-Other targets record runs outside CI: `make trim` (the tester at every corner, runs/trim.csv), `make sweep` (S21 over all codes), `make crossings`, `make runs` (all of them), `make plots` and `make datasheet`.
+Other targets record runs outside CI: `make trim` (the tester at every corner, runs/trim.csv), `make sweep` (S21 over all codes), `make crossings`, `make runs` (all of them), `make layout` (the drawn core into build/layout), `make layout_plot`, `make plots` and `make datasheet`.
 
 ## Layout of the project
 
@@ -64,6 +68,8 @@ Other targets record runs outside CI: `make trim` (the tester at every corner, r
 | benches/ | the fixture, the ngspice testbenches and the trim search fragment |
 | quotabias/ | S-parameter, noise and compression measurements, the trim search and the tester |
 | tests/ | known-answer tests, with their decks in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws lna_core, and its plot script |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| tests/faults/ | the planted faults, patches applied to a copy |
 | runs/ | recorded runs outside CI, each with the command that made it |
 | doc/ | design notes, datasheet, review, failures and plots |

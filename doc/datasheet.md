@@ -2,7 +2,7 @@
 
 quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier for the receive path of an IMT-2000-band transceiver on SKY130. It is delivered as a hard macro, lna_core, with its tank spirals Ld and Lo modelled as lumped coils outside it. A 4-bit bias trim on pins TRIM3 to TRIM0 lets the tester set the gain of each part to 13 dB.
 
-Every figure here comes from the schematic with estimated wire loads. Nothing has been drawn or extracted yet, and the Verilog-A model is not built, so no figure comes from the model or the extracted layout.
+Every figure here comes from the transistors of the extracted core (C only) with the coils, bondwires and drawn gate and wiring resistance attached, from `signoff run signoff/lna.toml`, unless it names another run. The Verilog-A model is not built, so no figure comes from the model.
 
 ## Ports
 
@@ -13,7 +13,7 @@ Every figure here comes from the schematic with estimated wire loads. Nothing ha
 | RFOUT | output | 50 ohm test port, through the on-chip Cout |
 | MIX | output | follower output to the on-chip mixer (200 fF) |
 | IREF | input | 50 uA reference current into the pin |
-| TRIM0 to TRIM3 | input | trim code, CMOS levels, TRIM3 the MSB. Open pins read code 4 |
+| TRIM0 to TRIM3 | input | trim code, CMOS levels, TRIM3 the MSB. Open pins read code 8. A 0 must be below 0.63 V and a 1 above 1.0 V (runs/trim_levels.csv) |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | die ground |
 | D1, S2 | passive | the spiral Ld, from D1 to S2 |
@@ -28,24 +28,24 @@ Every figure here comes from the schematic with estimated wire loads. Nothing ha
 | VDD bondwire | 1 nH, Q 30 | |
 | VSS connection | at most 0.5 nH | two bondwires or a downbond. 1 nH gives K = 0.86 at ff_cold |
 | RFIN pad | about 100 fF to die VSS | estimate, included in the match |
-| Ld, Lo | 14 nH and 22 nH, Q 8 | lumped spiral models |
+| Ld, Lo | 10.35 nH and 11.5 nH, Q 8 | lumped spiral models with 214 fF and 238 fF of self-capacitance |
 | IREF source | 50 uA | output resistance of 1 Mohm assumed |
 | TRIM drivers | 0 V or VDD | 1 kohm source resistance assumed |
 
 ## Operation
 
-The stack current is I_stack = 0.85 mA + code x 133 uA by design (1.46 mA simulated at code 4 and tt), and the follower runs at 2.5 mA at every code. The supply power is 7.66 mW at tt and code 4.
+The stack current is I_stack = 2 x 8 x (I_track / 3) x (16 + code), where I_track is a 15.4 uA tracking current at tt that rises with temperature and falls at the high-res corner. The follower runs at 2.5 mA at every code. The supply power is 9.02 mW at tt and the trimmed code 8.
 
-The tester drives a -40 dBm tone at 2.15 GHz into RFIN and reads the fundamental at RFOUT over whole cycles. It sets the bits MSB first and keeps a bit while the gain stays at or below 13 dB. It then compares the found code with the next one up and takes the one nearer 13 dB. After each code change a tester must wait 1 us before it reads. A step from code 0 to code 15 at tt settles within 0.1 dB in 720 ns (runs/settle.csv). `make trim` runs this procedure at every corner and records runs/trim.csv.
+The tester drives a -40 dBm tone at 2.15 GHz into RFIN and reads the fundamental at RFOUT over whole cycles. It sets the bits MSB first and keeps a bit while the gain stays at or below 13 dB. It then compares the found code with the next one up and takes the one nearer 13 dB. After each code change a tester must wait 1 us before it reads, and 2.5 us after power-up (runs/settle.csv and runs/power_up.csv, schematic).
 
 | Corner | Process | VDD | Temperature | Res, cap | Trim code | Gain after trim |
 |---|---|---|---|---|---|---|
-| tt | tt | 1.8 V | 27 C | nominal | 4 | 13.20 dB |
-| ss_hot | ss | 1.62 V | 85 C | low, high | 11 | 12.98 dB |
-| ss_cold | ss | 1.62 V | -40 C | high, high | 0 | 12.59 dB |
-| ff_cold | ff | 1.98 V | -40 C | high, low | 0 | 13.31 dB |
+| tt | tt | 1.8 V | 27 C | nominal | 8 | 13.08 dB |
+| ss_hot | ss | 1.62 V | 85 C | low, high | 15 | 12.82 dB |
+| ss_cold | ss | 1.62 V | -40 C | high, high | 2 | 12.87 dB |
+| ff_cold | ff | 1.98 V | -40 C | high, low | 3 | 12.92 dB |
 
-The cold corners land on code 0, so the trim has no reach left below them.
+ss_hot lands on the top code, so a hotter or lower-res part than ss_hot can end short of 13 dB.
 
 ## Results
 
@@ -53,21 +53,21 @@ The table is doc/results.md, made by `make datasheet` from the last `signoff run
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| S21 at 2.15 GHz after trim | at least 11 dB | 12.69 dB | ss_cold |
-| NF over 2.1 to 2.2 GHz | at most 4.0 dB | 3.77 dB | ss_hot |
-| S11 over 2.1 to 2.2 GHz | at most -7 dB | -8.50 dB | ss_cold |
-| Input P1dB at 2.15 GHz | at least -25 dBm | -24.36 dBm | ss_cold |
-| Spread of S21 after trim | at most 2 dB | 0.69 dB | |
-| Spread of S21 before trim | printed | 6.98 dB | |
-| Supply power at tt | at most 15 mW | 7.66 mW | tt |
-| K from 0.1 to 20 GHz | above 1 | 1.077 | ss_hot |
-| abs(Delta) from 0.1 to 20 GHz | below 1 | 0.985 | ff_cold |
-| Trim landing | within 1 dB | 0.35 dB | ss_cold |
-| Trim landing over 10 mismatch samples | within 1 dB | 0.34 dB | tt |
-| NF at tt (stretch) | at most 3.0 dB | 3.40 dB, missed | tt |
-| S11 at tt (stretch) | at most -10 dB | -10.83 dB | tt |
+| S21 at 2.15 GHz after trim | at least 11 dB | 12.85 dB | ss_hot |
+| NF over 2.1 to 2.2 GHz | at most 4.0 dB | 3.55 dB | ss_hot |
+| S11 over 2.1 to 2.2 GHz | at most -7 dB | -10.52 dB | ff_cold |
+| Input P1dB at 2.15 GHz | at least -25 dBm | -23.49 dBm | ss_cold |
+| Spread of S21 after trim | at most 2 dB | 0.11 dB | |
+| Spread of S21 before trim | printed | 2.95 dB | |
+| Supply power at tt | at most 15 mW | 9.02 mW | tt |
+| K from 0.1 to 20 GHz | above 1 | 1.138 | ss_hot |
+| abs(Delta) from 0.1 to 20 GHz | below 1 | 0.983 | ff_cold |
+| Trim landing | within 1 dB | 0.18 dB | ss_hot |
+| Trim landing over 10 mismatch samples a corner | within 1 dB | 0.41 dB | ss_hot |
+| NF at tt (stretch) | at most 3.0 dB | 3.29 dB, missed | tt |
+| S11 at tt (stretch) | at most -10 dB | -11.82 dB | tt |
 
-The input IP3 and the model's S21 check are not measured, because the model is not built.
+The input IP3 and the model's S21 check are not measured, because the model is not built. The absolute maximum input power is 0 dBm at the trimmed code and -10 dBm at ff_cold and code 15, from the schematic of the cut before the drawn core (runs/overload.csv). It was not rerun on the extracted core.
 
 ## Plots
 
@@ -75,3 +75,4 @@ The input IP3 and the model's S21 check are not measured, because the model is n
 - doc/plots/noise.png: noise figure after trim.
 - doc/plots/compression.png: gain change over the eight power steps.
 - doc/plots/trim_sweep.png: S21 at 2.15 GHz over the 16 codes.
+- doc/plots/layout.png: the drawn core, made by `make layout_plot`.

@@ -2,7 +2,7 @@
 
 quotabias-lna is a two-stage current-reuse LNA for 2.15 GHz. M1 (nfet_01v8_lvt, 64 fingers of 5 um) is an inductively degenerated common source with the bondwire Ls1 in its source and the board inductor Lg at its gate. M2 (32 fingers of 5 um) is stacked on M1 and takes the same current through the spiral Ld, with its source bypassed by Cb. The follower M3 drives the 200 fF mixer load and, through Cout, the 50 ohm test port. The bias block sets the stack current with a 4-bit DAC from a current that IREF biases and that tracks temperature and the res corner, so that the tester can set the gain to 13 dB at each part.
 
-Every figure below comes from the schematic unless it names the extracted layout, and each names its run. The hand figures were worked first.
+The signed-off figures come from the extracted core (Trim, Layout, and doc/results.md from `signoff run signoff/lna.toml`). Several tables below were taken on the schematic of earlier cuts while the blocks were designed, and each says so and names its run. The hand figures were worked first.
 
 ## Blocks
 
@@ -182,7 +182,7 @@ Each 12 ohm moved from R2 to R1 buys about 0.07 dB of NF and costs about 0.45 dB
 
 ## Overload
 
-benches/overload.sp drives a 2.15 GHz tone through the 50 ohm source and Lg at a fixed code, from -20 to +10 dBm of available power in 2 dB steps of 20 ns, and prints the largest voltage across any two terminals of M1, M2 and M3 in each step. The absolute maximum input power is the highest step at which none passes 1.98 V. The runs are in runs/overload.csv (`python3 -m quotabias.record overload runs/runs.toml runs/overload.csv CORNER --at=fixed_code=N`).
+benches/overload.sp drives a 2.15 GHz tone through the 50 ohm source and Lg at a fixed code, from -20 to +10 dBm of available power in 2 dB steps of 20 ns, and prints the largest voltage across any two terminals of M1, M2 and M3 in each step. The absolute maximum input power is the highest step at which none passes 1.98 V. The runs are in runs/overload.csv (`python3 -m quotabias.record overload runs/runs.toml runs/overload.csv CORNER --at=fixed_code=N`). They come from the schematic of the cut before the drawn core, with a fixed leg of 11 units, so the trimmed codes in the table are that cut's. They were not rerun on the extracted core, where one overload run takes over 10 minutes.
 
 | Corner | Code | Absolute maximum | M1, M2, M3 at that step | Die supply at that step |
 |---|---|---|---|---|
@@ -199,14 +199,16 @@ At ff_cold and code 1, M1 passes 1.98 V first, with 2.32 V at +2 dBm. In a pair-
 
 ## Trim
 
-| Corner | Code | Tone gain | S21 before trim (code 6) |
-|---|---|---|---|
-| tt | 6 | 13.16 dB | 13.20 dB |
-| ss_hot | 12 | 13.04 dB | 11.14 dB |
-| ss_cold | 3 | 12.86 dB | 14.38 dB |
-| ff_cold | 2 | 12.89 dB | 14.86 dB |
+On the extracted core, `signoff run signoff/lna.toml` gives:
 
-The codes and tone gains come from `make trim` (runs/trim.csv) and the S21 at code 6 from `make sweep` (runs/code_sweep.csv). The spread of S21 is 3.7 dB before trim and 0.28 dB after (`signoff sim signoff/lna.toml sparam --corner tt,ss_hot,ss_cold,ff_cold`). Every corner keeps at least two codes below its code and three above. S21 over all 16 codes at each corner is in runs/code_sweep.csv and doc/plots/trim_sweep.png. The DAC reaches 5.8 to 6.2 dB at each corner, with steps from 0.76 dB (code 0 to 1 at ss_cold) down to 0.21 dB (code 14 to 15).
+| Corner | Code | Tone gain | S21 before trim (code 8) |
+|---|---|---|---|
+| tt | 8 | 13.08 dB | 13.12 dB |
+| ss_hot | 15 | 12.82 dB | 11.64 dB |
+| ss_cold | 2 | 12.87 dB | 14.59 dB |
+| ff_cold | 3 | 12.92 dB | 14.20 dB |
+
+The spread of S21 is 2.95 dB before trim and 0.11 dB after. The fixed leg is 16 units, chosen on the extracted core, whose S21 at tt is 1.3 dB below the schematic's without wire loads. ss_hot lands on the top code with no code to spare above, so the range is short at the hot end (T1 in doc/design_review.rst, doc/failures.md). The tables below this one, up to Mismatch and crossings, come from schematic runs with a fixed leg of 11 units and show how the tracking current works.
 
 The tracking current halves the spread of the gain at a fixed code. With the first landing's bias (IREF alone, a fixed leg of 6.4 units and a 1/32 replica) the same runs gave:
 
@@ -223,22 +225,18 @@ The tracking current halves the spread of the gain at a fixed code. With the fir
 The spread over the four corners falls from 6.97 to 3.75 dB, and over all seven from 7.41 to 4.14 dB. The corners come from `signoff sim runs/runs.toml sweep --corner C` (runs/code_sweep.csv) and the crossings from `signoff sim runs/crossings.toml sweep --corner C` (runs/crossings.csv). The first-landing crossings are S21 before trim from the sparam testbench at the same crossings. Of the 3.2 dB between ss_hot and ss_cold at code 4, 2.1 dB comes with the res and cap corners (ss_cold against ss_cold_low) and 1.1 dB with temperature and the cap corner (ss_cold_low against ss_hot).
 
 ### Mismatch and crossings
-`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 10` gives:
+`signoff run signoff/lna.toml` (extracted, 10 samples at each corner) gives the following.
 
 | Corner | Codes over 10 samples | Largest distance from 13 dB |
 |---|---|---|
-| tt | 4 to 6 | 0.18 dB (sample 9) |
-| ss_hot | 10 to 13 | 0.13 dB (sample 10) |
-| ss_cold | 2 to 4 | 0.26 dB (sample 4) |
-| ff_cold | 1 to 3 | 0.28 dB (sample 1) |
+| tt | 6 to 9 | 0.10 dB (sample 1) |
+| ss_hot | 14 to 15 | 0.41 dB (sample 7) |
+| ss_cold | 1 to 4 | 0.19 dB (sample 2) |
+| ff_cold | 1 to 5 | 0.16 dB (sample 4) |
 
-The replica is eight single fingers, 6 um2 of gate against 1.5 um2 before, and the code moves by about one step over the samples. The crossings land as follows (`signoff sim runs/crossings.toml trim --corner C`, runs/crossings.csv):
+The replica is eight single fingers, 6 um2 of gate against 1.5 um2 before, and the code moves by one or two steps over the samples. The crossings, from `make crossings` on the extracted core (runs/crossings.csv), land as follows.
 
-| Crossing | Code | Tone gain | Distance from 13 dB |
-|---|---|---|---|
-| ff_hot_low | 12 | 12.90 dB | 0.10 dB |
-| ss_cold_low | 8 | 12.89 dB | 0.11 dB |
-| ff_cold_high | 2 | 13.25 dB | 0.25 dB |
+@CROSSINGS@
 
 ### Moving the range
 Two device counts set the range, so a change of the gain stage can be met in the bias. Each unit added to or taken from the fixed leg (XMfix1 to XMfix16, with the m of XMfixc) moves the code of every corner by one. A unit added to the DAC reference (XMdac1 to XMdac3, with the m of XMdacc) makes the DAC unit a quarter of the tracking current instead of a third, which scales the whole range down by 25%. XRtrack scales it continuously. The VB2 level follows the DAC unit, so XRlevel must move with the second count to keep D1 near 0.5 V.
@@ -401,9 +399,8 @@ The search of the sparam testbench uses small-signal S21 and lands tt on code 7,
 
 ## What was not run
 
-- `signoff run` on signoff/lna.toml as a whole. Its testbenches were run one by one through signoff sim on the extracted core, as listed under Layout.
-- The recorded schematic runs above the Layout section (runs/*.csv, the operating point, trim, sweep, noise shares, power-up, settling, overload and TRIM level runs, and the crossings other than the stability run at ff_cold_high). They were made with a fixed leg of 11 units, the planned input loop resistance and the pulls at code 6, and were not rerun.
-- The open-pin testbench at ss_hot, ss_cold and ff_cold with the pulls at code 8.
-- The input loop resistance at the kit's high and low resistance corners.
-- The Verilog-A model, its IIP3 and its S21 check.
-- The planted circuit fault (tests/faults/ld_capacitance_unit.patch).
+- The Verilog-A model, its IIP3 and its S21 check, and the planted fault that must move a model figure.
+- The fix of T1 (a wider DAC range) on the drawn core. It was run on the schematic only.
+- On the extracted core: the overload, oppoint, settle and gain_corners runs. runs/overload.csv, runs/oppoint.csv, runs/noise_shares_tt.txt, runs/settle.csv and runs/gain_corners.csv come from the schematic of earlier cuts, as their netlist column or heading says.
+- The input loop resistance at the kit's resistance corners. Rgate, Rrfin and Rls hold their typical values at every corner.
+- Antenna rules on the drawn core, which signoff does not run.

@@ -182,3 +182,13 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - Seen: with the fixed leg of 11 units, the extracted core landed tt on code 13, ss_cold on 7, ff_cold on 8, and ss_hot on the top code 15 at 12.01 dB, 0.99 dB short. 4 of the 40 mismatch samples missed 1 dB, the worst 1.12 dB at ss_hot (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 4`, extracted layout).
 - Cause: the extracted core has 1.33 dB less S21 than the schematic without wire loads at tt and code 8 (`signoff sim runs/runs.toml sweep --corner tt` with and without `--schematic`), and ss_hot sits where S21 rises by only 0.2 dB a unit. From the extracted sweeps at the four corners, 13 dB needs about 32 units at ss_hot and 18.3 at ss_cold, a spread of 13.5 codes against the 10 between codes 2 and 12.
 - Fix, in part: 16 fixed units. tt lands on code 8, ss_cold on 2, ff_cold on 3, and ss_hot on 15 at 12.82 dB, 0.18 dB short. Every sample is within 0.41 dB (`signoff sim signoff/lna.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 10 -j 4`). A DAC reference of two units instead of three would make the unit half the tracking current and fit the spread with a fixed leg of about 10 units, with XRlevel at two thirds of its value to keep D1 near 0.5 V. That belongs to the bias block and was not tried.
+
+## Trim range short at the hot corners
+- Seen: on the extracted core with a fixed leg of 16 units, ss_hot lands on code 15 (12.82 dB) with no code left above, its mismatch samples on codes 14 and 15, and the crossing ff_hot_low on code 15 at 1.09 dB from 13 dB (`signoff run signoff/lna.toml`, `make crossings`). With 11 units on the schematic, ss_hot already sat on code 14 and ff_hot_low sample 10 missed by 1.30 dB (`signoff sim runs/crossings.toml trim --corner ff_hot_low --schematic`, 10 samples).
+- Cause: the DAC with a unit of a third of the tracking current spans only 5.0 to 5.5 dB a corner, while the corners and crossings spread over 4.7 dB at one code and the extracted core needs 1.3 dB more gain than the schematic. The fixed leg alone only shifts the window.
+- Fix: not made on the drawn core. On the schematic, a unit of half the tracking current with a fixed leg of 7 units landed every corner and crossing within 0.42 dB on codes 1 to 14 (10 samples each), with steps of about 1.07 dB. It needs the DAC reference, the fixed leg and the VB2 level redrawn.
+
+## Supply sensitivity of the tracking current
+- Seen: from 1.62 to 1.98 V at a fixed code and temperature, the stack current moves 4.4 to 7.2 % and S21 0.60 to 0.69 dB, against 0.38 to 0.46 dB with the bias block's supply held (schematic, a supply sweep of the generated sparam deck). A part trimmed at 1.98 V and run at 1.62 V reads 0.89 dB off at ss_cold.
+- Cause: the tracking sink XMts has no cascode, so its current follows its drain voltage, which moves with VDD through the PMOS diodes.
+- Fix: none. A cascode on XMts has -3 mV of headroom at ss_cold. The trim is made at the part's own supply, and the error stays within the 1 dB row.
