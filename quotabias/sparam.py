@@ -114,27 +114,32 @@ def delta_max(net: skrf.Network, f_lo: float = STABILITY_BAND[0], f_hi: float = 
     return pick_worst(band.f, delta_mag(band), largest=True)
 
 
-def stability_over_codes(
-    nets: Sequence[skrf.Network],
-    f_lo: float = STABILITY_BAND[0],
-    f_hi: float = STABILITY_BAND[1],
-) -> tuple[Worst, Worst]:
-    """Least K and largest |Delta| over the band and over codes (code = index in nets).
+def _over_codes(nets, least, largest) -> tuple[Worst, Worst]:
+    """The least of one figure and the largest of another over codes (code = index in nets).
 
     On a tie the lowest code and frequency win.
     """
     if not nets:
         raise MeasureError("no code to judge")
-    worst_k: Worst | None = None
-    worst_d: Worst | None = None
+    worst_low: Worst | None = None
+    worst_high: Worst | None = None
     for code, net in enumerate(nets):
-        wk = k_min(net, f_lo, f_hi)
-        wd = delta_max(net, f_lo, f_hi)
-        if worst_k is None or wk.value < worst_k.value:
-            worst_k = Worst(wk.value, wk.freq, code)
-        if worst_d is None or wd.value > worst_d.value:
-            worst_d = Worst(wd.value, wd.freq, code)
-    return worst_k, worst_d
+        low = least(net)
+        high = largest(net)
+        if worst_low is None or low.value < worst_low.value:
+            worst_low = Worst(low.value, low.freq, code)
+        if worst_high is None or high.value > worst_high.value:
+            worst_high = Worst(high.value, high.freq, code)
+    return worst_low, worst_high
+
+
+def stability_over_codes(
+    nets: Sequence[skrf.Network],
+    f_lo: float = STABILITY_BAND[0],
+    f_hi: float = STABILITY_BAND[1],
+) -> tuple[Worst, Worst]:
+    """Least K and largest |Delta| over the band and over codes."""
+    return _over_codes(nets, lambda net: k_min(net, f_lo, f_hi), lambda net: delta_max(net, f_lo, f_hi))
 
 
 def s11_mag_max(net: skrf.Network, f_lo: float = LOW_BAND[0], f_hi: float = LOW_BAND[1]) -> Worst:
@@ -148,19 +153,5 @@ def input_over_codes(
     f_lo: float = LOW_BAND[0],
     f_hi: float = LOW_BAND[1],
 ) -> tuple[Worst, Worst]:
-    """Least K and largest |S11| over the band and over codes (code = index in nets).
-
-    On a tie the lowest code and frequency win.
-    """
-    if not nets:
-        raise MeasureError("no code to judge")
-    worst_k: Worst | None = None
-    worst_s: Worst | None = None
-    for code, net in enumerate(nets):
-        wk = k_min(net, f_lo, f_hi)
-        ws = s11_mag_max(net, f_lo, f_hi)
-        if worst_k is None or wk.value < worst_k.value:
-            worst_k = Worst(wk.value, wk.freq, code)
-        if worst_s is None or ws.value > worst_s.value:
-            worst_s = Worst(ws.value, ws.freq, code)
-    return worst_k, worst_s
+    """Least K and largest |S11| over the band and over codes."""
+    return _over_codes(nets, lambda net: k_min(net, f_lo, f_hi), lambda net: s11_mag_max(net, f_lo, f_hi))
