@@ -13,7 +13,7 @@ from quotabias import compression, noise, sparam
 RUN = Path("build/signoff/lna/spec")
 OUT = Path("doc/plots")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-NOTE = "schematic, signoff run signoff/lna.toml"
+NOTE = "extracted core, signoff run signoff/lna.toml"
 
 
 def save(figure, name, note=NOTE):
@@ -75,7 +75,7 @@ def main() -> int:
     per_corner("compression.png", "available input power (dBm)", "gain change (dB)", "Compression after trim",
                compression_trace, limit=-1.0)
     per_corner("trim_sweep.png", "trim code", "S21 at 2.15 GHz (dB)", "Trim range", sweep_trace,
-               note="schematic, make sweep (runs/code_sweep.csv)")
+               note="extracted core, make sweep (runs/code_sweep.csv)")
     return 0
 
 
