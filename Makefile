@@ -37,16 +37,17 @@ runs: trim sweep crossings nf_known_answer
 	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv ss_cold --at=fixed_code=2
 	$(PYTHON) -m quotabias.record overload $(RUNS) runs/overload.csv ff_cold --at=fixed_code=3
 	$(PYTHON) -m quotabias.record open $(CONFIG) runs/open_pins.csv tt
-	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt
-	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt --at=code=8
-	{ echo "noise shares at tt, trimmed code 8, made by make runs (signoff sim runs/runs.toml oppoint --corner tt --at code=8)"; \
+	rm -f runs/oppoint.csv
+	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt --schematic
+	$(PYTHON) -m quotabias.record oppoint $(RUNS) runs/oppoint.csv tt --at=code=8 --schematic
+	{ echo "noise shares at tt, trimmed code 8, schematic, made by make runs (signoff sim runs/runs.toml oppoint --corner tt --at code=8 --schematic)"; \
 	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt_code_8.0/post.log; } > runs/noise_shares_tt.txt
 	$(PYTHON) -m quotabias.record settle $(RUNS) runs/settle.csv tt
 	$(PYTHON) -m quotabias.record power_up $(RUNS) runs/power_up.csv $(CORNERS)
 	$(PYTHON) -m quotabias.record trim_levels $(RUNS) runs/trim_levels.csv $(CORNERS)
 	$(PYTHON) -m quotabias.record bias_op $(RUNS) runs/bias_op.csv $(CORNERS)
 	rm -f runs/gain_corners.csv
-	$(PYTHON) -m quotabias.record oppoint runs/gain_corners.toml runs/gain_corners.csv tt_cold tt_hot \
+	$(PYTHON) -m quotabias.record oppoint runs/gain_corners.toml runs/gain_corners.csv --schematic tt_cold tt_hot \
 	  tt_res_high_cap_high tt_res_high_cap_low tt_res_low_cap_high tt_res_low_cap_low ss_typical ff_typical tt_low_supply
 
 # CROSSINGS OF THE CORNER RANGES

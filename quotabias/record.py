@@ -30,12 +30,15 @@ def only_missed_rows(output: str) -> bool:
     return bool(missed) and not failed
 
 
-def figures(bench: str, config: str, corner: str, at: str | None = None) -> tuple[str, str, dict[str, float]]:
+def figures(bench: str, config: str, corner: str, at: str | None = None,
+            schematic: bool = False) -> tuple[str, str, dict[str, float]]:
     """Run one testbench at one corner through signoff sim and return the command, the
     netlist that it simulated and the figures that it printed."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
     if at:
         command += ["--at", at]
+    if schematic:
+        command.append("--schematic")
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0 and not only_missed_rows(run.stdout):
         raise RecordError(f"{' '.join(command)} exited {run.returncode}: {run.stdout[-400:]}{run.stderr[-400:]}")
@@ -55,15 +58,16 @@ def figures(bench: str, config: str, corner: str, at: str | None = None) -> tupl
 
 def main(argv: list[str]) -> int:
     at = next((arg.removeprefix("--at=") for arg in argv if arg.startswith("--at=")), None)
-    argv = [arg for arg in argv if not arg.startswith("--at=")]
+    schematic = "--schematic" in argv
+    argv = [arg for arg in argv if not arg.startswith("--at=") and arg != "--schematic"]
     if len(argv) < 4:
-        print("usage: python3 -m quotabias.record BENCH CONFIG CSV CORNER... [--at=NAME=VALUE]", file=sys.stderr)
+        print("usage: python3 -m quotabias.record BENCH CONFIG CSV CORNER... [--at=NAME=VALUE] [--schematic]", file=sys.stderr)
         return 2
     bench, config, target, corners = argv[0], argv[1], Path(argv[2]), argv[3:]
     rows = []
     try:
         for corner in corners:
-            command, netlist, values = figures(bench, config, corner, at)
+            command, netlist, values = figures(bench, config, corner, at, schematic)
             rows += [{"bench": bench, "corner": corner, "figure": name, "value": value,
                       "netlist": netlist, "command": command} for name, value in values.items()]
     except RecordError as failure:

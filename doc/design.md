@@ -144,25 +144,23 @@ A gain less dependent on temperature and the res corner would come from a bias w
 
 ## Noise split
 
-The output noise shares at 2.15 GHz, tt, code 6, from runs/noise_shares_tt.txt:
+The output noise shares at 2.15 GHz, tt, code 8, with the drawn Rgate, Rrfin and Rls, from runs/noise_shares_tt.txt (schematic of the final circuit, because the extracted netlist renames the devices):
 
 | Source | Share | Added to F |
 |---|---|---|
-| Port resistor (the reference) | 49.0 % | |
-| M2 | 16.5 % | 0.34 |
-| M1 | 12.1 % | 0.25 |
-| R1 | 4.7 % | 0.10 |
-| M3 | 3.5 % | 0.07 |
-| R2 | 3.4 % | 0.07 |
-| Lg loss | 2.7 % | 0.06 |
-| Rgate | 2.4 % | 0.05 |
-| Rg | 1.7 % | 0.04 |
-| M4 | 1.5 % | 0.03 |
+| Port resistor (the reference) | 52.2 % | |
+| M2 | 13.7 % | 0.26 |
+| M1 | 11.2 % | 0.21 |
+| R1 (body and heads) | 5.1 % | 0.10 |
+| Rgate | 4.1 % | 0.08 |
+| Lg loss | 2.9 % | 0.06 |
+| M3 | 2.9 % | 0.05 |
+| R2 (body and heads) | 2.6 % | 0.05 |
+| Rg | 1.6 % | 0.03 |
+| M4 | 1.2 % | 0.02 |
 | Rb1b | 0.6 % | 0.01 |
 
-F is 1 / 0.490 = 2.04, or 3.10 dB at 2.15 GHz, and the band's largest is 3.18 dB (noise testbench, tt). Stage 2 and the follower (M2, R2, M3, M4, Rg) make 27 % of the output noise.
-
-The worst corner is ss_hot at 3.48 dB (`signoff sim signoff/lna.toml noise --corner ss_hot`), with the input loop resistance and the new loads counted. Against the first cut's 3.77 dB without them, the NF came back through a larger gate voltage (Cex 72 fF), more stage-1 gain (R1 from 129 to 171 ohm) and less stage-2 drive through the Cc divider.
+F is 1 / 0.522 = 1.92, or 2.82 dB at 2.15 GHz on the schematic. On the extracted core the noise testbench gives 3.29 dB at tt and 3.55 dB at ss_hot as the largest over the band (`signoff run signoff/lna.toml`), which meets the 3.7 dB aim at ss_hot. Against the first cut's 3.77 dB without the gate and wiring resistance, the NF came back through a larger gate voltage (Cex 72 fF), more stage-1 gain (R1 from 129 to 171 ohm) and less stage-2 drive through the Cc divider. Rgate of 5.2 ohm, drawn, costs about 0.08 of F at tt.
 
 ## P1dB
 
