@@ -45,7 +45,7 @@ runs: trim sweep crossings nf_known_answer
 	$(PYTHON) -m quotabias.record settle $(RUNS) runs/settle.csv tt
 	$(PYTHON) -m quotabias.record power_up $(RUNS) runs/power_up.csv $(CORNERS)
 	$(PYTHON) -m quotabias.record trim_levels $(RUNS) runs/trim_levels.csv $(CORNERS)
-	$(PYTHON) -m quotabias.record bias_op $(RUNS) runs/bias_op.csv $(CORNERS)
+	$(PYTHON) -m quotabias.record bias_op $(RUNS) runs/bias_op.csv $(CORNERS) --schematic
 	rm -f runs/gain_corners.csv
 	$(PYTHON) -m quotabias.record oppoint runs/gain_corners.toml runs/gain_corners.csv --schematic tt_cold tt_hot \
 	  tt_res_high_cap_high tt_res_high_cap_low tt_res_low_cap_high tt_res_low_cap_low ss_typical ff_typical tt_low_supply
