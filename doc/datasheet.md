@@ -36,7 +36,7 @@ Every figure here comes from the transistors of the extracted core (C only) with
 
 The stack current is I_stack = 2 x 8 x (I_track / 3) x (16 + code), where I_track is a 15.4 uA tracking current at tt that rises with temperature and falls at the high-res corner. The follower runs at 2.5 mA at every code. The supply power is 9.02 mW at tt and the trimmed code 8.
 
-The tester drives a -40 dBm tone at 2.15 GHz into RFIN and reads the fundamental at RFOUT over whole cycles. It sets the bits MSB first and keeps a bit while the gain stays at or below 13 dB. It then compares the found code with the next one up and takes the one nearer 13 dB. After each code change a tester must wait 1 us before it reads, and 2.5 us after power-up (runs/settle.csv and runs/power_up.csv, schematic).
+The tester drives a -40 dBm tone at 2.15 GHz into RFIN and reads the fundamental at RFOUT over whole cycles. It sets the bits MSB first and keeps a bit while the gain stays at or below 13 dB. It then compares the found code with the next one up and takes the one nearer 13 dB. After each code change a tester must wait 1 us before it reads, and 2.5 us after power-up (runs/settle.csv from the schematic of an earlier cut, and runs/power_up.csv, extracted, 1.7 to 2.3 us).
 
 | Corner | Process | VDD | Temperature | Res, cap | Trim code | Gain after trim |
 |---|---|---|---|---|---|---|

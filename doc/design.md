@@ -399,6 +399,6 @@ The search of the sparam testbench uses small-signal S21 and lands tt on code 7,
 
 - The Verilog-A model, its IIP3 and its S21 check, and the planted fault that must move a model figure.
 - The fix of T1 (a wider DAC range) on the drawn core. It was run on the schematic only.
-- On the extracted core: the overload, oppoint, settle and gain_corners runs. runs/overload.csv, runs/oppoint.csv, runs/noise_shares_tt.txt, runs/settle.csv and runs/gain_corners.csv come from the schematic of earlier cuts, as their netlist column or heading says.
+- On the extracted core: the overload, settle, trim_levels, p1db_fixed and gain_corners runs. runs/overload.csv, runs/settle.csv, runs/trim_levels.csv, runs/p1db_codes.csv, runs/open_pins.csv, runs/bias_op.csv and runs/gain_corners.csv come from the schematic of earlier cuts (a fixed leg of 11 units), as their netlist column says. runs/oppoint.csv and runs/noise_shares_tt.txt come from the schematic of the final circuit, because the extracted netlist renames the devices that they probe. runs/trim.csv, runs/code_sweep.csv, runs/crossings.csv and runs/power_up.csv are from the extracted core.
 - The input loop resistance at the kit's resistance corners. Rgate, Rrfin and Rls hold their typical values at every corner.
 - Antenna rules on the drawn core, which signoff does not run.
