@@ -123,7 +123,7 @@ The plan was broken by reading it, before any circuit was drawn, and fixed as be
      - VIL and VIH are recorded at every corner.
      - ``make runs`` (runs/trim_levels.csv, VIL at least 0.63 V, VIH at most 0.99 V)
    * - T1
-     - The DAC spans 5.0 to 5.5 dB a corner and its steps shrink to 0.18 dB at the top. On the extracted core ss_hot lands on code 15 with no code above, every ss_hot sample lands on code 14 or 15, and the crossing ff_hot_low lands on code 15 at 1.09 dB from 13 dB (``make crossings``, runs/crossings.csv).
+     - The DAC spans 5.0 to 5.5 dB a corner and its steps shrink to 0.18 dB at the top. On the extracted core ss_hot lands on code 15 with no code above, every ss_hot sample lands on code 14 or 15, the crossings ff_hot_low and ss_cold_low land on code 15 and ff_cold_high on code 0, and ff_hot_low misses 13 dB by 1.09 dB (``make crossings``, runs/crossings.csv).
      - serious
      - Open. On the schematic a DAC unit of half the tracking current (XMdac3 and one XMdacc finger removed), a fixed leg of 7 units and a VB2 level kept by XMpld of 6 fingers landed all seven corners and crossings within 0.42 dB on codes 1 to 14, over 10 samples each. It must be redrawn and rerun on the extracted core, with NF and P1dB checked.
      - rows trim_landing and trim_mismatch (met at the four locked corners), ``make crossings``

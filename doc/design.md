@@ -234,7 +234,13 @@ The spread over the four corners falls from 6.97 to 3.75 dB, and over all seven 
 
 The replica is eight single fingers, 6 um2 of gate against 1.5 um2 before, and the code moves by one or two steps over the samples. The crossings, from `make crossings` on the extracted core (runs/crossings.csv), land as follows.
 
-@CROSSINGS@
+| Crossing | Code | Tone gain | Distance from 13 dB | NF | S11 | P1dB | K |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 15 | 11.91 dB | 1.09 dB, missed | 3.61 dB | -13.6 dB | -20.9 dBm | 1.149 |
+| ss_cold_low | 15 | 13.03 dB | 0.03 dB | 2.40 dB | -17.1 dB | -22.1 dBm | 1.153 |
+| ff_cold_high | 0 | 12.91 dB | 0.09 dB | 2.90 dB | -9.1 dB | -23.0 dBm | 1.174 |
+
+Both hot-or-low-res crossings land on the top code and ff_cold_high on the bottom one, so the range is used up at both ends of the crossings, and ff_hot_low misses the landing by 1.09 dB. Every other figure holds there. This is T1 in doc/design_review.rst.
 
 ### Moving the range
 Two device counts set the range, so a change of the gain stage can be met in the bias. Each unit added to or taken from the fixed leg (XMfix1 to XMfix16, with the m of XMfixc) moves the code of every corner by one. A unit added to the DAC reference (XMdac1 to XMdac3, with the m of XMdacc) makes the DAC unit a quarter of the tracking current instead of a third, which scales the whole range down by 25%. XRtrack scales it continuously. The VB2 level follows the DAC unit, so XRlevel must move with the second count to keep D1 near 0.5 V.
