@@ -140,7 +140,7 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 
 ## S11 after the input-stage rework
 - Seen: the rework above left S11 at tt at -8.18 dB (signoff sim signoff/lna.toml sparam --corner tt), while the untrimmed S21 rose from 11.88 to 12.28 dB.
-- Cause: the match follows the capacitance from G1 to VSS, which fell only from 67 to 62 fF. About half of it is the bottom plate of Cin and most of the rest the two gate bars of M1. The deck of that run, rerun by hand with ngspice at code 4, gives -7.91 dB over 2.1 to 2.2 GHz as drawn and -10.32 dB with the G1-to-VSS capacitor taken out of the extracted netlist. A metal2 shield under Cin tied to RFIN would move the plate's load to RFIN, but the same deck with 33 fF taken from G1 and 47 fF added at RFIN gives -7.05 dB, because RFIN is even more sensitive.
+- Cause: the match follows the capacitance from G1 to VSS, which fell only from 67 to 62 fF. About half of it is the bottom plate of Cin and most of the rest the two gate bars of M1. The deck of that run, rerun directly with ngspice at code 4, gives -7.91 dB over 2.1 to 2.2 GHz as drawn and -10.32 dB with the G1-to-VSS capacitor taken out of the extracted netlist. A metal2 shield under Cin tied to RFIN would move the plate's load to RFIN, but the same deck with 33 fF taken from G1 and 47 fF added at RFIN gives -7.05 dB, because RFIN is even more sensitive.
 - Fix: none in the layout. The shield was not drawn. The match must take the drawn G1 load into account in the schematic.
 
 ## Raised gate bar against the generator's gate pads
