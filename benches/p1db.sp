@@ -3,6 +3,7 @@ p1db: input P1dB at 2.15 GHz after trim, eight 20 ns power steps
 .include circuit/lna.sp
 .include benches/fixture.sp
 
+.param tone_scale=1
 .include benches/stepped_tone.sp
 
 .control

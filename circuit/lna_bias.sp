@@ -92,7 +92,7 @@ XMb3c bit3_drain dac_in bit3_tap VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=8 m
 XMb3s dac_sum TRIM3 bit3_drain VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one finger a unit, under 25 mV drop
 
 * DAC SUM MIRROR
-XMpd dac_sum dac_sum VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 240 um, up to 160 uA at ss_hot and code 15
+XMpd dac_sum dac_sum VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 240 um, up to 200 uA at ss_hot and code 15
 XMpo VB1 dac_sum VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=96 mult=96 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; twice the DAC sum into the replica
 
 * STACK REPLICA

@@ -14,6 +14,6 @@ XCc G2 D1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1 m=1         ; 0.24 pF, div
 XRb2 VB2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=42              ; 43 kohm bias feed
 XM2 D2 G2 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 mult=32 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 32 x 5 um, moderate inversion keeps VB2 low
 XCb S2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4         ; 7.2 pF source bypass
-XR2 D2 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.1               ; 135 ohm, sets the tt gain near code 6
+XR2 D2 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=1.1               ; 135 ohm, stage-2 gain kept low for P1dB
 
 .ends lna_gain
