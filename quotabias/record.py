@@ -1,7 +1,12 @@
 import csv
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
+
+FIGURE = re.compile(r"^\s*(\w[\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+MORE = re.compile(r"(\d+) more")
 
 
 class RecordError(Exception):
@@ -46,14 +51,49 @@ def figures(bench: str, config: str, corner: str, at: str | None = None,
     lines = [line for line in run.stdout.splitlines() if line.startswith(lead) and ": " in line]
     if len(lines) != 1:
         raise RecordError(f"{' '.join(command)} printed no figure line for {lead}")
+    items = [item.strip() for item in lines[0].split(": ", 1)[1].split(",")]
+    more = MORE.fullmatch(items[-1].rpartition(" and ")[2]) if " and " in items[-1] else None
+    if more:
+        items[-1] = items[-1].rpartition(" and ")[0]
     values = {}
-    for item in lines[0].split(": ", 1)[1].split(","):
-        name, _, value = item.strip().partition("=")
+    for item in items:
+        name, _, value = item.partition("=")
         try:
             values[name] = float(value)
         except ValueError:
-            raise RecordError(f"unreadable figure {item.strip()!r} from {' '.join(command)}")
+            raise RecordError(f"unreadable figure {item!r} from {' '.join(command)}")
+    if more:
+        values = logged_figures(run.stdout, bench, values, int(more.group(1)))
     return " ".join(command), netlist_kind(run.stdout), values
+
+
+def logged_figures(output: str, bench: str, shown: dict[str, float], hidden: int) -> dict[str, float]:
+    """signoff sim prints the first 30 figures of a run at 5 digits. The rest are read from the
+    run's own logs, which must agree with what was printed."""
+    closing = [line for line in output.splitlines() if line.startswith("Not a sign-off.")]
+    folder = re.search(r"; runs in (\S+)$", closing[0].strip()) if len(closing) == 1 else None
+    if not folder:
+        raise RecordError("signoff sim named no run folder")
+    runs = [run for run in (Path(folder.group(1)) / bench).glob("*") if run.is_dir()]
+    if len(runs) != 1:
+        raise RecordError(f"{folder.group(1)}/{bench} holds {len(runs)} runs, not one")
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = runs[0] / log
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            found = FIGURE.match(line)
+            if found:
+                if found.group(1) in values:
+                    raise RecordError(f"{path} prints {found.group(1)} twice")
+                values[found.group(1)] = float(found.group(2))
+    if len(values) != len(shown) + hidden:
+        raise RecordError(f"{runs[0]} logs {len(values)} figures, signoff sim counted {len(shown) + hidden}")
+    for name, value in shown.items():
+        if name not in values or not math.isclose(values[name], value, rel_tol=1e-4, abs_tol=1e-9):
+            raise RecordError(f"{runs[0]} logs {name} apart from the printed {value}")
+    return values
 
 
 def main(argv: list[str]) -> int:
