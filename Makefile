@@ -4,7 +4,7 @@ RUNS := runs/runs.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 STAMP := build/.setup
 
-.PHONY: setup test signoff trim sweep crossings runs nf_known_answer plots datasheet layout layout_plot clean
+.PHONY: setup test signoff trim sweep curves crossings runs nf_known_answer plots datasheet layout layout_plot clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -27,7 +27,10 @@ trim: $(STAMP)
 sweep: $(STAMP)
 	$(PYTHON) -m quotabias.record sweep $(RUNS) runs/code_sweep.csv tt ss_hot ss_cold ff_cold
 
-runs: trim sweep crossings nf_known_answer
+curves: $(STAMP)
+	$(PYTHON) -m quotabias.record curves $(RUNS) runs/curves.csv $(CORNERS)
+
+runs: trim sweep curves crossings nf_known_answer
 	rm -f runs/p1db_codes.csv
 	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=0
 	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=15
@@ -81,7 +84,7 @@ layout:
 layout_plot: layout
 	klayout -zz -r layout/plot.py
 
-# DATASHEET TABLES FROM THE LAST SIGNOFF RUN
+# DATASHEET FROM THE LAST SIGNOFF RUN AND THE RECORDED RUNS
 datasheet: $(STAMP)
 	$(PYTHON) -m quotabias.datasheet
 

@@ -94,8 +94,8 @@ def post_p1db(where: Path) -> list[str]:
     return [_figure("ip1db_dbm", compression.input_p1db_dbm(t, v_emf, v_out))]
 
 
-def post_power(where: Path) -> list[str]:
-    """The supply figure is the deck's own. ngspice falls back to a transient operating point
+def post_operating_point(where: Path) -> list[str]:
+    """The supply figures are the deck's own. ngspice falls back to a transient operating point
     without failing when Newton, gmin and source stepping all fail, so the log is read for it."""
     log = (where / "run.log").read_text(errors="replace").lower()
     if "simulation executed from .control section" not in log:
@@ -103,6 +103,29 @@ def post_power(where: Path) -> list[str]:
     if "transient op" in log:
         raise PostError("the operating point fell back to a transient one")
     return ["operating point found without the transient fallback"]
+
+
+def post_curves(where: Path) -> list[str]:
+    """S21, S11 and NF at each point of the forward and noise sweeps, named by the frequency in MHz."""
+    import numpy as np
+
+    from quotabias import noise, sparam
+    from quotabias.band import F_RTOL
+
+    f, v1, v2 = sparam.read_ports(where / "curves_fwd.txt")
+    f_noise, inoise = noise.read_inoise(where / "curves_noise.txt")
+    if f.shape != f_noise.shape or not np.allclose(f, f_noise, rtol=F_RTOL, atol=0.0):
+        raise PostError("curves_fwd.txt and curves_noise.txt have different frequency grids")
+    mhz = np.round(f / 1e6)
+    if np.any(np.abs(f - mhz * 1e6) > F_RTOL * f) or len(set(mhz)) != len(mhz):
+        raise PostError("the sweep points are not whole and distinct MHz")
+    s21 = sparam.db20(2.0 * v2)
+    s11 = sparam.db20(2.0 * v1 - 1.0)
+    nf = noise.nf_db(inoise)
+    lines = []
+    for point, a, b, c in zip(mhz.astype(int), s21, s11, nf):
+        lines += [_figure(f"s21_db_{point}", a), _figure(f"s11_db_{point}", b), _figure(f"nf_db_{point}", c)]
+    return lines
 
 
 def post_settle(where: Path) -> list[str]:
@@ -153,7 +176,9 @@ BENCHES: dict[str, Callable[[Path], list[str]]] = {
     "stability": post_stability,
     "noise": post_noise,
     "p1db": post_p1db,
-    "power": post_power,
+    "power": post_operating_point,
+    "sweep": post_operating_point,
+    "curves": post_curves,
     "shares": post_shares,
     "settle": post_settle,
 }
