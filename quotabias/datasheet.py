@@ -1,63 +1,869 @@
 import csv
+import json
+import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-RUN = Path("build/signoff/lna/spec")
+RUN = Path("build/signoff/lna")
+CONFIG = Path("signoff/lna.toml")
+RUNS = Path("runs")
+OUT = Path("doc/datasheet.md")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-ROWS = [
-    ("s21", "S21 at 2.15 GHz after trim", "dB"),
-    ("s11", "S11 over 2.1 to 2.2 GHz, largest", "dB"),
-    ("nf", "NF over 2.1 to 2.2 GHz, largest", "dB"),
-    ("p1db", "Input P1dB at 2.15 GHz", "dBm"),
-    ("function", "Tone gain after trim", "dB"),
-    ("trim_landing", "Distance from 13 dB", "dB"),
-    ("k", "Least K, 0.1 to 20 GHz", ""),
-    ("delta", "Largest abs(Delta), 0.1 to 20 GHz", ""),
-    ("s21_untrimmed_{corner}", "S21 before trim (code {code})", "dB"),
-    ("power", "Supply power", "mW"),
-    ("open_pins", "Open pins against code {code} driven", "dB"),
-    ("vss_feedback", "S21 shift from the VSS bondwire", "dB"),
-    ("k_low", "Least K, 10 to 100 MHz", ""),
-    ("s11_low", "Largest abs(S11), 10 to 100 MHz", ""),
-    ("bias_loop", "Supply current overshoot after a 10 % IREF step", "%"),
+SIGNOFF = "`signoff run signoff/lna.toml`"
+
+MAKE_TARGET = {"trim.csv": "make trim", "code_sweep.csv": "make sweep", "curves.csv": "make curves"}
+
+# Recorded on the schematic before the core was drawn, with a fixed leg of 11 units. A file of
+# this list that is re-recorded on the extracted core drops out of the sentence by its netlist column.
+EARLIER_CUT = ["overload.csv", "settle.csv", "trim_levels.csv", "p1db_codes.csv", "open_pins.csv",
+               "bias_op.csv", "gain_corners.csv"]
+
+MODEL_NOISE = [
+    ("nf_min_db", "NFmin"),
+    ("rn_ohm", "Rn"),
+    ("gamma_opt_mag", "abs(Gamma_opt)"),
+    ("gamma_opt_deg", "Angle of Gamma_opt"),
+]
+MODEL_FIT = [
+    ("s21_transistor_db", "S21 at 2.15 GHz, transistors"),
+    ("s21_model_db", "S21 at 2.15 GHz, model"),
+    ("s21_error_db", "Model S21 less transistor S21"),
+    ("iip3_transistor_dbm", "Input IP3, transistors"),
+    ("iip3_model_dbm", "Input IP3, model"),
+]
+
+PORTS = [
+    ("RFIN", "input", "RF input, matched to 50 ohm at the pad through the board inductor Lg"),
+    ("LS", "passive", "M1 source, to board ground through the Ls1 bondwire"),
+    ("RFOUT", "output", "50 ohm test port, through the on-chip Cout"),
+    ("MIX", "output", "follower output to the on-chip mixer"),
+    ("IREF", "input", "reference current into the pin"),
+    ("TRIM3 to TRIM0", "input", "trim code, TRIM3 the MSB. Open pins read the typical code {code}"),
+    ("VDD", "supply", "supply, {vdd_low:g} to {vdd_high:g} V"),
+    ("VSS", "ground", "die ground"),
+    ("D1, S2", "passive", "the spiral Ld, from D1 to S2"),
+    ("D2", "passive", "the spiral Lo, from D2 to VDD"),
+]
+
+DESIGN = """\
+quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier for the receive path of an IMT-2000-band \
+transceiver on SKY130. An inductively degenerated common source (M1) and a second common source stacked on \
+it (M2) share one current through the spiral Ld. A source follower (M3) drives the on-chip mixer and the \
+50 ohm test port. A cascoded NMOS mirror fed from IREF sets the stack current through a tracking current \
+that follows temperature and the resistor corner, and a binary-weighted DAC on TRIM3 to TRIM0 trims it. \
+The amplifier is delivered as a hard macro, lna_core, with its tank spirals Ld and Lo modelled as lumped \
+coils outside it. The tester sets the gain of each part to 13 dB with the trim."""
+
+SOURCES = """\
+Every figure names its source. "Extracted" figures come from the transistors of the drawn core \
+(layout/lna_core.tcl) after C-only extraction, simulated with the coils, bondwires and fixture and with \
+the drawn gate and wiring resistance of circuit/lna.sp. "Schematic" figures come from the hand-written \
+netlists in circuit/, and "model" figures from the Verilog-A model."""
+
+TESTER = """\
+The tester drives a -40 dBm tone at 2.15 GHz into RFIN and reads the fundamental at RFOUT over whole \
+cycles. It sets the bits MSB first and keeps a bit while the gain stays at or below 13 dB. It then \
+compares the found code with the next one up and takes the one nearer 13 dB. The stack current is \
+I_stack = 2 x 8 x (I_track / 3) x (16 + code), where I_track is the tracking current. The follower is \
+biased at 2.5 mA at every code."""
+
+NOT_RUN = [
+    "The fix of T1 (a wider DAC range, doc/design_review.rst) on the drawn core. It was run on the schematic only.",
+    "The input loop resistance at the kit's resistance corners. Rgate, Rrfin and Rls hold their typical "
+    "values at every corner.",
+    "Induced gate noise. The kit's MOS models (tnoimod = 1) have none, so a bare M1 reads an NFmin far below "
+    "what induced gate noise would give, and every noise figure here is optimistic in the devices themselves.",
+    "Antenna rules on the drawn core, which signoff does not run.",
 ]
 
 
-def typical_code() -> int:
-    found = re.search(r"^\.param code=(\d+)", Path("benches/fixture.sp").read_text(), re.M)
+class DatasheetError(Exception):
+    pass
+
+
+# INPUTS
+
+def read_text(path: Path) -> str:
+    try:
+        return path.read_text()
+    except OSError as failure:
+        raise DatasheetError(f"cannot read {path}: {failure.strerror}")
+
+
+def read_table(path: Path, columns: list[str], may_be_empty: tuple[str, ...] = ()) -> list[dict[str, str]]:
+    text = read_text(path)
+    rows = list(csv.DictReader(text.splitlines()))
+    if not rows:
+        raise DatasheetError(f"{path} holds no rows")
+    missing = [name for name in columns if name not in rows[0]]
+    if missing:
+        raise DatasheetError(f"{path} has no column {', '.join(missing)}")
+    for number, row in enumerate(rows, 2):
+        if any(row[name] in (None, "") for name in columns if name not in may_be_empty):
+            raise DatasheetError(f"{path} line {number} has an empty field")
+    return rows
+
+
+def number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{where}: {text!r} is not a number")
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def load_config(path: Path, origin: str = "project") -> dict:
+    """The configuration with its included files, their lists joined. Rows of an included file
+    are the specification's."""
+    try:
+        config = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as failure:
+        raise DatasheetError(f"{path}: {failure}")
+    merged = {"spec": [], "corner": [], "goal": [], "library": {}}
+    includes = config.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        part = load_config(Path(include), "specification")
+        for key in ("spec", "corner", "goal"):
+            merged[key] += part[key]
+        merged["library"] |= part["library"]
+    for row in config.get("spec", []):
+        row.setdefault("_from", origin)
+    for key in ("spec", "corner", "goal"):
+        merged[key] += config.get(key, [])
+    merged["library"] |= config.get("library", {})
+    return merged
+
+
+def recorded(name: str, columns=("bench", "corner", "figure", "value", "netlist", "command")) -> list[dict]:
+    return read_table(RUNS / name, list(columns))
+
+
+def figure_map(rows: list[dict], path: str) -> dict[tuple[str, str], float]:
+    found = {}
+    for row in rows:
+        key = (row["corner"], row["figure"])
+        if key in found:
+            raise DatasheetError(f"{path} holds {row['figure']} at {row['corner']} twice")
+        found[key] = number(row["value"], f"{path} {row['figure']} at {row['corner']}")
+    return found
+
+
+def need(values: dict, key, path: str):
+    if key not in values:
+        raise DatasheetError(f"{path} has no {key[1]} at {key[0]}")
+    return values[key]
+
+
+def netlist_of(rows: list[dict], path: str) -> str:
+    kinds = sorted({row["netlist"] for row in rows})
+    unknown = [kind for kind in kinds if kind not in ("schematic", "extracted")]
+    if unknown:
+        raise DatasheetError(f"{path} names an unknown netlist {unknown[0]!r}")
+    return " and ".join(kinds)
+
+
+def commands(rows: list[dict]) -> str:
+    """The commands of a recorded run, one a corner folded into one with the corner as C."""
+    found = []
+    for row in rows:
+        command = re.sub(r"--corner \S+", "--corner C", row["command"]).replace(" --samples 0", "")
+        command = re.sub(r"code=\d+", "code=N", command)
+        if command not in found:
+            found.append(command)
+    return ", ".join(f"`{command}`" for command in found)
+
+
+def run_note(name: str, rows: list[dict]) -> str:
+    target = MAKE_TARGET.get(name, "make runs")
+    return f"`{target}`, runs/{name}: {commands(rows)}"
+
+
+# SPICE TEXT
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text: str, where: str) -> float:
+    found = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
     if not found:
-        raise SystemExit("datasheet: benches/fixture.sp sets no typical code")
-    return int(found.group(1))
+        raise DatasheetError(f"{where}: {text!r} is not a SPICE number")
+    return float(found.group(1)) * SUFFIX.get(found.group(2) or "", 1.0)
+
+
+def spice_params(text: str) -> dict[str, str]:
+    params = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            params |= dict(re.findall(r"(\w+)=(\S+)", line.split(";")[0]))
+    return params
+
+
+def instance(text: str, name: str, path: Path) -> tuple[list[str], dict[str, str]]:
+    lines = [line.split(";")[0].split() for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(lines) != 1:
+        raise DatasheetError(f"{path} has no single instance {name}")
+    words = [word for word in lines[0] if "=" not in word]
+    return words, dict(word.split("=", 1) for word in lines[0] if "=" in word)
+
+
+def value_of(text: str, params: dict[str, str], where: str) -> float:
+    name = re.fullmatch(r"\{(\w+)\}", text)
+    if name:
+        if name.group(1) not in params:
+            raise DatasheetError(f"{where}: no .param {name.group(1)}")
+        text = params[name.group(1)]
+    return spice_number(text, where)
+
+
+def engineering(value: float, unit: str) -> str:
+    if unit == "H":
+        return f"{value * 1e9:.4g} nH"
+    for scale, prefix in ((1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"),
+                          (1e-12, "p"), (1e-15, "f")):
+        if abs(value) >= scale * 0.999:
+            return f"{value / scale:.4g} {prefix}{unit}"
+    return f"{value:.3g} {unit}"
+
+
+# FORMAT
+
+def fmt(value: float, digits: int = 4) -> str:
+    text = f"{value:.{digits}g}"
+    return "0" if text == "-0" else text
+
+
+def with_unit(value: float, unit: str, digits: int = 4) -> str:
+    return f"{fmt(value, digits)} {unit}".strip()
+
+
+def table(header: list[str], rows: list[list[str]]) -> list[str]:
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cell.replace("|", "\\|") for cell in row) + " |" for row in rows]
+    return lines + [""]
+
+
+def image(name: str, caption: str) -> list[str]:
+    if not (Path("doc/plots") / name).is_file():
+        raise DatasheetError(f"doc/plots/{name} is missing (make plots, make layout_plot)")
+    return [f"![{caption}](plots/{name})", "", f"*{caption}*", ""]
+
+
+# SECTIONS
+
+class Sheet:
+    def __init__(self):
+        self.config = load_config(CONFIG)
+        try:
+            self.report = json.loads(read_text(RUN / "report.json"))
+        except json.JSONDecodeError as failure:
+            raise DatasheetError(f"{RUN / 'report.json'}: {failure}")
+        if not isinstance(self.report, dict) or "figures" not in self.report or "checks" not in self.report:
+            raise DatasheetError(f"{RUN / 'report.json'} has no figures or checks")
+        self.values = read_table(RUN / "spec" / "values.csv", ["row", "where", "value", "unit", "netlist"],
+                                 may_be_empty=("unit",))
+        printed = read_text(RUN / "spec" / "table.md")
+        for row in self.config["spec"]:
+            if f"| {row.get('about', row['name']).replace('|', chr(92) + '|')} |" not in printed:
+                raise DatasheetError(f"row {row['name']} of {CONFIG} is not in the last run's table.md; "
+                                     f"run signoff again")
+        self.corners = {corner["name"]: corner for corner in self.config["corner"]}
+        missing = [name for name in CORNERS if name not in self.corners]
+        if missing:
+            raise DatasheetError(f"{CONFIG} has no corner {', '.join(missing)}")
+        self.vdd = [float(corner["vdd"]) for corner in self.corners.values()]
+        self.temp = [float(corner["temp"]) for corner in self.corners.values()]
+        self.fixture_path = Path("benches/fixture.sp")
+        self.fixture = read_text(self.fixture_path)
+        self.params = spice_params(self.fixture)
+        if "code" not in self.params:
+            raise DatasheetError(f"{self.fixture_path} sets no typical code")
+        self.code = int(spice_number(self.params["code"], "code"))
+
+    def source(self, netlist: str) -> str:
+        if netlist == "configured":
+            if "layout" not in self.config["library"]:
+                raise DatasheetError(f"values.csv names the configured netlist, but {CONFIG} has no layout key")
+            return "extracted"
+        if netlist == "schematic":
+            return "schematic"
+        raise DatasheetError(f"values.csv names an unknown netlist {netlist!r}")
+
+    def row_values(self, name: str) -> list[dict]:
+        return [row for row in self.values if row["row"] == name]
+
+    # DESIGN AND PORTS
+
+    def ports(self) -> list[str]:
+        core = read_text(Path("circuit/lna_core.sp"))
+        header = re.search(r"^\.subckt\s+lna_core\s+(.*)$", core, re.M | re.I)
+        if not header:
+            raise DatasheetError("circuit/lna_core.sp has no .subckt lna_core")
+        pins = set(header.group(1).split())
+        listed = {pin for names, _, _ in PORTS for pin in re.split(r", | to ", names)}
+        listed |= {"TRIM1", "TRIM2"}
+        if pins != listed:
+            raise DatasheetError(f"the ports of lna_core ({' '.join(sorted(pins))}) differ from the datasheet's")
+
+        rows = recorded("trim_levels.csv")
+        levels = figure_map(rows, "runs/trim_levels.csv")
+        lows = [(value, corner, name) for (corner, name), value in levels.items() if name.startswith("vil_")]
+        highs = [(value, corner, name) for (corner, name), value in levels.items() if name.startswith("vih_")]
+        corners = [corner for corner in CORNERS if corner in {where for where, _ in levels}]
+        if len(lows) != 4 * len(corners) or len(highs) != 4 * len(corners):
+            raise DatasheetError("runs/trim_levels.csv lacks a vil or vih of some pin and corner")
+        missing = [corner for corner in CORNERS if corner not in corners]
+        if missing:
+            raise DatasheetError(f"runs/trim_levels.csv has no run at {', '.join(missing)}")
+        if len({where for where, _ in levels}) != len(corners):
+            raise DatasheetError("runs/trim_levels.csv holds a corner outside the sign-off corners")
+        vil, vih = min(lows), max(highs)
+        netlist = netlist_of(rows, "runs/trim_levels.csv")
+        earlier = " of the cut before the drawn core" if netlist == "schematic" and "trim_levels.csv" in EARLIER_CUT else ""
+
+        lines = ["## Ports", ""]
+        lines += table(["Pin", "Direction", "Function"],
+                       [[names, direction, text.format(code=self.code, vdd_low=min(self.vdd), vdd_high=max(self.vdd))]
+                        for names, direction, text in PORTS])
+        lines += [
+            f"The TRIM pins drive the gates of the DAC switches, so a level between the rails acts as an analog "
+            f"current control. A 0 must be below VIL = {vil[0]:.3f} V and a 1 above VIH = {vih[0]:.3f} V. These are "
+            f"the lowest VIL ({vil[1]}, {vil[2][4:9].upper()}) and the highest VIH ({vih[1]}, {vih[2][4:9].upper()}) "
+            f"over the four pins at {', '.join(corners)}, read where the stack current has made 10 % and 90 % of its "
+            f"step while one pin is swept through {engineering(value_of('{trim_series}', self.params, 'trim_series'), 'ohm')}. "
+            f"They come from the {netlist}{earlier} "
+            f"({run_note('trim_levels.csv', rows)}).",
+            "",
+        ]
+        return lines
+
+    # CONDITIONS AND RATINGS
+
+    def parts(self) -> list[str]:
+        lna_path = Path("circuit/lna.sp")
+        lna = read_text(lna_path)
+        p = self.params
+
+        def coil(text, name, path, params):
+            words, keys = instance(text, name, path)
+            where = f"{path} {name}"
+            inductance = value_of(keys.get("l", ""), params, where)
+            quality = value_of(keys.get("q", ""), params, where)
+            shunt = value_of(keys["c"], params, where) if "c" in keys else 0.0
+            return words, inductance, quality, shunt
+
+        _, lg, lg_q, _ = coil(self.fixture, "XLg", self.fixture_path, p)
+        _, ls1, ls1_q, _ = coil(self.fixture, "XLs1", self.fixture_path, p)
+        _, lvdd, lvdd_q, _ = coil(self.fixture, "XLvdd", self.fixture_path, p)
+        _, lvss, lvss_q, _ = coil(self.fixture, "XLvss", self.fixture_path, p)
+        ld_words, ld, ld_q, ld_c = coil(lna, "XLd", lna_path, {})
+        lo_words, lo, lo_q, lo_c = coil(lna, "XLo", lna_path, {})
+        cpad = value_of(instance(self.fixture, "Cpad", self.fixture_path)[0][3], p, "Cpad")
+        cmix = value_of(instance(self.fixture, "Cmix", self.fixture_path)[0][3], p, "Cmix")
+        iref = value_of(instance(self.fixture, "Iref", self.fixture_path)[0][3], p, "Iref")
+        riref = value_of(instance(self.fixture, "Riref", self.fixture_path)[0][3], p, "Riref")
+        trim_series = value_of("{trim_series}", p, "trim_series")
+        self.iref = iref
+
+        rows = [
+            ["Lg", f"{engineering(lg, 'H')}, Q {lg_q:g}", "board inductor from the 50 ohm source to RFIN"],
+            ["Ls1", f"{engineering(ls1, 'H')}, Q {ls1_q:g}", "bondwire from LS to board ground"],
+            ["VDD bondwire", f"{engineering(lvdd, 'H')}, Q {lvdd_q:g}", "from the supply to die VDD"],
+            ["VSS connection", f"at most {engineering(lvss, 'H')}", f"two bondwires or a downbond. Every row runs "
+             f"with {engineering(lvss, 'H')} of Q {lvss_q:g}"],
+            ["Ld", f"{engineering(ld, 'H')}, Q {ld_q:g}, {engineering(ld_c, 'F')} across it",
+             f"spiral from {ld_words[1]} to {ld_words[2]}, a lumped model"],
+            ["Lo", f"{engineering(lo, 'H')}, Q {lo_q:g}, {engineering(lo_c, 'F')} across it",
+             f"spiral from {lo_words[1]} to {lo_words[2]}, a lumped model"],
+            ["RFIN pad", f"{engineering(cpad, 'F')} to die VSS", "estimate, part of the match"],
+            ["Mixer load", f"{engineering(cmix, 'F')} from MIX to die VSS", "gate capacitance of the on-chip mixer"],
+            ["IREF source", engineering(iref, "A"), f"{engineering(riref, 'ohm')} across it assumed"],
+            ["TRIM drivers", "0 V or VDD", f"{engineering(trim_series, 'ohm')} source resistance assumed"],
+        ]
+        lines = ["## Operating conditions", ""]
+        lines += table(["Condition", "Range"], [
+            ["Supply VDD", f"{min(self.vdd):g} to {max(self.vdd):g} V"],
+            ["Temperature", f"{min(self.temp):g} to {max(self.temp):g} C"],
+            ["IREF", f"{engineering(iref, 'A')} into the pin"],
+        ])
+        lines += ["Every row is judged at four corners, which reach both ends of both ranges:", ""]
+        lines += table(["Corner", "Process", "VDD", "Temperature", "Res, cap"], [
+            [name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+             f"{corner['res']}, {corner['cap']}" if "res" in corner else "nominal"]
+            for name, corner in self.corners.items()])
+        lines += ["### Parts outside the macro", "",
+                  "The testbenches hold these parts (benches/fixture.sp, and circuit/lna.sp for the spirals).", ""]
+        lines += table(["Part", "Value", "Note"], rows)
+        return lines
+
+    def ratings(self) -> list[str]:
+        text = "".join(read_text(path) for path in sorted(Path("circuit").glob("*.sp")))
+        devices = sorted(set(re.findall(r"^X\S+\s.*?sky130_fd_pr__([np]fet_\w+)", text, re.M)))
+        if not devices:
+            raise DatasheetError("circuit/*.sp names no MOS device of the kit")
+
+        rows = recorded("overload.csv")
+        netlist = netlist_of(rows, "runs/overload.csv")
+        runs = {}
+        for row in rows:
+            code = re.search(r"fixed_code=(\d+)", row["command"])
+            if not code:
+                raise DatasheetError(f"runs/overload.csv: no fixed code in {row['command']!r}")
+            key = (row["corner"], int(code.group(1)))
+            runs.setdefault(key, {})[row["figure"]] = number(row["value"], f"runs/overload.csv {row['figure']}")
+        names = ["pmax_dbm", "m1_max_v", "m2_max_v", "m3_max_v", "supply_max_v"]
+        for key, figures in runs.items():
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise DatasheetError(f"runs/overload.csv has no {missing[0]} at {key[0]}, code {key[1]}")
+        worst_key = min(runs, key=lambda key: (runs[key]["pmax_dbm"], key))
+        worst = runs[worst_key]["pmax_dbm"]
+        earlier = " of the cut before the drawn core" if netlist == "schematic" and "overload.csv" in EARLIER_CUT else ""
+        supply_high = max(self.vdd)
+
+        lines = ["## Absolute maximum ratings", ""]
+        lines += table(["Rating", "Value", "Source"], [
+            ["Supply VDD", f"{supply_high:g} V", "highest supply of the corners"],
+            ["RF input power at the 50 ohm source", f"{fmt(worst)} dBm",
+             f"{netlist}{earlier}, {worst_key[0]} at code {worst_key[1]}"],
+        ])
+        lines += [
+            f"The devices are the kit's 1.8 V ones ({', '.join(devices)}). Nothing above {supply_high:g} V was "
+            f"simulated, so no rating above it is given.",
+            "",
+            f"The input power rating is the highest step of benches/overload.sp (a 2.15 GHz tone at a fixed code, "
+            f"2 dB steps of available power) at which no terminal pair of M1, M2 or M3 passes {supply_high:g} V. "
+            f"The runs come from the {netlist}{earlier} ({run_note('overload.csv', rows)}), where the trimmed "
+            f"codes differ from the drawn core's. They were not rerun on the extracted core."
+            if netlist == "schematic" else
+            f"The input power rating is the highest step of benches/overload.sp at which no terminal pair of M1, "
+            f"M2 or M3 passes {supply_high:g} V ({netlist}, {run_note('overload.csv', rows)}).",
+            "",
+        ]
+        table_rows = []
+        for (corner, code), figures in sorted(runs.items(), key=lambda item: (CORNERS.index(item[0][0])
+                                                                             if item[0][0] in CORNERS else 99, item[0][1])):
+            table_rows.append([corner, str(code), f"{fmt(figures['pmax_dbm'])} dBm",
+                               f"{figures['m1_max_v']:.2f}, {figures['m2_max_v']:.2f}, {figures['m3_max_v']:.2f} V",
+                               f"{figures['supply_max_v']:.2f} V"])
+        lines += table(["Corner", "Code", "Absolute maximum", "Largest pair voltage of M1, M2, M3 at that step",
+                        "Die supply at that step"],
+                       table_rows)
+        ringing = [key for key, figures in runs.items() if figures["supply_max_v"] > supply_high]
+        if ringing:
+            corners = sorted({corner for corner, _ in ringing})
+            lines += [f"The die supply passes {supply_high:g} V at {', '.join(corners)} in these runs, from the "
+                      f"ringing of the VDD bondwire on the supply itself.", ""]
+        return lines
+
+    # PERFORMANCE
+
+    def status_of(self, row: dict) -> str:
+        spec = self.report["checks"].get("spec", {})
+        items = {item["name"]: item for item in spec.get("items", [])}
+        name = row["name"]
+        if name in items:
+            item = items[name]
+            if item.get("pending"):
+                return f"pending: {item['pending']}"
+            if item["status"] == "pass":
+                return "met"
+            return f"failing: {item['text']}"
+        for note in spec.get("notes", []):
+            found = re.match(rf"stretch row {re.escape(name)}, (\w+):", note)
+            if found:
+                return f"{found.group(1).replace('measured', 'printed')}, stretch"
+        raise DatasheetError(f"report.json gives no status for row {name}")
+
+    def limit_text(self, row: dict) -> str:
+        unit = row.get("unit", "")
+        parts = []
+        if "min" in row:
+            parts.append(f"at least {with_unit(row['min'], unit)}")
+        if "max" in row:
+            parts.append(f"at most {with_unit(row['max'], unit)}")
+        return " and ".join(parts) or "no limit"
+
+    def worst(self, row: dict) -> tuple[float, str, float | None] | None:
+        """Worst value, where, and margin (positive when met) of a row, or None without values."""
+        found = self.row_values(row["name"])
+        if not found:
+            return None
+        cases = []
+        for entry in found:
+            value = number(entry["value"], f"values.csv {row['name']} at {entry['where']}")
+            margins = []
+            if "min" in row:
+                margins.append(value - row["min"])
+            if "max" in row:
+                margins.append(row["max"] - value)
+            cases.append((min(margins) if margins else None, value, entry["where"]))
+        if cases[0][0] is None:
+            if len(cases) != 1:
+                raise DatasheetError(f"row {row['name']} has no limit and {len(cases)} values")
+            return cases[0][1], cases[0][2], None
+        margin, value, where = min(cases, key=lambda case: case[0])
+        return value, where, margin
+
+    def performance(self) -> list[str]:
+        verdict = self.report.get("verdict")
+        if not verdict:
+            raise DatasheetError("report.json has no verdict")
+        rows = []
+        for row in self.config["spec"]:
+            unit = row.get("unit", "")
+            figure = row.get("figure", "")
+            status = self.status_of(row)
+            if row.get("stretch") and "stretch" not in status:
+                status = f"{status}, stretch"
+            found = self.worst(row)
+            netlists = {entry["netlist"] for entry in self.row_values(row["name"])}
+            if figure.startswith("model."):
+                source = "model"
+            elif len(netlists) == 1:
+                source = self.source(netlists.pop())
+            elif netlists:
+                raise DatasheetError(f"row {row['name']} was run on more than one netlist")
+            elif status.startswith(("pending", "failing")):
+                source = "no figure"
+            else:
+                raise DatasheetError(f"values.csv has no value of row {row['name']}, which is not pending")
+            if found is None:
+                if not status.startswith(("pending", "failing")):
+                    raise DatasheetError(f"values.csv has no value of row {row['name']}")
+                value_text = where = margin_text = "no figure"
+            else:
+                value, where, margin = found
+                value_text = with_unit(value, unit)
+                margin_text = "no limit" if margin is None else f"{margin:+.3g} {unit}".strip()
+            about = row.get("about", row["name"])
+            rows.append([about, row["_from"], self.limit_text(row), value_text, where, margin_text, source, status])
+
+        goal_rows = []
+        goal_items = {item["name"]: item for item in self.report["checks"].get("goals", {}).get("items", [])}
+        for goal in self.config["goal"]:
+            name = goal["figure"]
+            if name not in self.report["figures"]:
+                raise DatasheetError(f"report.json has no figure {name}")
+            value = number(self.report["figures"][name], f"report.json {name}")
+            margins = ([value - goal["min"]] if "min" in goal else []) + ([goal["max"] - value] if "max" in goal else [])
+            if name in goal_items:
+                status = "met" if goal_items[name]["status"] == "pass" else f"failing: {goal_items[name]['text']}"
+            elif margins:
+                raise DatasheetError(f"report.json gives no status for goal {name}")
+            else:
+                status = "printed"
+            goal_rows.append([name, self.limit_text(goal), fmt(value), f"{min(margins):+.3g}" if margins else "no limit",
+                              status])
+
+        lines = ["## Performance", "",
+                 f"The rows are those of the specification (signoff/lna.limits.toml) and the project's own (signoff/lna.toml), "
+                 f"each judged at every corner after trim by {SIGNOFF}, whose last run ended in SIGNOFF {verdict}. "
+                 f"The margin is in the row's unit and positive where the row is met. \"Extracted\" rows ran on the "
+                 f"extracted core and \"model\" rows on the Verilog-A model. Stretch rows gate nothing.", ""]
+        lines += table(["Row", "Set by", "Limit", "Worst", "Where", "Margin", "Source", "Status"], rows)
+        lines += ["The goals across corners come from the same run. s21_spread_db is the spread of S21 after trim "
+                  "over the four corners and s21_spread_untrimmed_db the spread before trim, at the typical code.", ""]
+        lines += table(["Goal", "Limit", "Value", "Margin", "Status"], goal_rows)
+        if verdict == "OPEN":
+            lines += ["The verdict is OPEN because all that fails stands in signoff/pending: the rows marked pending "
+                      "above and the parts listed under What was not run.", ""]
+        return lines + self.corner_table()
+
+    def corner_table(self) -> list[str]:
+        lines = ["### At each corner", "", f"Per-corner figures of the same run ({SIGNOFF}, extracted).", ""]
+        rows = []
+        for row in self.config["spec"]:
+            found = {entry["where"]: entry for entry in self.row_values(row["name"])}
+            if not all(corner in found for corner in CORNERS):
+                continue
+            unit = f" ({row['unit']})" if row.get("unit") else ""
+            rows.append([row.get("about", row["name"]) + unit]
+                        + [fmt(number(found[corner]["value"], f"values.csv {row['name']}")) for corner in CORNERS])
+        untrimmed = [self.row_values(f"s21_untrimmed_{corner}") for corner in CORNERS]
+        if not all(len(entries) == 1 for entries in untrimmed):
+            raise DatasheetError("values.csv lacks S21 before trim at some corner")
+        rows.append([f"S21 at 2.15 GHz before trim, typical code {self.code} (dB)"]
+                    + [fmt(number(entries[0]["value"], "values.csv s21_untrimmed")) for entries in untrimmed])
+        lines += table(["Figure"] + CORNERS, rows)
+        samples = [(number(entry["value"], "values.csv trim_mismatch"), entry["where"])
+                   for entry in self.row_values("trim_mismatch")]
+        if not samples:
+            raise DatasheetError("values.csv has no trim_mismatch samples")
+        worst = max(samples)
+        lines += [f"Over {len(samples)} mismatch samples at the four corners, the trimmed tone gain lies within "
+                  f"{fmt(worst[0], 3)} dB of 13 dB (worst at {worst[1]}).", ""]
+        return lines
+
+    # CURVES
+
+    def curves(self) -> list[str]:
+        rows = recorded("curves.csv")
+        values = figure_map(rows, "runs/curves.csv")
+        netlist = netlist_of(rows, "runs/curves.csv")
+        s21_row = {entry["where"]: entry for entry in self.row_values("s21")}
+        apart = []
+        for corner in CORNERS:
+            curve = need(values, (corner, "s21_db_2150"), "runs/curves.csv")
+            if corner not in s21_row:
+                raise DatasheetError(f"values.csv has no s21 at {corner}")
+            apart.append(abs(curve - number(s21_row[corner]["value"], "values.csv s21")))
+        tester = figure_map(recorded("trim.csv"), "runs/trim.csv")
+        differ = [f"{corner} on code {int(need(values, (corner, 'code'), 'runs/curves.csv'))} against the tester's "
+                  f"{int(need(tester, (corner, 'code'), 'runs/trim.csv'))}" for corner in CORNERS
+                  if values.get((corner, "code")) != tester.get((corner, "code"))]
+        codes = (f" The small-signal search lands {', '.join(differ)}. A corner that sits near the middle of two "
+                 f"codes can land on either, because the tone gain and small-signal S21 differ by a few hundredths "
+                 f"of a dB." if differ else "")
+        within = max(0.001, math.ceil(max(apart) * 1000) / 1000)
+        lines = ["## Frequency response", "",
+                 f"S21, S11 and the noise figure after trim come from the curves testbench (benches/curves.sp, "
+                 f"{netlist}, {run_note('curves.csv', rows)}). It trims on small-signal S21 with the search of the "
+                 f"sparam testbench, and its S21 at 2.15 GHz agrees with the sparam figures of the sign-off run within "
+                 f"{within:.3f} dB at every corner.{codes}", ""]
+        lines += image("sparam.png", f"S21 and S11 after trim from 1.5 to 3 GHz ({netlist}, make curves)")
+        lines += image("noise.png", f"Noise figure after trim, 50 ohm source at 290 K ({netlist}, make curves)")
+        p1db = {entry["where"]: number(entry["value"], "values.csv p1db") for entry in self.row_values("p1db")}
+        if not p1db:
+            raise DatasheetError("values.csv has no p1db")
+        corner = min(p1db, key=p1db.get)
+        lines += ["## Compression", "",
+                  f"The input P1dB is lowest at {corner} ({fmt(p1db[corner])} dBm), because the cold parts trim to "
+                  f"the lowest stack current. The p1db testbench steps the tone power eight times in 20 ns steps "
+                  f"({SIGNOFF}, extracted).", ""]
+        lines += image("compression.png", f"Gain against available input power at {corner} after trim "
+                                          f"(extracted, signoff run signoff/lna.toml)")
+        return lines
+
+    # TRIM
+
+    def trim(self) -> list[str]:
+        sweep_rows = recorded("code_sweep.csv")
+        sweep = figure_map(sweep_rows, "runs/code_sweep.csv")
+        tester_rows = recorded("trim.csv")
+        tester = figure_map(tester_rows, "runs/trim.csv")
+        chosen = {corner: int(need(tester, (corner, "code"), "runs/trim.csv")) for corner in CORNERS}
+        rows = []
+        for code in range(16):
+            cells = [str(code)]
+            for prefix, unit_format in (("s21_code{:02d}", "{:.2f}"), ("idd_code{:02d}_ma", "{:.2f}")):
+                for corner in CORNERS:
+                    text = unit_format.format(need(sweep, (corner, prefix.format(code)), "runs/code_sweep.csv"))
+                    cells.append(f"**{text}**" if chosen[corner] == code else text)
+            rows.append(cells)
+        lines = ["## Trim", "", TESTER, "",
+                 f"S21 at 2.15 GHz and the supply current at each code come from the sweep testbench "
+                 f"(benches/sweep.sp, {netlist_of(sweep_rows, 'runs/code_sweep.csv')}, "
+                 f"{run_note('code_sweep.csv', sweep_rows)}). The supply current is that of the VDD source at the "
+                 f"operating point and includes the {engineering(self.iref, 'A')} of IREF. Bold figures are at the "
+                 f"code that the tester chose.", ""]
+        lines += table(["Code"] + [f"S21 {corner} (dB)" for corner in CORNERS]
+                       + [f"IDD {corner} (mA)" for corner in CORNERS], rows)
+        tester_table = []
+        for corner in CORNERS:
+            conditions = self.corners[corner]
+            tester_table.append([corner, str(chosen[corner]),
+                                 with_unit(need(tester, (corner, "gain_db"), "runs/trim.csv"), "dB"),
+                                 with_unit(need(tester, (corner, "error_db"), "runs/trim.csv"), "dB", 3),
+                                 f"{conditions['vdd']:g} V"])
+        lines += [f"The tester lands each corner as follows ({netlist_of(tester_rows, 'runs/trim.csv')}, "
+                  f"{run_note('trim.csv', tester_rows)}).", ""]
+        lines += table(["Corner", "Code", "Tone gain", "Distance from 13 dB", "VDD"], tester_table)
+        ends = [corner for corner in CORNERS if chosen[corner] in (0, 15)]
+        for corner in ends:
+            side = "top" if chosen[corner] == 15 else "bottom"
+            part = "a part of less gain" if side == "top" else "a part of more gain"
+            lines += [f"{corner} lands on the {side} code, so {part} than {corner} can end away from 13 dB "
+                      f"with no code left.", ""]
+        crossing_rows = [row for row in read_table(RUNS / "crossings.csv", ["bench", "corner", "figure", "value",
+                                                                             "netlist", "command"])
+                         if row["bench"] == "trim"]
+        if not crossing_rows:
+            raise DatasheetError("runs/crossings.csv has no trim runs")
+        crossings = figure_map(crossing_rows, "runs/crossings.csv")
+        names = sorted({corner for corner, _ in crossings})
+        worst = max(names, key=lambda name: need(crossings, (name, "error_db"), "runs/crossings.csv"))
+        lines += [f"At the crossings of the corner ranges ({', '.join(names)}; "
+                  f"{netlist_of(crossing_rows, 'runs/crossings.csv')}, `make crossings`, runs/crossings.csv), the "
+                  f"landing is worst at {worst}, on code {int(need(crossings, (worst, 'code'), 'runs/crossings.csv'))} "
+                  f"with a tone gain of {fmt(crossings[(worst, 'gain_db')])} dB, "
+                  f"{fmt(crossings[(worst, 'error_db')], 3)} dB from 13 dB. This is T1 in doc/design_review.rst.", ""]
+        lines += image("trim_sweep.png", "S21 at 2.15 GHz and supply current against trim code (extracted, make sweep)")
+        return lines
+
+    # POWER-UP
+
+    def power_up(self) -> list[str]:
+        rows = recorded("power_up.csv")
+        values = figure_map(rows, "runs/power_up.csv")
+        netlist = netlist_of(rows, "runs/power_up.csv")
+        table_rows, ramp_settle, ramp_vb1, drift = [], [], [], []
+        for corner in CORNERS:
+            cells = [corner]
+            for kind, unit in (("settle", "us"), ("vb1_max", "v")):
+                for code in ("00", "15"):
+                    slow = need(values, (corner, f"{kind}_code{code}_ramp1000ns_{unit}"), "runs/power_up.csv")
+                    fast = need(values, (corner, f"{kind}_code{code}_ramp10ns_{unit}"), "runs/power_up.csv")
+                    (ramp_settle if kind == "settle" else ramp_vb1).append(abs(slow - fast))
+                    cells.append(f"{slow:.2f} {'us' if unit == 'us' else 'V'}")
+            for code in ("00", "15"):
+                for ramp in ("1000", "10"):
+                    drift.append(abs(need(values, (corner, f"late_drift_code{code}_ramp{ramp}ns_pct"), "runs/power_up.csv")))
+            table_rows.append(cells)
+        settle = [need(values, (corner, f"settle_code{code}_ramp{ramp}ns_us"), "runs/power_up.csv")
+                  for corner in CORNERS for code in ("00", "15") for ramp in ("1000", "10")]
+        vb1 = [need(values, (corner, f"vb1_max_code{code}_ramp{ramp}ns_v"), "runs/power_up.csv")
+               for corner in CORNERS for code in ("00", "15") for ramp in ("1000", "10")]
+        wait = math.ceil(max(settle) / 0.5) * 0.5
+
+        settle_rows = recorded("settle.csv")
+        settle_values = figure_map(settle_rows, "runs/settle.csv")
+        step = [(value, corner) for (corner, name), value in settle_values.items() if name == "settle_ns"]
+        if not step:
+            raise DatasheetError("runs/settle.csv has no settle_ns")
+        step_worst = max(step)
+        step_netlist = netlist_of(settle_rows, "runs/settle.csv")
+        earlier = " of the cut before the drawn core" if step_netlist == "schematic" and "settle.csv" in EARLIER_CUT else ""
+        step_wait = math.ceil(step_worst[0] / 500) * 0.5
+
+        lines = ["## Power-up and code changes", "",
+                 f"The power_up testbench ramps VDD in 1 us or in 10 ns and brings IREF up in 10 ns, 200 ns after VDD "
+                 f"has reached its level ({netlist}, {run_note('power_up.csv', rows)}). Settled is the time from the end "
+                 f"of the VDD ramp until the stack current stays within 1 % of its final value. The table gives the "
+                 f"1 us ramp. The 10 ns ramp agrees within {max(ramp_settle) * 1e3:.0f} ns and "
+                 f"{max(ramp_vb1) * 1e3:.0f} mV, and the stack current moves by at most {max(drift):.2f} % "
+                 f"between 6.5 and 8 us.", ""]
+        lines += table(["Corner", "Settled, code 0", "Settled, code 15", "Largest VB1, code 0", "Largest VB1, code 15"],
+                       table_rows)
+        lines += [f"VB1 overshoots on the way up, because XMpo pulls it toward VDD until VB2 is up and the "
+                  f"replica's cascode conducts. The start-up clamp XMclamp (an NMOS diode from VB1 to VB2) holds it "
+                  f"to {max(vb1):.2f} V at most. It is off in operation.", "",
+                  f"A tester must wait {wait:g} us after power-up before it trims. After a code step from 0 to 15 the "
+                  f"tone gain settles within 0.1 dB in {fmt(step_worst[0], 3)} ns at {step_worst[1]} "
+                  f"({step_netlist}{earlier}, {run_note('settle.csv', settle_rows)}), so the tester waits "
+                  f"{step_wait:g} us after each code change before it reads.", ""]
+        return lines
+
+    # MODEL
+
+    def model(self) -> list[str]:
+        path = "runs/model_fit.csv"
+        if not (RUNS / "model_fit.csv").is_file():
+            raise DatasheetError(f"{path} is missing: the Model section is written from the model's fit at each corner")
+        rows = read_table(RUNS / "model_fit.csv", ["corner", "name", "value", "unit", "source", "command"],
+                          may_be_empty=("unit",))
+        values, sources, units = {}, {}, {}
+        for row in rows:
+            key = (row["corner"], row["name"])
+            if key in values:
+                raise DatasheetError(f"{path} holds {row['name']} at {row['corner']} twice")
+            if row["source"] not in ("extracted", "model", "schematic"):
+                raise DatasheetError(f"{path}: unknown source {row['source']!r} of {row['name']}")
+            values[key] = number(row["value"], f"{path} {row['name']} at {row['corner']}")
+            sources.setdefault(row["name"], set()).add(row["source"])
+            units.setdefault(row["name"], set()).add(row["unit"])
+
+        def block(names):
+            out = []
+            for name, label in names:
+                for kind, found in (("source", sources), ("unit", units)):
+                    if len(found.get(name, ())) > 1:
+                        raise DatasheetError(f"{path} gives {name} with more than one {kind}")
+                cells = [fmt(need(values, (corner, name), path)) for corner in CORNERS]
+                out.append([label, next(iter(units[name])) or "none", next(iter(sources[name]))] + cells)
+            return out
+
+        listed = {name for name, _ in MODEL_NOISE + MODEL_FIT}
+        extra = [(name, name) for name in sorted({name for _, name in values} - listed)]
+        lines = ["## Model", "",
+                 f"The Verilog-A model is fitted at each corner from block simulations of the transistors "
+                 f"(runs/model_fit.csv, {commands(rows)}). Its noise parameters at 2.15 GHz are:", ""]
+        lines += table(["Parameter", "Unit", "Source"] + CORNERS, block(MODEL_NOISE))
+        lines += ["The noise parameters inherit the kit's missing induced gate noise, so NFmin is optimistic.", "",
+                  "The model against the transistors at each corner:", ""]
+        lines += table(["Figure", "Unit", "Source"] + CORNERS, block(MODEL_FIT + extra))
+        if not (RUNS / "model_im3.csv").is_file():
+            raise DatasheetError("runs/model_im3.csv is missing: the IM3 plot of the Model section is made from it")
+        lines += image("im3.png", "Fundamental and IM3 at the output against tone power, model and transistors "
+                                  "(runs/model_im3.csv)")
+        return lines
+
+    # NOT RUN
+
+    def not_run(self) -> list[str]:
+        lines = ["## What was not run", ""]
+        for item in self.report["checks"].get("spec", {}).get("items", []):
+            if item.get("pending"):
+                lines.append(f"- Row {item['name']}: {item['pending']}.")
+        pending = Path("signoff/pending")
+        for line in read_text(pending).splitlines():
+            key, _, reason = line.strip().partition(" ")
+            if key and ":" not in key:
+                reason = reason.strip()
+                lines.append(f"- {reason[:1].upper()}{reason[1:]} ({key} in signoff/pending).")
+        schematic, earlier = [], []
+        for path in sorted(RUNS.glob("*.csv")):
+            if path.name.startswith("model_"):
+                continue
+            header = read_text(path).splitlines()[0].split(",")
+            if "netlist" not in header:
+                continue
+            rows = read_table(path, ["netlist"])
+            if "schematic" in {row["netlist"] for row in rows}:
+                (earlier if path.name in EARLIER_CUT else schematic).append(f"runs/{path.name}")
+        if earlier or schematic:
+            text = "- On the extracted core, the recorded runs "
+            parts = []
+            if earlier:
+                parts.append(f"{', '.join(earlier)}, which come{'s' * (len(earlier) == 1)} from the schematic of the "
+                             f"cut before the drawn core (a fixed leg of 11 units)")
+            if schematic:
+                parts.append(f"{', '.join(schematic)}, which come{'s' * (len(schematic) == 1)} from the schematic of "
+                             f"the final circuit, because the extracted netlist renames the devices that "
+                             f"{'it probes' if len(schematic) == 1 else 'they probe'}")
+            lines.append(text + " and ".join(parts) + ". Their netlist column says so.")
+        lines += [f"- {item}" for item in NOT_RUN]
+        lines.append(f"- Any supply above {max(self.vdd):g} V or temperature outside {min(self.temp):g} to "
+                     f"{max(self.temp):g} C.")
+        return lines + [""]
+
+    def layout(self) -> list[str]:
+        return ["## Layout", "",
+                "The drawn core is made by layout/lna_core.tcl in Magic from the kit's device generators. It passes "
+                "DRC, LVS and its own row in `signoff run signoff/lna_core.toml`.", ""] + image(
+            "layout.png", "The drawn core lna_core (build/layout/lna_core.gds, make layout_plot)")
+
+    def write(self) -> str:
+        lines = [
+            "Generated by `make datasheet` (quotabias/datasheet.py) from the last `signoff run signoff/lna.toml` and "
+            "the recorded runs under runs/. Change the generator, not this file.",
+            "",
+            "# quotabias-lna datasheet",
+            "",
+            DESIGN,
+            "",
+            SOURCES,
+            "",
+        ]
+        for section in (self.ports, self.parts, self.ratings, self.performance, self.curves, self.trim,
+                        self.power_up, self.model, self.layout, self.not_run):
+            lines += section()
+        return "\n".join(lines).rstrip() + "\n"
 
 
 def main() -> int:
-    code = typical_code()
-    values = {}
-    with (RUN / "values.csv").open() as table:
-        for row in csv.DictReader(table):
-            values[(row["row"], row["where"])] = float(row["value"])
-    lines = [
-        "Made by `make datasheet` from spec/values.csv and spec/table.md of `signoff run signoff/lna.toml`. "
-        "Every figure comes from the transistors of the extracted core (C only, layout/lna_core.tcl), with the coils, "
-        "bondwires and the gate and wiring resistance of circuit/lna.sp attached.",
-        "",
-        "| Figure | Unit | " + " | ".join(CORNERS) + " |",
-        "|---|---|" + "---|" * len(CORNERS),
-    ]
-    for name, label, unit in ROWS:
-        cells = []
-        for corner in CORNERS:
-            key = (name.format(corner=corner), corner)
-            cells.append(f"{values[key]:.4g}" if key in values else "")
-        lines.append(f"| {label.format(code=code)} | {unit} | " + " | ".join(cells) + " |")
-    samples = [value for (row, where), value in values.items() if row == "trim_mismatch"]
-    if not samples:
-        print("datasheet: no trim_mismatch samples in values.csv", file=sys.stderr)
+    try:
+        text = Sheet().write()
+    except DatasheetError as failure:
+        print(f"datasheet: {failure}", file=sys.stderr)
         return 1
-    lines += ["", f"In {len(samples)} mismatch samples at the four corners the trimmed gain lies within {max(samples):.3g} dB of 13 dB.",
-              "", "## Rows as the signoff run prints them", "", (RUN / "table.md").read_text().rstrip(), ""]
-    Path("doc/results.md").write_text("# Results\n\n" + "\n".join(lines))
+    except KeyError as failure:
+        print(f"datasheet: a needed key is missing: {failure}", file=sys.stderr)
+        return 1
+    OUT.write_text(text)
     return 0
 
 

@@ -1,4 +1,6 @@
 import csv
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -6,77 +8,199 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
-from quotabias import compression, noise, sparam
+from quotabias import compression
+from quotabias.band import F_TONE
+from quotabias.spiceio import MeasureError
 
 RUN = Path("build/signoff/lna/spec")
+RUNS = Path("runs")
 OUT = Path("doc/plots")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-NOTE = "extracted core, signoff run signoff/lna.toml"
+SIGNOFF_NOTE = "extracted core, signoff run signoff/lna.toml"
 
 
-def save(figure, name, note=NOTE):
-    figure.suptitle(note, fontsize=7)
+class PlotError(Exception):
+    pass
+
+
+def read_rows(path: Path, columns: list[str]) -> list[dict[str, str]]:
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise PlotError(f"{path} holds no rows")
+    missing = [name for name in columns if name not in rows[0]]
+    if missing:
+        raise PlotError(f"{path} has no column {', '.join(missing)}")
+    return rows
+
+
+def number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise PlotError(f"{where}: {text!r} is not a number")
+    if not math.isfinite(value):
+        raise PlotError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def recorded(name: str) -> tuple[dict[str, dict[str, float]], str]:
+    """Figures of a recorded run by corner, and the netlist that it simulated."""
+    path = RUNS / name
+    rows = read_rows(path, ["corner", "figure", "value", "netlist"])
+    figures: dict[str, dict[str, float]] = {}
+    for row in rows:
+        figures.setdefault(row["corner"], {})[row["figure"]] = number(row["value"], f"{path} {row['figure']}")
+    missing = [corner for corner in CORNERS if corner not in figures]
+    if missing:
+        raise PlotError(f"{path} has no run at {', '.join(missing)}")
+    netlists = sorted({row["netlist"] for row in rows})
+    return figures, " and ".join(netlists)
+
+
+def series(figures: dict[str, float], pattern: str, path: str) -> tuple[list[int], list[float]]:
+    """Figures named by pattern with one integer field, sorted by that field."""
+    found = sorted((int(match.group(1)), value) for name, value in figures.items()
+                   if (match := re.fullmatch(pattern, name)))
+    if len(found) < 2:
+        raise PlotError(f"{path} has fewer than two figures {pattern}")
+    return [x for x, _ in found], [y for _, y in found]
+
+
+def save(figure, name: str, note: str):
+    figure.suptitle(note, fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / name, dpi=72)
     plt.close(figure)
 
 
-def per_corner(name, xlabel, ylabel, title, trace, limit=None, note=NOTE, style="o-"):
-    """One axis with one curve a corner, trace(corner) giving x and y."""
-    figure, axis = plt.subplots(figsize=(4.5, 3.2))
-    for corner in CORNERS:
-        axis.plot(*trace(corner), style, label=corner)
-    if limit is not None:
-        axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
-    axis.set(xlabel=xlabel, ylabel=ylabel, title=title)
+def finish(axis, legend=True):
     axis.grid(True)
-    axis.legend(fontsize=7)
-    save(figure, name, note)
+    if legend:
+        axis.legend(fontsize=7)
 
 
-def plot_sparam():
+# FREQUENCY RESPONSE
+
+def plot_curves():
+    figures, netlist = recorded("curves.csv")
+    note = f"{netlist} core, make curves (runs/curves.csv)"
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
-        where = RUN / "sparam" / corner
-        net = sparam.read_two_port(where / "sp_fwd.txt", where / "sp_rev.txt")
-        left.plot(net.f / 1e9, sparam.db20(net.s[:, 1, 0]), label=corner)
-        right.plot(net.f / 1e9, sparam.db20(net.s[:, 0, 0]), label=corner)
+        for axis, name in ((left, "s21"), (right, "s11")):
+            mhz, db = series(figures[corner], rf"{name}_db_(\d+)", "runs/curves.csv")
+            axis.plot([f / 1e3 for f in mhz], db, label=corner)
     left.set(xlabel="GHz", ylabel="S21 (dB)", title="S21 after trim")
     right.set(xlabel="GHz", ylabel="S11 (dB)", title="S11 after trim")
     for axis in (left, right):
-        axis.grid(True)
         axis.axvspan(2.1, 2.2, color="0.9")
-    right.legend(fontsize=7)
-    save(figure, "sparam.png")
+    finish(left, legend=False)
+    finish(right)
+    save(figure, "sparam.png", note)
+
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    for corner in CORNERS:
+        mhz, db = series(figures[corner], r"nf_db_(\d+)", "runs/curves.csv")
+        axis.plot([f / 1e3 for f in mhz], db, label=corner)
+    axis.axvspan(2.1, 2.2, color="0.9")
+    axis.set(xlabel="GHz", ylabel="NF (dB)", title="Noise figure after trim")
+    finish(axis)
+    save(figure, "noise.png", note)
 
 
-def noise_trace(corner):
-    f, inoise = noise.read_inoise(RUN / "noise" / corner / "noise.txt")
-    return f / 1e9, noise.nf_db(inoise)
+# COMPRESSION AT THE WORST CORNER
+
+def plot_compression():
+    rows = read_rows(RUN / "values.csv", ["row", "where", "value"])
+    p1db = {row["where"]: number(row["value"], "values.csv p1db") for row in rows if row["row"] == "p1db"}
+    if not p1db:
+        raise PlotError(f"{RUN / 'values.csv'} has no p1db row")
+    corner = min(p1db, key=p1db.get)
+    trace = RUN / "p1db" / corner / "p1db.txt"
+    if not trace.is_file():
+        raise PlotError(f"{trace} is missing")
+    t, v_emf, v_out = compression.read_p1db(trace)
+    pin, gain = compression.step_levels(t, v_emf, v_out, F_TONE)
+
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    axis.plot(pin, gain, "o-", label=f"gain at {corner}")
+    axis.axhline(gain[0] - 1, color="k", linestyle="--", linewidth=0.8, label="1 dB below the first step")
+    axis.axvline(p1db[corner], color="r", linestyle=":", linewidth=0.8, label=f"P1dB {p1db[corner]:.2f} dBm")
+    axis.set(xlabel="available input power (dBm)", ylabel="gain (dB)", title=f"Compression after trim, {corner}")
+    finish(axis)
+    save(figure, "compression.png", f"{SIGNOFF_NOTE}, p1db at {corner}")
 
 
-def compression_trace(corner):
-    t, v_emf, v_out = compression.read_p1db(RUN / "p1db" / corner / "p1db.txt")
-    pin, gain = compression.step_levels(t, v_emf, v_out, compression.F_TONE)
-    return pin, gain - gain[0]
+# TRIM RANGE
+
+def plot_sweep():
+    figures, netlist = recorded("code_sweep.csv")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner in CORNERS:
+        codes, s21 = series(figures[corner], r"s21_code(\d+)", "runs/code_sweep.csv")
+        left.plot(codes, s21, "o-", markersize=3, label=corner)
+        codes, idd = series(figures[corner], r"idd_code(\d+)_ma", "runs/code_sweep.csv")
+        right.plot(codes, idd, "o-", markersize=3, label=corner)
+    left.axhline(13, color="k", linestyle="--", linewidth=0.8)
+    for axis in (left, right):
+        axis.set_xticks(range(0, 16, 3))
+    left.set(xlabel="trim code", ylabel="S21 at 2.15 GHz (dB)", title="S21 against code")
+    right.set(xlabel="trim code", ylabel="supply current (mA)", title="Supply current against code")
+    finish(left)
+    finish(right, legend=False)
+    save(figure, "trim_sweep.png", f"{netlist} core, make sweep (runs/code_sweep.csv)")
 
 
-def sweep_trace(corner):
-    rows = [row for row in csv.DictReader(open("runs/code_sweep.csv")) if row["corner"] == corner]
-    return range(len(rows)), [float(row["value"]) for row in rows]
+# MODEL AGAINST TRANSISTORS
+
+def plot_im3():
+    path = RUNS / "model_im3.csv"
+    rows = read_rows(path, ["corner", "source", "p_tone_dbm", "fund_dbm", "im3_dbm"])
+    traces: dict[str, dict[str, list[tuple[float, float, float]]]] = {}
+    for row in rows:
+        if row["source"] not in ("model", "extracted"):
+            raise PlotError(f"{path}: unknown source {row['source']!r}")
+        point = tuple(number(row[name], f"{path} {name}") for name in ("p_tone_dbm", "fund_dbm", "im3_dbm"))
+        traces.setdefault(row["corner"], {}).setdefault(row["source"], []).append(point)
+    corners = [corner for corner in CORNERS if corner in traces] + sorted(set(traces) - set(CORNERS))
+    for corner in corners:
+        missing = [source for source in ("model", "extracted") if source not in traces[corner]]
+        if missing:
+            raise PlotError(f"{path} has no {missing[0]} points at {corner}")
+
+    columns = min(2, len(corners))
+    lines = math.ceil(len(corners) / columns)
+    figure, axes = plt.subplots(lines, columns, figsize=(4 * columns, 2.9 * lines), squeeze=False)
+    for axis in axes.flat[len(corners):]:
+        axis.set_visible(False)
+    for axis, corner in zip(axes.flat, corners):
+        for source, style in (("model", "-"), ("extracted", "o")):
+            points = sorted(traces[corner][source])
+            tone = [point[0] for point in points]
+            axis.plot(tone, [point[1] for point in points], style, color="C0", markersize=3,
+                      label=f"fundamental, {source}")
+            axis.plot(tone, [point[2] for point in points], style, color="C3", markersize=3,
+                      label=f"IM3, {source}")
+        axis.set(xlabel="tone power (dBm)", ylabel="output (dBm)", title=corner)
+        axis.grid(True)
+    axes.flat[0].legend(fontsize=6)
+    save(figure, "im3.png", "model and extracted core (runs/model_im3.csv)")
 
 
 def main() -> int:
     OUT.mkdir(parents=True, exist_ok=True)
-    plot_sparam()
-    per_corner("noise.png", "GHz", "NF (dB)", "Noise figure after trim", noise_trace, limit=4.0, style="-")
-    per_corner("compression.png", "available input power (dBm)", "gain change (dB)", "Compression after trim",
-               compression_trace, limit=-1.0)
-    per_corner("trim_sweep.png", "trim code", "S21 at 2.15 GHz (dB)", "Trim range", sweep_trace,
-               note="extracted core, make sweep (runs/code_sweep.csv)")
-    return 0
+    failed = []
+    for plot in (plot_curves, plot_compression, plot_sweep, plot_im3):
+        try:
+            plot()
+        except (PlotError, MeasureError, OSError, ValueError) as failure:
+            failed.append(f"{plot.__name__}: {failure}")
+    for line in failed:
+        print(f"plots: {line}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

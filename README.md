@@ -19,7 +19,7 @@ quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier on SKY130, deliver
 
 ## Results
 
-From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The model is not built. The figures at each corner are in doc/results.md.
+From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The model is not built. The figures at each corner are in doc/datasheet.md.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ make signoff      # draws the core, then signs off lna_core and the whole amplif
 make test         # the measurement tests, as .ci/run calls them
 ```
 
-Other targets record runs outside CI: `make trim` (the tester at every corner, runs/trim.csv), `make sweep` (S21 over all codes), `make crossings`, `make runs` (all of them), `make layout` (the drawn core into build/layout), `make layout_plot`, `make plots` and `make datasheet`.
+Other targets record runs outside CI: `make trim` (the tester at every corner, runs/trim.csv), `make sweep` (S21 and supply current over all codes), `make curves` (S21, S11 and NF from 1.5 to 3 GHz after trim), `make crossings`, `make runs` (all of them), `make layout` (the drawn core into build/layout), `make layout_plot`, `make plots` and `make datasheet`.
 
 ## Layout of the project
 

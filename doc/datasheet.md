@@ -49,7 +49,7 @@ ss_hot lands on the top code, so a hotter or lower-res part than ss_hot can end 
 
 ## Results
 
-The table is doc/results.md, made by `make datasheet` from the last `signoff run signoff/lna.toml`. It is summarised below.
+The table summarises the last `signoff run signoff/lna.toml`.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -71,8 +71,8 @@ The input IP3 and the model's S21 check are not measured, because the model is n
 
 ## Plots
 
-- doc/plots/sparam.png: S21 and S11 after trim at the four corners.
-- doc/plots/noise.png: noise figure after trim.
-- doc/plots/compression.png: gain change over the eight power steps.
-- doc/plots/trim_sweep.png: S21 at 2.15 GHz over the 16 codes.
+- doc/plots/sparam.png: S21 and S11 after trim from 1.5 to 3 GHz at the four corners (runs/curves.csv).
+- doc/plots/noise.png: noise figure after trim from 1.5 to 3 GHz (runs/curves.csv).
+- doc/plots/compression.png: gain against input power at ss_cold, the worst P1dB corner.
+- doc/plots/trim_sweep.png: S21 at 2.15 GHz and supply current over the 16 codes (runs/code_sweep.csv).
 - doc/plots/layout.png: the drawn core, made by `make layout_plot`.

@@ -2,7 +2,7 @@
 
 quotabias-lna is a two-stage current-reuse LNA for 2.15 GHz. M1 (nfet_01v8_lvt, 64 fingers of 5 um) is an inductively degenerated common source with the bondwire Ls1 in its source and the board inductor Lg at its gate. M2 (32 fingers of 5 um) is stacked on M1 and takes the same current through the spiral Ld, with its source bypassed by Cb. The follower M3 drives the 200 fF mixer load and, through Cout, the 50 ohm test port. The bias block sets the stack current with a 4-bit DAC from a current that IREF biases and that tracks temperature and the res corner, so that the tester can set the gain to 13 dB at each part.
 
-The signed-off figures come from the extracted core (Trim, Layout, and doc/results.md from `signoff run signoff/lna.toml`). Several tables below were taken on the schematic of earlier cuts while the blocks were designed, and each says so and names its run. The hand figures were worked first.
+The signed-off figures come from the extracted core (Trim, Layout, and doc/datasheet.md from `signoff run signoff/lna.toml`). Several tables below were taken on the schematic of earlier cuts while the blocks were designed, and each says so and names its run. The hand figures were worked first.
 
 ## Blocks
 
