@@ -1,0 +1,16 @@
+model_noise: noise runs of the fitted model, while its noise sources are refined
+.include corner.spice
+.include lna_fit.mod
+.include circuit/coil.sp
+.include model/lna.sp
+.include benches/fixture.sp
+.include benches/model_sources.sp
+
+.control
+pre_osdi lna.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+.include benches/model_noise.ctl
+.endc
+.end
