@@ -4,7 +4,7 @@ RUNS := runs/runs.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 STAMP := build/.setup
 
-.PHONY: setup test signoff trim sweep curves crossings runs nf_known_answer plots datasheet layout layout_plot clean
+.PHONY: setup test signoff trim sweep curves crossings runs nf_known_answer model model_wide plots datasheet layout layout_plot clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -68,6 +68,14 @@ nf_known_answer: $(STAMP)
 	cd build/nf_known_answer && ngspice -b pad_noise_85c.cir > ngspice.log 2>&1
 	{ echo "command,figure,value"; SIGNOFF_DIR=build/nf_known_answer $(PYTHON) -m quotabias.post noise \
 	  | sed 's/^\(.*\) = \(.*\)$$/ngspice -b tests\/cases\/pad_noise_85c.cir then python3 -m quotabias.post noise,\1,\2/'; } > runs/nf_known_answer.csv
+
+# MODEL AT EVERY CORNER
+model: $(STAMP) layout
+	$(PYTHON) -m quotabias.record model $(CONFIG) runs/model_fit.csv $(CORNERS) --jobs=4
+
+# MODEL OVER A WIDER SET, OUTSIDE CI
+model_wide: $(STAMP) layout
+	$(PYTHON) -m quotabias.record model_wide $(RUNS) runs/model_wide.csv $(CORNERS) --jobs=4
 
 plots: $(STAMP)
 	$(PYTHON) -m quotabias.plots

@@ -30,8 +30,8 @@ The plan was broken by reading it, before any circuit was drawn, and fixed as be
    * - R4
      - A cubic fitted to the compression steps only restates P1dB.
      - serious
-     - The model's cubic is to come from a transistor two-tone run.
-     - not built yet, on signoff/pending (lna:spec:iip3)
+     - The model testbench fits the signed cubic at each corner to a transistor two-tone run at 2.15 and 2.155 GHz, -30 dBm a tone, over one 200 ns beat, and the model's own two-tone run gives the row. The compression steps serve P1dB alone.
+     - row iip3 (-14.02 dBm at ss_cold, model within 0.02 dB of the extracted core's two-tone run at each corner), the planted fault tests/faults/follower_sink_units.patch, which the iip3 row catches while S21 meets its row, ``make model_wide`` (runs/model_wide.csv, tones from -40 to -20 dBm)
    * - R5
      - The 50 ohm ports at the corner temperature bias NF (a true 4.5 dB reads 3.93 dB at 85 C).
      - serious

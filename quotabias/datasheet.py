@@ -13,26 +13,63 @@ OUT = Path("doc/datasheet.md")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SIGNOFF = "`signoff run signoff/lna.toml`"
 
-MAKE_TARGET = {"trim.csv": "make trim", "code_sweep.csv": "make sweep", "curves.csv": "make curves"}
+MAKE_TARGET = {"trim.csv": "make trim", "code_sweep.csv": "make sweep", "curves.csv": "make curves",
+               "model_fit.csv": "make model", "model_wide.csv": "make model_wide"}
 
 # Recorded on the schematic before the core was drawn, with a fixed leg of 11 units. A file of
 # this list that is re-recorded on the extracted core drops out of the sentence by its netlist column.
 EARLIER_CUT = ["overload.csv", "settle.csv", "trim_levels.csv", "p1db_codes.csv", "open_pins.csv",
                "bias_op.csv", "gain_corners.csv"]
 
+# Figure, label, unit, and whether it is a transistor figure (source: the run's netlist) or the model's.
 MODEL_NOISE = [
-    ("nf_min_db", "NFmin"),
-    ("rn_ohm", "Rn"),
-    ("gamma_opt_mag", "abs(Gamma_opt)"),
-    ("gamma_opt_deg", "Angle of Gamma_opt"),
+    ("nf_min_db", "NFmin", "dB", True),
+    ("rn_ohm", "Rn", "ohm", True),
+    ("gamma_opt_mag", "abs(Gamma_opt), 50 ohm", "none", True),
+    ("gamma_opt_deg", "Angle of Gamma_opt", "degree", True),
 ]
 MODEL_FIT = [
-    ("s21_transistor_db", "S21 at 2.15 GHz, transistors"),
-    ("s21_model_db", "S21 at 2.15 GHz, model"),
-    ("s21_error_db", "Model S21 less transistor S21"),
-    ("iip3_transistor_dbm", "Input IP3, transistors"),
-    ("iip3_model_dbm", "Input IP3, model"),
+    ("code", "Trimmed code", "none", True),
+    ("transistor_s21_db", "S21 at 2.15 GHz, transistors", "dB", True),
+    ("model_s21_db", "S21 at 2.15 GHz, model", "dB", False),
+    ("s21_error_db", "abs(model S21 less transistor S21)", "dB", False),
+    ("transistor_iip3_dbm", "Input IP3, transistors, two tones of -30 dBm", "dBm", True),
+    ("iip3_dbm", "Input IP3, model, two tones of -30 dBm", "dBm", False),
+    ("im3_sign", "Sign of the cubic (-1 compressive)", "none", False),
+    ("transistor_nf_db", "NF at 2.15 GHz in the fixture, transistors", "dB", True),
+    ("model_nf_db", "NF at 2.15 GHz in the fixture, model", "dB", False),
+    ("model_pad_nf_error_db", "Worst NF error over the five pad sources", "dB", False),
 ]
+MODEL_PARAMS = [
+    ("fit_cpin_ff", "Cpin, pad and gate wiring", "fF"),
+    ("fit_rg_ohm", "Rg, gate series", "ohm"),
+    ("fit_cgs_ff", "Cgs", "fF"),
+    ("fit_gm1_ms", "gm1, of the Zin equation", "mS"),
+    ("fit_gain_ms", "Transconductance into the tank", "mS"),
+    ("fit_f0_ghz", "Tank centre", "GHz"),
+    ("fit_q", "Tank Q", "none"),
+    ("fit_rout_ohm", "Rout", "ohm"),
+    ("fit_cout_pf", "Cout", "pF"),
+    ("fit_c3_per_v2", "Cubic c3", "1/V^2"),
+    ("fit_en_nv", "en", "nV/sqrt(Hz)"),
+    ("fit_inu_pa", "Uncorrelated in", "pA/sqrt(Hz)"),
+    ("fit_gcor_ms", "Gcor", "mS"),
+    ("fit_bcor_ms", "Bcor at 2.15 GHz", "mS"),
+    ("fit_rms", "RMS S-parameter misfit, 2.05 to 2.25 GHz", "none"),
+]
+MODEL_WIDE = [
+    ("s21_error_max_db", "Worst S21 error, 0.1 to 20 GHz", "dB"),
+    ("s21_hold_low_ghz", "S21 within 0.5 dB, from", "GHz"),
+    ("s21_hold_high_ghz", "S21 within 0.5 dB, to", "GHz"),
+    ("s11_hold_low_ghz", "S11 within 0.1 (vector), from", "GHz"),
+    ("s11_hold_high_ghz", "S11 within 0.1 (vector), to", "GHz"),
+    ("s22_hold_low_ghz", "S22 within 0.1 (vector), from", "GHz"),
+    ("s22_hold_high_ghz", "S22 within 0.1 (vector), to", "GHz"),
+    ("nf_error_max_db", "Worst NF error, 1.5 to 3 GHz", "dB"),
+    ("nf_hold_low_ghz", "NF within 0.2 dB, from", "GHz"),
+    ("nf_hold_high_ghz", "NF within 0.2 dB, to", "GHz"),
+]
+TONE_POWERS = [-40, -35, -30, -25, -20]
 
 PORTS = [
     ("RFIN", "input", "RF input, matched to 50 ohm at the pad through the board inductor Lg"),
@@ -172,6 +209,7 @@ def commands(rows: list[dict]) -> str:
     for row in rows:
         command = re.sub(r"--corner \S+", "--corner C", row["command"]).replace(" --samples 0", "")
         command = re.sub(r"code=\d+", "code=N", command)
+        command = re.sub(r"(--out \S+_)(?:" + "|".join(CORNERS) + r")\b", r"\1C", command)
         if command not in found:
             found.append(command)
     return ", ".join(f"`{command}`" for command in found)
@@ -750,45 +788,60 @@ class Sheet:
     # MODEL
 
     def model(self) -> list[str]:
-        path = "runs/model_fit.csv"
-        if not (RUNS / "model_fit.csv").is_file():
-            raise DatasheetError(f"{path} is missing: the Model section is written from the model's fit at each corner")
-        rows = read_table(RUNS / "model_fit.csv", ["corner", "name", "value", "unit", "source", "command"],
-                          may_be_empty=("unit",))
-        values, sources, units = {}, {}, {}
-        for row in rows:
-            key = (row["corner"], row["name"])
-            if key in values:
-                raise DatasheetError(f"{path} holds {row['name']} at {row['corner']} twice")
-            if row["source"] not in ("extracted", "model", "schematic"):
-                raise DatasheetError(f"{path}: unknown source {row['source']!r} of {row['name']}")
-            values[key] = number(row["value"], f"{path} {row['name']} at {row['corner']}")
-            sources.setdefault(row["name"], set()).add(row["source"])
-            units.setdefault(row["name"], set()).add(row["unit"])
+        fit_rows = recorded("model_fit.csv")
+        fit = figure_map(fit_rows, "runs/model_fit.csv")
+        netlist = netlist_of(fit_rows, "runs/model_fit.csv")
+        wide_rows = recorded("model_wide.csv")
+        wide = figure_map(wide_rows, "runs/model_wide.csv")
+        wide_netlist = netlist_of(wide_rows, "runs/model_wide.csv")
 
-        def block(names):
+        def block(values, names, path, source_of):
             out = []
-            for name, label in names:
-                for kind, found in (("source", sources), ("unit", units)):
-                    if len(found.get(name, ())) > 1:
-                        raise DatasheetError(f"{path} gives {name} with more than one {kind}")
-                cells = [fmt(need(values, (corner, name), path)) for corner in CORNERS]
-                out.append([label, next(iter(units[name])) or "none", next(iter(sources[name]))] + cells)
+            for entry in names:
+                name, label, unit = entry[:3]
+                out.append([label, unit, source_of(entry)] +
+                           [fmt(need(values, (corner, name), path)) for corner in CORNERS])
             return out
 
-        listed = {name for name, _ in MODEL_NOISE + MODEL_FIT}
-        extra = [(name, name) for name in sorted({name for _, name in values} - listed)]
+        for corner in CORNERS:
+            if need(fit, (corner, "code"), "runs/model_fit.csv") != need(wide, (corner, "code"), "runs/model_wide.csv"):
+                raise DatasheetError(f"runs/model_fit.csv and runs/model_wide.csv trim {corner} to different codes")
+        head = ["Figure", "Unit", "Source"] + CORNERS
         lines = ["## Model", "",
-                 f"The Verilog-A model is fitted at each corner from block simulations of the transistors "
-                 f"(runs/model_fit.csv, {commands(rows)}). Its noise parameters at 2.15 GHz are:", ""]
-        lines += table(["Parameter", "Unit", "Source"] + CORNERS, block(MODEL_NOISE))
-        lines += ["The noise parameters inherit the kit's missing induced gate noise, so NFmin is optimistic.", "",
-                  "The model against the transistors at each corner:", ""]
-        lines += table(["Figure", "Unit", "Source"] + CORNERS, block(MODEL_FIT + extra))
-        if not (RUNS / "model_im3.csv").is_file():
-            raise DatasheetError("runs/model_im3.csv is missing: the IM3 plot of the Model section is made from it")
-        lines += image("im3.png", "Fundamental and IM3 at the output against tone power, model and transistors "
-                                  "(runs/model_im3.csv)")
+                 "model/lna.va is a two-port Verilog-A model of the macro between RFIN, LS and RFOUT. It holds the "
+                 "series input network of the Zin equation, a transconductance into a parallel tank with a signed "
+                 "cubic, the output network, and white input noise sources with their correlation. The model "
+                 "testbench fits it at each corner to the transistors at the trimmed code: S-parameters from 2.05 "
+                 "to 2.25 GHz, noise at 2.15 GHz from five source impedances at the RFIN pad, and a two-tone "
+                 f"transient of -30 dBm a tone at 2.15 and 2.155 GHz ({run_note('model_fit.csv', fit_rows)}).", "",
+                 f"Noise parameters at 2.15 GHz at the RFIN pad, with the board inductor Lg taken out ({netlist} "
+                 f"core, {run_note('model_fit.csv', fit_rows)}):", ""]
+        lines += table(head, block(fit, MODEL_NOISE, "runs/model_fit.csv", lambda entry: netlist))
+        lines += ["The kit's MOS models have no induced gate noise, so NFmin is optimistic.", "",
+                  f"The model against the transistors at the fitted points ({netlist} core and model, "
+                  f"{run_note('model_fit.csv', fit_rows)}):", ""]
+        lines += table(head, block(fit, MODEL_FIT, "runs/model_fit.csv",
+                                   lambda entry: netlist if entry[3] else "model"))
+        lines += ["The fitted parameters (model, same run):", ""]
+        lines += table(["Parameter", "Unit", "Source"] + CORNERS,
+                       block(fit, MODEL_PARAMS, "runs/model_fit.csv", lambda entry: "model"))
+        lines += ["The input network's split between Rg and gm1 is loosely held by the S-parameters, so those two "
+                  "move from corner to corner while S11 and S21 stay fitted.", "",
+                  f"How far the model holds. The same fit, then S-parameters from 0.1 to 20 GHz, NF from 1.5 to "
+                  f"3 GHz and two tones from -40 to -20 dBm, each through the model and the transistors "
+                  f"({wide_netlist} core and model, {run_note('model_wide.csv', wide_rows)}). A band reaching an "
+                  f"end of its sweep held to that end:", ""]
+        lines += table(head, block(wide, MODEL_WIDE, "runs/model_wide.csv", lambda entry: "model"))
+        iip3 = []
+        for power in TONE_POWERS:
+            tag = f"m{-power}"
+            for source, label in (("transistor", wide_netlist), ("model", "model")):
+                iip3.append([f"{power} dBm", label] + [fmt(need(wide, (corner, f"iip3_{source}_dbm_{tag}"),
+                                                                    "runs/model_wide.csv")) for corner in CORNERS])
+        lines += ["Input IP3 (dBm) read at each tone power, same run:", ""]
+        lines += table(["Tone power", "Source"] + CORNERS, iip3)
+        lines += image("im3.png", f"Fundamental and IM3 at the output against tone power, model and {wide_netlist} "
+                                  f"transistors ({run_note('model_wide.csv', wide_rows)})")
         return lines
 
     # NOT RUN
@@ -806,8 +859,6 @@ class Sheet:
                 lines.append(f"- {reason[:1].upper()}{reason[1:]} ({key} in signoff/pending).")
         schematic, earlier = [], []
         for path in sorted(RUNS.glob("*.csv")):
-            if path.name.startswith("model_"):
-                continue
             header = read_text(path).splitlines()[0].split(",")
             if "netlist" not in header:
                 continue

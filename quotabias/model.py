@@ -435,23 +435,42 @@ def prepare(root: Path, env: dict[str, str]) -> Path:
     return where
 
 
+@dataclass(frozen=True)
+class Fit:
+    code: int
+    p_tone_dbm: float
+    rms: float
+    params: Params
+    noise: NoiseParams
+    transistors: Runs
+    model: Runs
+
+
+def fit_corner(root: Path, where: Path, transistor_deck: str = "benches/model_transistors.sp") -> tuple[Fit, str]:
+    """Run the transistors at the trimmed code and fit the model to them. Returns the fit and
+    the transistor run's output."""
+    fixture = read_fixture(root / "benches/fixture.sp")
+    p_tone = tone_power_dbm(root / "benches/model_sources.sp")
+    compile_model(root, where)
+    output = run_ngspice(root / transistor_deck, where)
+    code = re.findall(r"^code = (\d+)", output, re.M)
+    if len(code) != 1:
+        raise ModelError("the trim search printed no single code")
+    transistors = read_runs(where, output)
+    signal, rms = fit_signal(transistors, fixture)
+    noisy, noise, _ = fit_noise(signal, transistors.noise, fixture, where, root)
+    params, model = fit_cubic(noisy, transistors.tones, p_tone, fixture, where, root)
+    return Fit(code=int(code[0]), p_tone_dbm=p_tone, rms=rms, params=params, noise=noise,
+               transistors=transistors, model=model), output
+
+
 def main() -> int:
     root = Path.cwd()
     try:
         where = prepare(root, _environment())
-        fixture = read_fixture(root / "benches/fixture.sp")
-        p_tone = tone_power_dbm(root / "benches/model_sources.sp")
-        compile_model(root, where)
-
-        output = run_ngspice(root / "benches/model_transistors.sp", where)
-        code = re.findall(r"^code = (\d+)", output, re.M)
-        if len(code) != 1:
-            raise ModelError("the trim search printed no single code")
-        transistors = read_runs(where, output)
-        signal, rms = fit_signal(transistors, fixture)
-        noisy, noise, _ = fit_noise(signal, transistors.noise, fixture, where, root)
-        params, model = fit_cubic(noisy, transistors.tones, p_tone, fixture, where, root)
-
+        fit, _ = fit_corner(root, where)
+        transistors, model, params, noise, rms = fit.transistors, fit.model, fit.params, fit.noise, fit.rms
+        p_tone = fit.p_tone_dbm
         s21_transistors = s21_at_tone(transistors.freqs, transistors.network)
         s21_model = s21_at_tone(model.freqs, model.network)
         iip3_transistors = iip3_dbm(p_tone, transistors.tones)
@@ -464,7 +483,7 @@ def main() -> int:
     z_opt = 1 / noise.y_opt
     gamma_opt = (z_opt - Z0) / (z_opt + Z0)
     figures = [
-        ("code", int(code[0])),
+        ("code", fit.code),
         ("s21_error_db", abs(s21_model - s21_transistors)),
         ("iip3_dbm", iip3_model),
         ("transistor_s21_db", s21_transistors),

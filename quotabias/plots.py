@@ -156,38 +156,38 @@ def plot_sweep():
 
 # MODEL AGAINST TRANSISTORS
 
-def plot_im3():
-    path = RUNS / "model_im3.csv"
-    rows = read_rows(path, ["corner", "source", "p_tone_dbm", "fund_dbm", "im3_dbm"])
-    traces: dict[str, dict[str, list[tuple[float, float, float]]]] = {}
-    for row in rows:
-        if row["source"] not in ("model", "extracted"):
-            raise PlotError(f"{path}: unknown source {row['source']!r}")
-        point = tuple(number(row[name], f"{path} {name}") for name in ("p_tone_dbm", "fund_dbm", "im3_dbm"))
-        traces.setdefault(row["corner"], {}).setdefault(row["source"], []).append(point)
-    corners = [corner for corner in CORNERS if corner in traces] + sorted(set(traces) - set(CORNERS))
-    for corner in corners:
-        missing = [source for source in ("model", "extracted") if source not in traces[corner]]
-        if missing:
-            raise PlotError(f"{path} has no {missing[0]} points at {corner}")
+TONE_POWERS = [-40, -35, -30, -25, -20]
 
-    columns = min(2, len(corners))
-    lines = math.ceil(len(corners) / columns)
-    figure, axes = plt.subplots(lines, columns, figsize=(4 * columns, 2.9 * lines), squeeze=False)
-    for axis in axes.flat[len(corners):]:
-        axis.set_visible(False)
-    for axis, corner in zip(axes.flat, corners):
-        for source, style in (("model", "-"), ("extracted", "o")):
-            points = sorted(traces[corner][source])
-            tone = [point[0] for point in points]
-            axis.plot(tone, [point[1] for point in points], style, color="C0", markersize=3,
-                      label=f"fundamental, {source}")
-            axis.plot(tone, [point[2] for point in points], style, color="C3", markersize=3,
-                      label=f"IM3, {source}")
+
+def plot_im3():
+    path = RUNS / "model_wide.csv"
+    rows = read_rows(path, ["corner", "figure", "value", "netlist"])
+    values = {}
+    for row in rows:
+        values[(row["corner"], row["figure"])] = number(row["value"], f"{path} {row['figure']}")
+    netlists = {row["netlist"] for row in rows}
+    if len(netlists) != 1:
+        raise PlotError(f"{path} mixes netlists {sorted(netlists)}")
+    netlist = netlists.pop()
+
+    def trace(corner, kind, source):
+        names = [f"{kind}_{source}_dbm_m{-power}" for power in TONE_POWERS]
+        missing = [name for name in names if (corner, name) not in values]
+        if missing:
+            raise PlotError(f"{path} has no {missing[0]} at {corner}")
+        return [values[(corner, name)] for name in names]
+
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.8))
+    for axis, corner in zip(axes.flat, CORNERS):
+        for source, style, label in (("model", "-", "model"), ("transistor", "o", netlist)):
+            axis.plot(TONE_POWERS, trace(corner, "fund", source), style, color="C0", markersize=3,
+                      label=f"fundamental, {label}")
+            axis.plot(TONE_POWERS, trace(corner, "im3", source), style, color="C3", markersize=3,
+                      label=f"IM3, {label}")
         axis.set(xlabel="tone power (dBm)", ylabel="output (dBm)", title=corner)
         axis.grid(True)
     axes.flat[0].legend(fontsize=6)
-    save(figure, "im3.png", "model and extracted core (runs/model_im3.csv)")
+    save(figure, "im3.png", f"model and {netlist} core (runs/model_wide.csv)")
 
 
 def main() -> int:

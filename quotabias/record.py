@@ -3,6 +3,7 @@ import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*(\w[\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -36,10 +37,13 @@ def only_missed_rows(output: str) -> bool:
 
 
 def figures(bench: str, config: str, corner: str, at: str | None = None,
-            schematic: bool = False) -> tuple[str, str, dict[str, float]]:
+            schematic: bool = False, out: str | None = None) -> tuple[str, str, dict[str, float]]:
     """Run one testbench at one corner through signoff sim and return the command, the
-    netlist that it simulated and the figures that it printed."""
+    netlist that it simulated and the figures that it printed. Runs side by side need
+    their own out folders."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    if out:
+        command += ["--out", out]
     if at:
         command += ["--at", at]
     if schematic:
@@ -78,7 +82,7 @@ def logged_figures(output: str, bench: str, shown: dict[str, float], hidden: int
     if len(runs) != 1:
         raise RecordError(f"{folder.group(1)}/{bench} holds {len(runs)} runs, not one")
     values = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = runs[0] / log
         if not path.is_file():
             continue
@@ -98,18 +102,26 @@ def logged_figures(output: str, bench: str, shown: dict[str, float], hidden: int
 
 def main(argv: list[str]) -> int:
     at = next((arg.removeprefix("--at=") for arg in argv if arg.startswith("--at=")), None)
+    jobs = next((arg.removeprefix("--jobs=") for arg in argv if arg.startswith("--jobs=")), None)
     schematic = "--schematic" in argv
-    argv = [arg for arg in argv if not arg.startswith("--at=") and arg != "--schematic"]
-    if len(argv) < 4:
-        print("usage: python3 -m quotabias.record BENCH CONFIG CSV CORNER... [--at=NAME=VALUE] [--schematic]", file=sys.stderr)
+    argv = [arg for arg in argv if not arg.startswith(("--at=", "--jobs=")) and arg != "--schematic"]
+    usage = "usage: python3 -m quotabias.record BENCH CONFIG CSV CORNER... [--at=NAME=VALUE] [--schematic] [--jobs=N]"
+    if len(argv) < 4 or (jobs is not None and not (jobs.isdigit() and int(jobs) >= 1)):
+        print(usage, file=sys.stderr)
         return 2
     bench, config, target, corners = argv[0], argv[1], Path(argv[2]), argv[3:]
+
+    def one(corner):
+        out = f"build/record/{bench}_{corner}" if jobs else None
+        command, netlist, values = figures(bench, config, corner, at, schematic, out)
+        return [{"bench": bench, "corner": corner, "figure": name, "value": value,
+                 "netlist": netlist, "command": command} for name, value in values.items()]
+
     rows = []
     try:
-        for corner in corners:
-            command, netlist, values = figures(bench, config, corner, at, schematic)
-            rows += [{"bench": bench, "corner": corner, "figure": name, "value": value,
-                      "netlist": netlist, "command": command} for name, value in values.items()]
+        with ThreadPoolExecutor(max_workers=int(jobs or 1)) as pool:
+            for found in pool.map(one, corners):
+                rows += found
     except RecordError as failure:
         print(f"record: {failure}", file=sys.stderr)
         return 1

@@ -38,6 +38,16 @@ def test_figures_past_the_printed_ones_come_from_the_logs(tmp_path):
     assert logged_figures(output, "curves", {"code": 7.0, "a": 1.2346}, 1) == {"code": 7.0, "a": 1.234567, "b": -0.0025}
 
 
+def test_figures_of_a_command_bench_come_from_its_command_log(tmp_path):
+    from quotabias.record import logged_figures
+
+    folder = tmp_path / "spec" / "model_wide" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("code = 7\na = 1.234567\nb = -2.5e-3\n")
+    output = f"model_wide tt: code=7, a=1.2346 and 1 more\nNot a sign-off. Configured netlists; runs in {tmp_path / 'spec'}"
+    assert logged_figures(output, "model_wide", {"code": 7.0, "a": 1.2346}, 1) == {"code": 7.0, "a": 1.234567, "b": -0.0025}
+
+
 @pytest.mark.parametrize("post_text", ["a = 1.234567\n", "a = 1.3\nb = 2\n", "a = 1.234567\nb = 2\nc = 3\n"])
 def test_logs_that_disagree_with_the_printout_fail(tmp_path, post_text):
     from quotabias.record import logged_figures
@@ -45,3 +55,10 @@ def test_logs_that_disagree_with_the_printout_fail(tmp_path, post_text):
     output = logged_run(tmp_path, post_text)
     with pytest.raises(RecordError):
         logged_figures(output, "curves", {"code": 7.0, "a": 1.2346}, 1)
+
+
+@pytest.mark.parametrize("jobs", ["--jobs=0", "--jobs=two", "--jobs="])
+def test_bad_job_count_is_refused(jobs):
+    from quotabias.record import main
+
+    assert main(["model", "signoff/lna.toml", "runs/none.csv", "tt", jobs]) == 2

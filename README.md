@@ -19,7 +19,7 @@ quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier on SKY130, deliver
 
 ## Results
 
-From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The model is not built. The figures at each corner are in doc/datasheet.md.
+From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The two model rows come from the Verilog-A model in model/lna.va, fitted at each corner to the extracted core by the model testbench. The figures at each corner are in doc/datasheet.md, which `make datasheet` writes from the last sign-off run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -39,17 +39,21 @@ From `signoff run signoff/lna.toml`, which simulates every row on the extracted 
 | Spread of S21 before trim | printed | 2.95 dB | | extracted | |
 | Noise figure at typical (stretch) | at most 3 dB | 3.29 dB | tt | extracted | missed |
 | S11 at typical (stretch) | at most -10 dB | -11.82 dB | tt | extracted | met |
-| Model S21 against the transistors | at most 0.5 dB | | | model | not built |
-| Input IP3 | at least -16 dBm | | | model | not built |
+| Model S21 against the transistors | at most 0.5 dB | 0.0010 dB | ff_cold | model | met |
+| Input IP3, two tones of -30 dBm | at least -16 dBm | -14.02 dBm | ss_cold | model | met |
 | S21 on the drawn core alone (s21_core) | at least 11 dB | 12.85 dB | ss_hot | extracted | met |
 
 The project's own rows (open pins, the VSS bondwire, K and abs(S11) from 10 to 100 MHz) are met too. The trim lands ss_hot on the top code, 15, with no code to spare above, and the crossing ff_hot_low (ff, 1.62 V, 85 C, res and cap low) on code 15 at 1.09 dB from 13 dB. That finding (T1 in doc/design_review.rst) is open with a fix shown on the schematic.
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN, because the model rows and the model's planted fault stand in signoff/pending. Design notes are in doc/design.md, the datasheet in doc/datasheet.md, the review in doc/design_review.rst and the failures met in doc/failures.md.
+The model's IIP3 is within 0.02 dB of the transistors' own two-tone run at every corner, and its IM3 is compressive at each. Both planted circuit faults are caught: the Ld capacitance typed in pF by row s21, and the follower sink drawn with 12 units for 25 by row iip3, while S21 still meets its row.
+
+The IP has no on-chip logic. The trim bits are pins that the tester procedure drives, so there is no RTL, no Icarus reset test and no OpenROAD flow.
+
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. `signoff run signoff/lna.toml` ends in SIGNOFF PASS, and signoff/pending is empty. Design notes are in doc/design.md, the datasheet in doc/datasheet.md, the review in doc/design_review.rst and the failures met in doc/failures.md.
 
 ## Set-up and use
 
-The project needs the `signoff` command, which judges every row at every corner. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and Python 3.11 with the packages in requirements.txt, which the make targets install.
+The project needs the `signoff` command, which judges every row at every corner. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice, OpenVAF (which compiles the Verilog-A model), Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and Python 3.11 with the packages in requirements.txt, which the make targets install.
 
 On a fresh machine, one command runs the main job and one passes the tests:
 
@@ -58,7 +62,7 @@ make signoff      # draws the core, then signs off lna_core and the whole amplif
 make test         # the measurement tests, as .ci/run calls them
 ```
 
-Other targets record runs outside CI: `make trim` (the tester at every corner, runs/trim.csv), `make sweep` (S21 and supply current over all codes), `make curves` (S21, S11 and NF from 1.5 to 3 GHz after trim), `make crossings`, `make runs` (all of them), `make layout` (the drawn core into build/layout), `make layout_plot`, `make plots` and `make datasheet`.
+Other targets record runs outside CI: `make trim` (the tester at every corner, runs/trim.csv), `make sweep` (S21 and supply current over all codes), `make curves` (S21, S11 and NF from 1.5 to 3 GHz after trim), `make crossings`, `make runs` (all of them), `make model` (the model's fit at every corner, runs/model_fit.csv), `make model_wide` (the model against the transistors from 0.1 to 20 GHz, NF from 1.5 to 3 GHz and two tones from -40 to -20 dBm, runs/model_wide.csv), `make layout` (the drawn core into build/layout), `make layout_plot`, `make plots` and `make datasheet`.
 
 ## Layout of the project
 
@@ -66,7 +70,8 @@ Other targets record runs outside CI: `make trim` (the tester at every corner, r
 |---|---|
 | circuit/ | one hand-written subcircuit a block |
 | benches/ | the fixture, the ngspice testbenches and the trim search fragment |
-| quotabias/ | S-parameter, noise and compression measurements, the trim search and the tester |
+| quotabias/ | S-parameter, noise, compression and two-tone measurements, the trim search, the tester, the model fit and the datasheet generator |
+| model/ | the Verilog-A model and its subcircuit wrapper |
 | tests/ | known-answer tests, with their decks in tests/cases/ |
 | layout/ | the Magic script that draws lna_core, and its plot script |
 | signoff/ | the two configurations, the locked limits and the pending list |

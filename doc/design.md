@@ -401,9 +401,63 @@ Every figure meets its limit, and S11 stays below -10.5 dB at every corner, so C
 
 The search of the sparam testbench uses small-signal S21 and lands tt on code 7, one below the tester's tone search, which sets the open code.
 
+## Model
+
+model/lna.va is a two-port Verilog-A model of the macro between RFIN, LS and RFOUT, compiled by OpenVAF and loaded by ngspice with pre_osdi. model/lna.sp wraps it in the pins of lna, with the pins that it does not model (MIX, IREF, TRIM3 to TRIM0) loaded to VSS. Its branches read like the equations:
+
+- Input: Cpin from the gate node to VSS, then Rg, Cgs from gate to LS and a current gm1 vgs from LS to VSS. With the bondwire Ls1 outside, this is the series network of the Zin equation, Rg + gm1 Ls1 / Cgs + j omega Ls1 + 1 / (j omega Cgs).
+- Gain: a current gain (vgs + c3 vgs^3) into a 1 ohm parallel tank (f0, Q), whose voltage drives a Norton source of 1 S behind Rout and the series Cout to RFOUT. c3 is signed, and the fit keeps its sign.
+- Noise: a white voltage en in series with the input and a current in from the gate node to VSS, split into a part correlated with en through Gcor + j Bcor and an uncorrelated part. Bcor scales with frequency through a ddt.
+
+The model testbench fits it at each corner to the extracted core at the code that the S21 search finds (tt lands on code 7 there, one below the tester's tone search):
+
+1. S-parameters from 2.0 to 2.3 GHz in the fixture, with the coils and bondwires of benches/fixture.sp. The nine linear parameters are fitted from 2.05 to 2.25 GHz by least squares from 12 seeded starts.
+2. Noise at 2.15 GHz from five source impedances at the RFIN pad, with Lg shorted. We solve for NFmin, Rn and Yopt and set en, in, Gcor and Bcor from them. The model's noise currents return through the VSS bondwire, so up to four rounds move the sources by what the model's own noise parameters still miss, until the pad NF agrees within 0.01 dB.
+3. Two tones of -30 dBm at 2.15 and 2.155 GHz, settled for 10 ns, then one 200 ns beat (10 ps steps). The first c3 comes from the signed IM3 ratio and the model's gate swing. Up to four model two-tone runs scale c3 until the model's IIP3 is within 0.02 dB of the transistors'.
+
+A fit by the compression steps would only restate P1dB (R4 in doc/design_review.rst). The two-tone run takes about two minutes of CPU a corner, and the whole model testbench about three.
+
+`make model` (`signoff sim signoff/lna.toml model --corner C`, extracted layout and model, runs/model_fit.csv) gives:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Code | 7 | 15 | 2 | 3 |
+| S21 at 2.15 GHz, transistors | 12.90 dB | 12.85 dB | 12.91 dB | 12.96 dB |
+| abs(model S21 less transistor S21) | 0.0009 dB | 0.0005 dB | 0.0010 dB | 0.0010 dB |
+| IIP3, transistors | -12.54 dBm | -12.20 dBm | -14.03 dBm | -12.88 dBm |
+| IIP3, model (row iip3) | -12.53 dBm | -12.19 dBm | -14.02 dBm | -12.87 dBm |
+| Sign of the cubic | compressive | compressive | compressive | compressive |
+| NF in the fixture, transistors and model | 3.20 dB | 3.46 dB | 2.85 dB | 2.70 dB |
+| NFmin at the pad | 2.90 dB | 3.17 dB | 2.55 dB | 2.41 dB |
+| Rn | 107 ohm | 112 ohm | 92 ohm | 87 ohm |
+| Gamma_opt | 0.780 at 45.1 deg | 0.765 at 44.7 deg | 0.788 at 46.4 deg | 0.789 at 45.3 deg |
+
+The IM3 is compressive at every corner, and the worst IIP3 is at ss_cold, the corner with the lowest trimmed current, 2.0 dB above the -16 dBm limit. The RMS misfit of the four S-parameters over the fitted band is at most 0.0075. The split of the input's real part between Rg and gm1 Ls1 / Cgs is held loosely by the S-parameters: Rg runs from 0 to 30 ohm and gm1 from 14 to 38 mS across the corners while S11 stays fitted. The noise sources, not Rg, carry the input noise, so this costs nothing in NF.
+
+### How far the model holds
+
+`make model_wide` repeats the fit, then runs the model and the transistors over a wider set: S-parameters from 0.1 to 20 GHz, NF in the fixture from 1.5 to 3 GHz, and two tones from -40 to -20 dBm (`signoff sim runs/runs.toml model_wide --corner C`, extracted layout and model, runs/model_wide.csv). Where they part:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S21 within 0.5 dB | 1.50 to 2.66 GHz | 1.59 to 2.66 GHz | 1.59 to 2.66 GHz | 1.59 to 2.52 GHz |
+| Worst S21 error, 0.1 to 20 GHz | 6.06 dB | 5.83 dB | 6.03 dB | 5.36 dB |
+| S11 within 0.1 (vector) | 0.1 to 20 GHz | 0.1 to 20 GHz | 1.89 to 20 GHz | 0.1 to 20 GHz |
+| S22 within 0.1 (vector) | 0.1 to 2.82 GHz | 0.67 to 2.99 GHz | 0.1 to 2.82 GHz | 0.1 to 2.82 GHz |
+| NF within 0.2 dB | 2.00 to 2.30 GHz | 2.00 to 2.30 GHz | 1.95 to 2.30 GHz | 1.85 to 2.30 GHz |
+| Worst NF error, 1.5 to 3 GHz | 0.47 dB | 0.52 dB | 0.43 dB | 0.39 dB |
+| IIP3 at -40 dBm tones, transistors and model | -12.15, -12.36 dBm | -11.76, -12.02 dBm | -13.87, -13.78 dBm | -12.52, -12.66 dBm |
+| IIP3 at -25 dBm tones, transistors and model | -13.13, -13.02 dBm | -12.91, -12.65 dBm | -14.00, -14.68 dBm | -13.32, -13.32 dBm |
+| IIP3 at -20 dBm tones, transistors and model | -12.21, -14.72 dBm | -12.14, -14.20 dBm | -12.35, -17.60 dBm | -12.19, -15.09 dBm |
+
+So the model is a band model. S21 holds within 0.5 dB over about 1.6 to 2.5 GHz, a single tank standing in for the two tanks of the circuit, and parts by up to 6 dB outside. Its white noise sources, fitted at 2.15 GHz, hold NF within 0.2 dB over 2.0 to 2.3 GHz. Its IIP3 holds within 0.7 dB from -40 to -25 dBm a tone. At -20 dBm, near P1dB, the pure cubic compresses the fundamental 1.3 to 4.1 dB too far and reads IIP3 2.1 to 5.3 dB low, while the transistors' IM3 flattens. The model is not fit for compression or blocking studies above -25 dBm a tone.
+
+### The fault the model rows catch
+
+tests/faults/follower_sink_units.patch types the follower sink M4 with 12 units for 25, in the schematic and the layout alike, so LVS still passes. The trim makes up the lost gain with current: tt lands on code 15 at 12.59 dB and ss_cold on code 8 at 13.03 dB, so S21 meets its row. But the sink falls to about 1.2 mA, below the 1.7 mA that the 50 ohm port draws at the two-tone peaks, so the follower cuts off on each negative peak: IIP3 drops to -18.04 dBm at tt and -18.98 dBm at ss_cold, and the iip3 row fails (`signoff sim signoff/lna.toml model --corner tt,ss_cold` on a patched copy, extracted layout and model). Two slips of the tank Q (Lo and Ld at Q 80 for 8) were tried first and moved IIP3 at ss_cold by only 0.19 and 0.41 dB (to -13.83 and -14.43 dBm), since the trim takes the gain back, so they were not kept.
+
 ## What was not run
 
-- The Verilog-A model, its IIP3 and its S21 check, and the planted fault that must move a model figure.
 - The fix of T1 (a wider DAC range) on the drawn core. It was run on the schematic only.
 - On the extracted core: the overload, settle, trim_levels, p1db_fixed and gain_corners runs. runs/overload.csv, runs/settle.csv, runs/trim_levels.csv, runs/p1db_codes.csv, runs/open_pins.csv, runs/bias_op.csv and runs/gain_corners.csv come from the schematic of earlier cuts (a fixed leg of 11 units), as their netlist column says. runs/oppoint.csv and runs/noise_shares_tt.txt come from the schematic of the final circuit, because the extracted netlist renames the devices that they probe. runs/trim.csv, runs/code_sweep.csv, runs/crossings.csv and runs/power_up.csv are from the extracted core.
 - The input loop resistance at the kit's resistance corners. Rgate, Rrfin and Rls hold their typical values at every corner.
