@@ -65,7 +65,7 @@ The plan was broken by reading it, before any circuit was drawn, and fixed as be
    * - R11
      - The CPU budget left out the mismatch samples and faults, and Cdec fell short at cap low.
      - minor
-     - Cdec is 13 units (20 pF at cap low), with an 18 pF damping branch. On the extracted core the spec check of a whole sign-off run took 632 s on 8 cores shared with other runs, and the drawn core's own run about 1 minute.
+     - Cdec is 13 units (20 pF at cap low), with an 18 pF damping branch. With the model testbench in, a whole ``signoff run signoff/lna.toml`` on the extracted core took 16.6 minutes on 8 cores (108 CPU minutes): 821 s for the spec check and 176 s for the two faults. The drawn core's own run takes about 1 minute.
      - row k, ``signoff run signoff/lna.toml``
    * - S1
      - M1's gate resistance is in neither the kit's model nor a C-only extraction. 9 ohm in series with the gate raises NF at ss_hot from 3.77 to 4.14 dB, past the 4.0 dB limit, so the case holds.

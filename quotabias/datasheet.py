@@ -813,7 +813,9 @@ class Sheet:
                  "cubic, the output network, and white input noise sources with their correlation. The model "
                  "testbench fits it at each corner to the transistors at the trimmed code: S-parameters from 2.05 "
                  "to 2.25 GHz, noise at 2.15 GHz from five source impedances at the RFIN pad, and a two-tone "
-                 f"transient of -30 dBm a tone at 2.15 and 2.155 GHz ({run_note('model_fit.csv', fit_rows)}).", "",
+                 f"transient of -30 dBm a tone at 2.15 and 2.155 GHz ({run_note('model_fit.csv', fit_rows)}). "
+                 "It has no behaviour at MIX, IREF or the TRIM pins, which model/lna.sp only loads to VSS, and it "
+                 "holds one corner at its trimmed code: there is one parameter set a corner.", "",
                  f"Noise parameters at 2.15 GHz at the RFIN pad, with the board inductor Lg taken out ({netlist} "
                  f"core, {run_note('model_fit.csv', fit_rows)}):", ""]
         lines += table(head, block(fit, MODEL_NOISE, "runs/model_fit.csv", lambda entry: netlist))
@@ -831,7 +833,8 @@ class Sheet:
                   f"3 GHz and two tones from -40 to -20 dBm, each through the model and the transistors "
                   f"({wide_netlist} core and model, {run_note('model_wide.csv', wide_rows)}). A band reaching an "
                   f"end of its sweep held to that end:", ""]
-        lines += table(head, block(wide, MODEL_WIDE, "runs/model_wide.csv", lambda entry: "model"))
+        lines += table(head, block(wide, MODEL_WIDE, "runs/model_wide.csv",
+                                   lambda entry: f"model against {wide_netlist}"))
         iip3 = []
         for power in TONE_POWERS:
             tag = f"m{-power}"
