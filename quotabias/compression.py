@@ -62,8 +62,19 @@ def tone_amplitude(
     tb = min(t_stop, t[-1])
     ta = tb - n_cycles * period
 
-    # Samples of the caller's interval, plus one outside each end only where
-    # needed to reach it.
+    tu, vu = resample(t, v, ta, tb, slack, f0, n_cycles, min_raw_per_cycle, points_per_cycle)
+    phase = 2.0 * np.pi * f0 * (tu - ta)
+    a = 2.0 / tu.size * np.dot(vu, np.cos(phase))
+    b = 2.0 / tu.size * np.dot(vu, np.sin(phase))
+    return float(math.hypot(a, b))
+
+
+def resample(t, v, ta: float, tb: float, slack: float, f_top: float, n_cycles: int,
+             min_raw_per_cycle: int, points_per_cycle: int) -> tuple[np.ndarray, np.ndarray]:
+    """The raw samples of [ta, tb], plus one outside each end only where needed to reach it,
+    checked for min_raw_per_cycle a cycle of f_top (counted over the window, and as the
+    largest gap), then spline-resampled at points_per_cycle midpoints a cycle of the
+    n_cycles cycles of f_top that the window holds."""
     lo = int(np.searchsorted(t, ta - slack, side="left"))
     hi = int(np.searchsorted(t, tb + slack, side="right"))
     if lo > 0 and t[lo] > ta + slack:
@@ -74,21 +85,16 @@ def tone_amplitude(
     n_inside = int(np.count_nonzero((ts >= ta - slack) & (ts <= tb + slack)))
     if n_inside < min_raw_per_cycle * n_cycles or ts.size < 4:
         raise MeasureError(
-            f"{n_inside} raw samples over {n_cycles} cycles, needs {min_raw_per_cycle} a cycle"
+            f"{n_inside} raw samples over {n_cycles} cycles of {f_top:g} Hz, needs {min_raw_per_cycle} a cycle"
         )
     gap = float(np.max(np.diff(ts)))
-    if gap > period / min_raw_per_cycle * (1 + _CYCLE_SLACK):
+    if gap > 1.0 / f_top / min_raw_per_cycle * (1 + _CYCLE_SLACK):
         raise MeasureError(
-            f"raw samples {gap:g} s apart, more than 1/{min_raw_per_cycle} of a cycle"
+            f"raw samples {gap:g} s apart, more than 1/{min_raw_per_cycle} of a cycle of {f_top:g} Hz"
         )
-
     m = points_per_cycle * n_cycles
     tu = ta + (np.arange(m) + 0.5) * ((tb - ta) / m)
-    vu = CubicSpline(ts, vs)(tu)
-    phase = 2.0 * np.pi * f0 * (tu - ta)
-    a = 2.0 / m * np.dot(vu, np.cos(phase))
-    b = 2.0 / m * np.dot(vu, np.sin(phase))
-    return float(math.hypot(a, b))
+    return tu, CubicSpline(ts, vs)(tu)
 
 
 def dbm(p_watt) -> np.ndarray:

@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from quotabias.spiceio import MeasureError, spice_number, spice_params
+
 RUN = Path("build/signoff/lna")
 CONFIG = Path("signoff/lna.toml")
 RUNS = Path("runs")
@@ -222,24 +224,6 @@ def run_note(name: str, rows: list[dict]) -> str:
 
 # SPICE TEXT
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text: str, where: str) -> float:
-    found = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
-    if not found:
-        raise DatasheetError(f"{where}: {text!r} is not a SPICE number")
-    return float(found.group(1)) * SUFFIX.get(found.group(2) or "", 1.0)
-
-
-def spice_params(text: str) -> dict[str, str]:
-    params = {}
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            params |= dict(re.findall(r"(\w+)=(\S+)", line.split(";")[0]))
-    return params
-
-
 def instance(text: str, name: str, path: Path) -> tuple[list[str], dict[str, str]]:
     lines = [line.split(";")[0].split() for line in text.splitlines() if line.split()[:1] == [name]]
     if len(lines) != 1:
@@ -254,7 +238,10 @@ def value_of(text: str, params: dict[str, str], where: str) -> float:
         if name.group(1) not in params:
             raise DatasheetError(f"{where}: no .param {name.group(1)}")
         text = params[name.group(1)]
-    return spice_number(text, where)
+    try:
+        return spice_number(text)
+    except MeasureError as failure:
+        raise DatasheetError(f"{where}: {failure}")
 
 
 def engineering(value: float, unit: str) -> str:
@@ -319,7 +306,7 @@ class Sheet:
         self.params = spice_params(self.fixture)
         if "code" not in self.params:
             raise DatasheetError(f"{self.fixture_path} sets no typical code")
-        self.code = int(spice_number(self.params["code"], "code"))
+        self.code = int(value_of(self.params["code"], self.params, "code"))
 
     def source(self, netlist: str) -> str:
         if netlist == "configured":

@@ -13,31 +13,20 @@ from scipy.optimize import least_squares
 from quotabias.band import F_TONE, Z0
 from quotabias.noise import BOLTZMANN, T0, noise_factor, read_inoise
 from quotabias.sparam import db20, read_two_port
-from quotabias.spiceio import MeasureError, read_wrdata
+from quotabias.spiceio import MeasureError, read_wrdata, spice_number, spice_params
 from quotabias.twotone import available_amplitude, iip3_dbm, signed_im3_ratio, two_tone
 
 F1 = 2.15e9
 F2 = 2.155e9
-TONE_DBM = -30.0
 BEAT_START = 10e-9
 BEAT_STOP = 210e-9
 FIT_BAND = (2.05e9, 2.25e9)
-
-_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
 
 class ModelError(Exception):
     pass
 
 
 # FIXTURE AROUND THE MACRO
-
-def spice_number(text: str) -> float:
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not found:
-        raise ModelError(f"unreadable SPICE number {text!r}")
-    return float(found.group(1)) * _SPICE_SCALE.get(found.group(2) or "", 1.0)
-
 
 @dataclass(frozen=True)
 class Fixture:
@@ -53,10 +42,7 @@ class Fixture:
 def read_fixture(path: str | os.PathLike) -> Fixture:
     """The board parts that the model sees, read from the fixture deck."""
     text = Path(path).read_text().lower()
-    params = {}
-    for line in re.findall(r"^\.param\s+(.*)$", text, re.M):
-        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line):
-            params[name] = value
+    params = spice_params(text)
 
     def value(token: str) -> float:
         name = token.strip("{}")

@@ -13,6 +13,28 @@ class MeasureError(ValueError):
     pass
 
 
+# SPICE TEXT
+
+_SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix; letters after the suffix (a unit) are ignored."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise MeasureError(f"unreadable SPICE number {text!r}")
+    return float(found.group(1)) * _SPICE_SCALE.get(found.group(2) or "", 1.0)
+
+
+def spice_params(text: str) -> dict[str, str]:
+    """name = value of every .param line, comments after ; dropped; a later line wins."""
+    params = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            params |= dict(re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line.split(";")[0]))
+    return params
+
+
 class WrdataError(MeasureError):
     pass
 

@@ -2,9 +2,8 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
-from quotabias.compression import _check_trace
+from quotabias.compression import _check_trace, resample
 from quotabias.spiceio import MeasureError
 
 # Relative slack, in beats, on the window length and its ends.
@@ -100,34 +99,12 @@ def two_tone(
     ta = t_start
     tb = t_start + span
 
-    # Raw coverage and density
+    # Raw coverage, density and resampling
     slack = _BEAT_SLACK / f_beat
     if t[0] > ta + slack or t[-1] < tb - slack:
         raise MeasureError(f"samples span {t[0]:g} to {t[-1]:g} s, not the window {ta:g} to {tb:g} s")
-    lo = int(np.searchsorted(t, ta - slack, side="left"))
-    hi = int(np.searchsorted(t, tb + slack, side="right"))
-    if lo > 0 and t[lo] > ta + slack:
-        lo -= 1
-    if hi < t.size and t[hi - 1] < tb - slack:
-        hi += 1
-    ts, vs = t[lo:hi], v[lo:hi]
-    n_inside = int(np.count_nonzero((ts >= ta - slack) & (ts <= tb + slack)))
-    if n_inside < min_raw_per_cycle * cycles[3] or ts.size < 4:
-        raise MeasureError(
-            f"{n_inside} raw samples over {cycles[3]} cycles of {f_top:g} Hz, "
-            f"needs {min_raw_per_cycle} a cycle"
-        )
-    gap = float(np.max(np.diff(ts)))
-    if gap > 1.0 / f_top / min_raw_per_cycle * (1 + _CYCLE_SLACK):
-        raise MeasureError(
-            f"raw samples {gap:g} s apart, more than 1/{min_raw_per_cycle} of a cycle of {f_top:g} Hz"
-        )
-
-    # Resample and project
-    m = points_per_cycle * cycles[3]
-    tu = ta + (np.arange(m) + 0.5) * (span / m)
-    vu = CubicSpline(ts, vs)(tu)
-    phasors = [complex(2.0 / m * np.dot(vu, np.exp(-2j * np.pi * f * tu))) for f in freqs]
+    tu, vu = resample(t, v, ta, tb, slack, f_top, cycles[3], min_raw_per_cycle, points_per_cycle)
+    phasors = [complex(2.0 / tu.size * np.dot(vu, np.exp(-2j * np.pi * f * tu))) for f in freqs]
     return TwoTone(f_low, f_high, *phasors)
 
 

@@ -10,7 +10,7 @@ import pytest
 from quotabias import model
 from quotabias.noise import BOLTZMANN, T0
 from quotabias.sparam import db20
-from quotabias.spiceio import MeasureError
+from quotabias.spiceio import MeasureError, spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = model.Fixture(lg=8e-9, qg=40, cpad=100e-15, ls1=1.5e-9, qs1=30, lvss=0.5e-9, qvss=30)
@@ -21,15 +21,16 @@ SOURCES = np.array([50 + 108j, 25 + 108j, 100 + 108j, 50 + 54j, 50 + 162j])
 # NUMBERS AND FIXTURE
 
 @pytest.mark.parametrize("text, value", [("100f", 100e-15), ("1.5n", 1.5e-9), ("20m", 0.02), ("1meg", 1e6),
-                                         ("2.15e9", 2.15e9), ("50", 50.0), ("8nH", 8e-9)])
+                                         ("2.15e9", 2.15e9), ("50", 50.0), ("8nH", 8e-9), ("1.", 1.0), (".5p", 0.5e-12),
+                                         ("2t", 2e12)])
 def test_spice_number(text, value):
-    assert model.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["", "n", "1..5", "abc"])
 def test_spice_number_garbled(text):
-    with pytest.raises(model.ModelError):
-        model.spice_number(text)
+    with pytest.raises(MeasureError):
+        spice_number(text)
 
 
 def test_fixture_of_the_project():
