@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
-BLOCKS = ["lna_gain.sp", "lna_follower.sp", "lna_bias.sp", "lna_core.sp"]
-OWN = {"lna_gain", "lna_follower", "lna_bias", "lna_core", "lna", "coil"}
+BLOCKS = ["lna_gain.sp", "lna_follower.sp", "lna_bias.sp", "lna_esd.sp", "lna_core.sp"]
+OWN = {"lna_gain", "lna_follower", "lna_bias", "lna_esd", "lna_core", "lna", "coil"}
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 CORNERS = {"tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_caplow"}
 
