@@ -44,7 +44,7 @@ def test_every_bench_takes_its_corner_from_signoff():
         for forbidden in (".lib", ".temp", "temp=", "sky130.lib.spice", "libs.tech"):
             assert forbidden not in text, f"{bench['deck']} holds {forbidden}"
     fixture = (REPO / "benches/fixture.sp").read_text()
-    assert re.search(r"^Vsupply vdd 0 \{vdd\}$", fixture, re.M)
+    assert re.search(r"^Vsupply supply 0 \{vdd\}$", fixture, re.M)
 
 
 def test_listed_cell_files_are_the_blocks():
