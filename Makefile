@@ -50,9 +50,13 @@ runs: trim sweep curves crossings nf_known_answer
 	{ echo "noise shares at tt, trimmed code 8, schematic, made by make runs (signoff sim runs/runs.toml oppoint --corner tt --at code=8 --schematic)"; \
 	  cat build/signoff/runs.sim.oppoint/spec/oppoint/tt_code_8.0/post.log; } > runs/noise_shares_tt.txt
 	$(PYTHON) -m quotabias.record settle $(RUNS) runs/settle.csv tt
-	$(PYTHON) -m quotabias.record power_up $(RUNS) runs/power_up.csv $(CORNERS)
+	rm -f runs/power_up.csv
+	$(PYTHON) -m quotabias.record power_up $(RUNS) runs/power_up.csv $(CORNERS) --schematic --jobs=3
 	$(PYTHON) -m quotabias.record trim_levels $(RUNS) runs/trim_levels.csv $(CORNERS)
 	$(PYTHON) -m quotabias.record bias_op $(RUNS) runs/bias_op.csv $(CORNERS) --schematic
+	rm -f runs/esd.csv
+	$(PYTHON) -m quotabias.record esd_hbm $(RUNS) runs/esd.csv $(CORNERS) --schematic --jobs=3
+	$(PYTHON) -m quotabias.record esd_cap $(RUNS) runs/esd.csv $(CORNERS) --schematic --jobs=3
 	rm -f runs/gain_corners.csv
 	$(PYTHON) -m quotabias.record oppoint runs/gain_corners.toml runs/gain_corners.csv --schematic tt_cold tt_hot \
 	  tt_res_high_cap_high tt_res_high_cap_low tt_res_low_cap_high tt_res_low_cap_low ss_typical ff_typical tt_low_supply

@@ -71,7 +71,7 @@ foreach polarity 1 -1
   * Stripes of one side carry equal currents, so one stripe times the count is the side.
   let current = vecmax(abs(i(vclose)))
   echo "hbm_peak_{$name}_a = $&current"
-  let current = 6*vecmax(abs(@d.xdut.xcore.xesd.xdrfinp1.dsky130_fd_pr__diode_pd2nw_05v5[id]))
+  let current = 8*vecmax(abs(@d.xdut.xcore.xesd.xdrfinp1.dsky130_fd_pr__diode_pd2nw_05v5[id]))
   echo "diode_rfin_vdd_{$name}_a = $&current"
   let current = 4*vecmax(abs(@d.xdut.xcore.xesd.xdrfinn1.dsky130_fd_pr__diode_pw2nd_05v5[id]))
   echo "diode_vss_rfin_{$name}_a = $&current"

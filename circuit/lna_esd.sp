@@ -3,12 +3,14 @@
 * RFIN DIODES
 * Stripes of 0.45 x 12 um give junction edge, which carries the discharge, for little bottom area,
 * which sets most of the capacitance. Both sides sit inside the input match.
-XDrfinp1 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; six stripes, the positive discharge also crosses the clamp
+XDrfinp1 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; eight stripes, the positive discharge also crosses the clamp
 XDrfinp2 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; stripe
 XDrfinp3 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; stripe
 XDrfinp4 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; stripe
 XDrfinp5 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; stripe
 XDrfinp6 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; stripe
+XDrfinp7 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; stripe
+XDrfinp8 RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area=5.4 perim=24.9   ; stripe
 XDrfinn1 VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=5.4 perim=24.9   ; four stripes, at 0 V so at full zero-bias capacitance
 XDrfinn2 VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=5.4 perim=24.9   ; stripe
 XDrfinn3 VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=5.4 perim=24.9   ; stripe
@@ -42,6 +44,6 @@ XMdrvp clamp_gate trigger VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 mult=8 m=8 
 XMdrvn clamp_gate trigger VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; holds the clamp off in operation
 
 * CLAMP
-XMclampesd VDD clamp_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 mult=300 m=300 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2400 um, 1.33 A near 1.9 V
+XMclampesd VDD clamp_gate VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 mult=400 m=400 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 3200 um, 1.33 A near 1.7 V, room for the rails' resistance
 
 .ends lna_esd

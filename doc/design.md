@@ -11,11 +11,12 @@ The signed-off figures come from the extracted core (Trim, Layout, and doc/datas
 | lna_gain | circuit/lna_gain.sp | M1, M2, Cin, Cex (gate-source MIM), Cc, Cb, the split gate feed Rb1a, Rb1b and Cfeed1, Rb2, the loaders R1 (D1 to S2) and R2 (D2 to VDD) |
 | lna_follower | circuit/lna_follower.sp | M3, the 2.5 mA sink M4, the gate stopper Rg, Cout |
 | lna_bias | circuit/lna_bias.sp | NMOS reference, tracking current, DAC reference, fixed leg and DAC legs with their switches, PMOS sum mirror, M1 and M2 replicas, start-up clamp, VB2 level, VBF replica, TRIM pulls, bias decoupling |
-| lna_core | circuit/lna_core.sp | the three blocks, Cdec with its damping branch (the drawn core replaces the former wire-load estimates) |
+| lna_esd | circuit/lna_esd.sp | RFIN diodes to VDD and from VSS, 5 x 5 um diodes on LS, RFOUT, IREF and the TRIM pins, the RC-triggered clamp from VDD to VSS |
+| lna_core | circuit/lna_core.sp | the four blocks, Cdec with its damping branch (the drawn core replaces the former wire-load estimates) |
 | lna | circuit/lna.sp | lna_core with Ld (10.35 nH) and Lo (11.5 nH), both Q 8, and the loop and gate resistance of M1, M2 and M3 |
 | coil | circuit/coil.sp | L with a shunt C for its self-resonance and a series R that gives Q at 2.15 GHz, kept at DC |
 
-The fixture (benches/fixture.sp) holds Lg (8 nH, Q 40), the Ls1 bondwire (1.5 nH, Q 30), the VDD bondwire (1 nH, Q 30), the VSS bondwire (0.5 nH, Q 30), 100 fF of pad capacitance at RFIN, the 200 fF mixer load, IREF (50 uA with 1 Mohm across it), the TRIM drivers (CMOS levels through 1 kohm, with an optional 1 ns edge, at the typical code 8 unless a testbench sets another) and the two 50 ohm ports. The pad capacitance and the mixer load go to die VSS, not to board ground.
+The fixture (benches/fixture.sp) holds Lg (8 nH, Q 40), the Ls1 bondwire (1.5 nH, Q 30), the VDD bondwire (1 nH, Q 30), the VSS bondwire (0.5 nH, Q 30), 40 fF for the RFIN bond pad (Input ESD), the 200 fF mixer load, IREF (50 uA with 1 Mohm across it), the TRIM drivers (CMOS levels through 1 kohm, with an optional 1 ns edge, at the typical code 4 unless a testbench sets another) and the two 50 ohm ports. The pad capacitance and the mixer load go to die VSS, not to board ground.
 
 Every MIM has its bottom plate (second terminal, met3) on the lower-impedance node: Cin on RFIN, Cex on LS, Cc on D1, Cout on RFOUT, and Cb, Cfeed1 and Cdec on VSS. G1 and G2 are ports of lna_gain, so that their loads sit with the others in the wire-load section of lna_core.
 
@@ -309,6 +310,74 @@ The power_up testbench (`signoff sim runs/runs.toml power_up --corner C`, runs/p
 | ff_cold | 1.71 us | 1.63 us | 1.00 V | 1.43 V |
 
 Once IREF arrives, the unit sink XMts pulls the gate of XMtf down from VDD, then the DAC, VB2 and VB1 come up within about 0.5 us. The rest is the tail of G1, which follows VB1 through Rb1 and the gate capacitance with a time constant near 0.2 us. Until VB2 is up, the replica's cascode is off and XMpo pulls VB1 toward VDD. The start-up clamp XMclamp (an NMOS diode from VB1 to VB2) lets that current charge VB2 and holds VB1 to 1.54 V at most. It is off in operation, where VB2 sits 0.58 V above VB1 at tt (runs/oppoint.csv).
+
+## Input ESD
+
+M1's gate oxide sits one MIM capacitor behind RFIN, so the input carries its own protection, circuit/lna_esd.sp in lna_core. A positive discharge at RFIN runs through the pd2nw diodes into VDD and on through an RC-triggered NMOS clamp into VSS. A negative one runs from VSS through the pw2nd diodes. The protection's capacitance sits at RFIN inside the match, so the fixture's pad capacitance now holds the bond pad alone (60 x 60 um of metal5 on metal4, 40 fF from the kit's Magic extraction values for metal4 over substrate).
+
+| Device | Size | Reason |
+|---|---|---|
+| XDrfinp1 to 6, RFIN to VDD | pd2nw_05v5, six stripes of 0.45 x 12 um | the positive path also crosses the clamp, so this side gets the lower resistance |
+| XDrfinn1 to 4, VSS to RFIN | pw2nd_05v5, four stripes of 0.45 x 12 um | at 0 V, so at its full zero-bias capacitance, which sets most of the total |
+| Pin diodes | 5 x 5 um, to VDD and from VSS | LS (VDD side only, M1's source junctions serve the VSS side), RFOUT, IREF, TRIM0 to TRIM3 |
+| XRtrig, XCtrig | 150 kohm res_high_po, 3.6 pF MIM | 0.54 us, outlasts the 150 ns decay of a discharge |
+| XMdrvp, XMdrvn | 40 um PMOS, 4 um NMOS, l 0.15 | the PMOS charges the clamp gate in about 1 ns |
+| XMclampesd | nfet_01v8, 300 fingers of 8 um, l 0.15 | 2400 um carries 1.33 A at about 1.9 V of VDD |
+
+Stripes give junction edge, which carries the discharge, for little bottom area, which sets most of the capacitance. Both sides together have the edge of the kit's least ESD pad (sky130_ef_io__analog_minesd_pad, one 11 V diode of 50 um2 and 102 um a side) and less area.
+
+### Capacitance at RFIN
+
+benches/esd_cap.sp holds the block alone with RFIN at 0 V and VDD at the corner's supply, and the kit pad's two diodes at the same bias (runs/esd.csv, `python3 -m quotabias.record esd_cap runs/runs.toml runs/esd.csv C --schematic`, diode models):
+
+| Corner | ESD at RFIN | Kit's least ESD pad |
+|---|---|---|
+| tt | 58.2 fF | 84.0 fF |
+| ss_hot | 67.2 fF | 96.9 fF |
+| ss_cold | 62.8 fF | 91.3 fF |
+| ff_cold | 48.7 fF | 70.3 fF |
+| ss_hot_caplow | 67.2 fF | 96.9 fF |
+
+The macro's ESD gives 31 % less capacitance than the kit's least ESD pad at every corner. EXTRACTED_RFIN
+
+### Human-body discharge
+
+benches/esd_hbm.sp discharges 100 pF charged to 2 kV through 1.5 kohm, with a 10 ns rise, into RFIN of the unpowered part in its package, with VSS grounded and every other pin open, in both polarities over 1 us (`signoff sim runs/runs.toml esd_hbm --corner C --schematic`, runs/esd.csv). The kit's junction diodes carry no working series resistance, so each diode gets one scaled from the kit's ESD diode model (benches/esd_diode_rs.ctl): 1.11 ohm for 100 um of junction edge, 4.46 ohm a stripe, 0.74 ohm for the six stripes to VDD and 1.11 ohm for the four to VSS.
+
+We hold every 1.8 V gate oxide below 3.96 V, twice the highest operating supply. The kit gives no rating of its gate oxide for a pulse of 150 ns, so we take a bound with a wide margin and cite no breakdown figure. The project's row esd_supply holds VDD to the same bound in a discharge into VDD.
+
+| Corner | M1 oxide, positive | M1 oxide, negative | Core RFIN, positive | Core RFIN, negative | Die VDD, positive |
+|---|---|---|---|---|---|
+| tt | 3.48 V | 2.36 V | 4.25 V | 2.80 V | 2.23 V |
+| ss_hot | 3.57 V | 2.34 V | 4.32 V | 2.74 V | 2.44 V |
+| ss_cold | 3.66 V | 2.43 V | 4.37 V | 2.83 V | 2.24 V |
+| ff_cold | 3.30 V | 2.36 V | 4.08 V | 2.83 V | 1.95 V |
+| ss_hot_caplow | 3.44 V | 2.26 V | 4.32 V | 2.74 V | 3.13 V |
+
+- The discharge peaks at 1.28 A. In the positive polarity the six VDD diodes and the clamp each carry all of it, in the negative one the four VSS diodes do, and the other side carries under 1 mA.
+- M1's oxide sees the core's RFIN scaled by Cin over Cin and the gate's own capacitance, about 0.83. Its worst is 3.66 V at ss_cold, 0.3 V inside the bound.
+- The largest voltage across any two nets of the core is the core's RFIN to LS, 4.37 V at ss_cold. Between them sit Cin and Cex in series, and the 5 V pw2nd diodes to VSS, which stay inside their rating.
+- The clamp carries more than 10 mA for 720 to 743 ns, so it stays on through the whole decay.
+
+Compact models do not hold at these currents. The diodes' series resistance is scaled, not extracted, and neither the clamp's snapback nor heating is modelled, so every figure in this section is an estimate. The schematic lumps M1's gate resistance ahead of the core's RFIN, so the pad node is left out (doc/failures.md).
+
+### Clamp at power-up
+
+The trigger constant is 0.54 us, so the supported VDD ramp is 5.5 us or slower, ten constants. The power_up testbench feeds VDD from a supply with 1 ohm of source resistance, so that a clamp that holds the supply down would show in the settling (runs/power_up.csv, `signoff sim runs/runs.toml power_up --corner C --schematic`, schematic because benches/esd_diode_php.ctl names the diode instances). The clamp counts as on while its gate is above 0.5 V.
+
+| Corner | 5.5 us ramp, clamp gate | 10 ns ramp, supply peak | 10 ns ramp, clamp on | 10 ns ramp, settled | 5.5 us ramp, settled |
+|---|---|---|---|---|---|
+| tt | 0.20 V | 387 mA | 702 ns | 1.81 us | 1.75 us |
+| ss_hot | 0.19 V | 295 mA | 656 ns | 1.69 us | 1.64 us |
+| ss_cold | 0.23 V | 297 mA | 781 ns | 2.36 us | 2.17 us |
+| ff_cold | 0.22 V | 515 mA | 780 ns | 1.96 us | 1.83 us |
+| ss_hot_caplow | 0.17 V | 295 mA | 522 ns | 1.45 us | 1.38 us |
+
+Settled is the time from the end of the ramp until the stack current stays within 1 % at code 0, and code 15 is faster at every corner. A 10 ns ramp fires the clamp, which holds the die supply about 0.4 V down for 0.5 to 0.8 us, and the part then starts within 0.2 us of the time it takes after a supported ramp. A 1 us ramp fires it partly (gate 0.58 to 0.94 V, supply peak at most 120 mA). A 0.2 V step of the supply in 1 ns, 8 us after the ramp, lifts the clamp gate by at most 32 mV.
+
+### Leakage
+
+At 1.98 V and every pin at 0 V, the clamp leaks 0.23 nA at tt, 9.8 nA at ss_hot and ss_hot_caplow (85 C), and under 1 pA at the cold corners. The whole block leaks 6.0 nA at tt and 23.8 nA at 85 C, most of it in the pd2nw diodes (runs/esd.csv, schematic).
 
 ## Layout
 

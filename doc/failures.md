@@ -217,3 +217,18 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - Seen: the first drawing of circuit/lna_esd.sp (four pd2nw_05v5 and four pw2nd_05v5 stripes of 0.45 x 12 um at RFIN, 5 x 5 um diodes on IREF and the TRIM pins, a clamp of 1600 um with a 150 kohm and 3.6 pF trigger) failed LVS on the clamp's trigger and gate nets and DRC on metal2 spacing beside it (`signoff run signoff/lna_core.toml`). With it in place, S11 at ss_cold rose to -7.23 dB and the small-signal trim put ff_cold on code 0 (`signoff sim signoff/lna.toml sparam --corner C`, extracted core), since the match was not yet re-tuned for the diodes. The HBM transient on the schematic did not finish within 30 minutes at tt, because the diode models carry about 1.4 A at 1 V with no series resistance and the step control stalls at the current peak. The kit's pd2nw_05v5 also fails its operating point when reverse-biased behind a large resistor, and m on the kit's diode subcircuit did not multiply its current.
 - Cause: the block, its drawing and the re-tuned match were not finished together.
 - Fix: none yet. The ESD block is left out of this cut and stands in signoff/pending (lna_esd, esd_fault).
+
+## Discharge through the lumped gate resistance
+- Seen: in the first HBM run on the schematic, the RFIN pad node reached 11.0 V at 1.28 A while the core's RFIN sat at 4.3 V and M1's oxide at 3.5 V (`signoff sim runs/runs.toml esd_hbm --corner tt --schematic`).
+- Cause: circuit/lna.sp lumps M1's gate resistance (5.2 ohm) between the pad and the core's RFIN, so the discharge crosses it on its way to the diodes. On the die the diodes sit on the pad side of Cin and the gate resistance lies behind Cin.
+- Fix: the HBM testbench reads the core's RFIN (gate_feed in circuit/lna.sp) and leaves the pad node out. For the small-signal rows the 5.2 ohm in series with the ESD's 58 fF changes nothing that we could see (its Q is about 240 at 2.15 GHz).
+
+## Clamp testbench with RFIN on 50 ohm
+- Seen: the esd testbench (2 kV into VDD) stopped with "Timestep too small" near 1 ns when RFIN was tied to ground through 50 ohm, and ran with RFIN open (`signoff sim signoff/lna.toml esd --corner tt --schematic`).
+- Cause: the die VSS rises above RFIN through the VSS bondwire while the clamp conducts, and the kit's pw2nd_05v5 stalls the step control once it is forward biased by about 0.1 V (next note).
+- Fix: RFIN, IREF and the TRIM pins float, as they do in a stress between VDD and VSS.
+
+## Power-up transient stalls with the ESD diodes
+- Seen: with the ESD block in place, the power_up testbench stopped with "Timestep too small" at t = 0 (kit diodes as they are), and at 9.15 ns of the 10 ns ramp once the diodes had a series resistance, always "with node xdut.xcore.g1" (`signoff sim runs/runs.toml power_up --corner tt --schematic`). Ramps of 20 ns and slower ran. Removing M1, Cin or Cex did not help, removing every pw2nd diode did, and one pw2nd_05v5 on its own behind 1 ohm stalls the same way on a 0 to 0.5 V ramp in 10 ns.
+- Cause: the kit's pw2nd_05v5 model has a sidewall potential (php) of 0.2 V, and ngspice's forward sidewall capacitance past 0.1 V stalls the step control. The clamp's current lifts the die VSS by about 0.1 V above RFIN and RFOUT through the VSS bondwire, which forward-biases the VSS diodes there. The diodes' own rs of about 1e-10 ohm stalls the start.
+- Fix: the power-up testbench gives the diodes the series resistance of the HBM testbench (benches/esd_diode_rs.ctl) and sets php of every pw2nd instance to 0.7 V after each reset (benches/esd_diode_php.ctl). With a grading coefficient of 0.0009 the reverse capacitance moves by under 0.2 %. The instance names are the schematic's, so the power-up run is on the schematic.
