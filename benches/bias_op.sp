@@ -6,6 +6,7 @@ Vgen1 gen1 0 dc 0 ac 0
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 setplot const
 let margin = 0
 let level = 0

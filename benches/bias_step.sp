@@ -10,6 +10,7 @@ Istep vdd iref pwl(0 0 100n 0 101n 5u)
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 setplot const
 let worst = 0
 let invalid = 0

@@ -5,7 +5,7 @@ esd_cap: capacitance of the ESD at RFIN against the kit's least ESD pad, and the
 * ESD CAPACITANCE AT RFIN
 * The block alone, RFIN at 0 V and VDD at the corner's supply. Its other pins sit on sources,
 * because the kit's pd2nw model fails the operating point behind a bare resistor.
-Xesdcap cap_rfin 0 0 0 0 0 0 0 cap_vdd 0 lna_esd
+Xesdcap cap_rfin 0 0 0 0 0 0 cap_vdd 0 lna_esd
 Vcap cap_rfin 0 dc 0 ac 1
 Vcapvdd cap_vdd 0 {vdd}
 
@@ -16,7 +16,7 @@ XDkitp kit_rfin cap_vdd sky130_fd_pr__diode_pd2nw_11v0 area={kit_pad_area} perim
 Vkit kit_rfin 0 dc 0 ac 1
 
 * LEAKAGE AT 1.98 V
-Xesdleak 0 0 0 0 0 0 0 0 leak_vdd 0 lna_esd
+Xesdleak 0 0 0 0 0 0 0 leak_vdd 0 lna_esd
 Vleak leak_vdd 0 1.98
 
 .control

@@ -1,6 +1,6 @@
 * BOARD, PACKAGE AND PORTS AROUND THE MACRO
 .param code=4 code_from=code t_switch=1 trim_series=1k
-.param ls1=1.5n lg=8n lvdd=1n lvss=0.5n rsupply=1m
+.param ls1=1.5n lg=6.8n lvdd=1n lvss=0.5n rsupply=1m
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .param from0={code_from-2*floor(code_from/2)} from1={floor(code_from/2)-2*floor(code_from/4)}

@@ -8,6 +8,7 @@ model_transistors: transistor runs that the model is fitted to, at the trimmed c
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 set wr_singlescale
 set wr_vecnames
 .include benches/trim_search.ctl

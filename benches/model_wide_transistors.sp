@@ -8,6 +8,7 @@ model_wide_transistors: the fitting runs of the transistors, then the wide runs
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 set wr_singlescale
 set wr_vecnames
 .include benches/trim_search.ctl

@@ -6,6 +6,7 @@ Vgen1 gen1 0 dc 0 ac 1
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 
 * OPERATING POINT
 op

@@ -17,6 +17,7 @@ Venvelope envelope 0 pwl(0 0.06325 20n 0.06325 20.1n 0.07962 40n 0.07962 40.1n 0
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 save xdut.xcore.g1 xdut.source_feed xdut.d1 xdut.xcore.g2 xdut.s2 xdut.d2 xdut.xcore.xfollower.g3 mix vdd_die vss_die
 tran 5p 320n 0 10p
 

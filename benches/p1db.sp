@@ -8,6 +8,7 @@ p1db: input P1dB at 2.15 GHz after trim, eight 20 ns power steps
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 set wr_singlescale
 set wr_vecnames
 .include benches/trim_search.ctl

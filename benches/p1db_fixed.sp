@@ -12,6 +12,7 @@ p1db_fixed: input P1dB at 2.15 GHz at the code fixed_code, eight 20 ns power ste
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 set wr_singlescale
 set wr_vecnames
 save gen1 p2

@@ -6,6 +6,7 @@ Vgen1 gen1 0 dc 0 ac 1 sin(0 6.325m 2.15e9)
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 .include benches/trim_search.ctl
 save vdd vsupply#branch
 tran 10p 60n 0 10p

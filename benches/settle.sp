@@ -10,6 +10,7 @@ Vgen1 gen1 0 dc 0 sin(0 6.325m 2.15e9)
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 set wr_singlescale
 set wr_vecnames
 save gen1 p2

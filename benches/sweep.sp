@@ -6,6 +6,7 @@ Vgen1 gen1 0 dc 0 ac 1
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam code = $code
   reset

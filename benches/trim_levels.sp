@@ -7,6 +7,7 @@ Vgen1 gen1 0 dc 0 ac 0
 
 .control
 set num_threads=1
+.include benches/esd_diode_rs.ctl
 
 * Each meas line goes to /dev/null, because signoff would read its printed result as a figure.
 * Failures still reach the log.

@@ -1,4 +1,4 @@
-.subckt lna_esd RFIN LS RFOUT IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+.subckt lna_esd RFIN LS IREF TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 
 * RFIN DIODES
 * Stripes of 0.45 x 12 um give junction edge, which carries the discharge, for little bottom area,
@@ -17,11 +17,9 @@ XDrfinn3 VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=5.4 perim=24.9   ; stripe
 XDrfinn4 VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=5.4 perim=24.9   ; stripe
 
 * PIN DIODES
-* Pins that reach gates or a MIM. LS takes its VSS side from M1's source junctions, and the TRIM
-* antenna diodes of 1 um2 in lna_bias are too small for a discharge.
+* Pins that reach gates. LS takes its VSS side from M1's source junctions, and the TRIM antenna
+* diodes of 1 um2 in lna_bias are too small for a discharge. RFOUT has none: it meets only Cout.
 XDlsp LS VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20          ; 5 x 5 um
-XDrfoutp RFOUT VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20    ; 5 x 5 um, Cout's plate
-XDrfoutn VSS RFOUT sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20    ; 5 x 5 um
 XDirefp IREF VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20      ; 5 x 5 um, a current pin, capacitance free
 XDirefn VSS IREF sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20      ; 5 x 5 um
 XDtrim0p TRIM0 VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20    ; 5 x 5 um

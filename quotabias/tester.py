@@ -37,6 +37,7 @@ Vgen1 gen1 0 dc 0 sin(0 {amplitude:.6e} {f0:.6e})
 
 .control
 set num_threads=1
+.include {root}/benches/esd_diode_rs.ctl
 set wr_singlescale
 set wr_vecnames
 .endc

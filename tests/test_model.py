@@ -35,10 +35,10 @@ def test_spice_number_garbled(text):
 
 def test_fixture_of_the_project():
     fixture = model.read_fixture(ROOT / "benches/fixture.sp")
-    assert fixture.lg == pytest.approx(8e-9)
+    assert fixture.lg == pytest.approx(6.8e-9)
     assert fixture.ls1 == pytest.approx(1.5e-9)
     assert fixture.lvss == pytest.approx(0.5e-9)
-    assert fixture.cpad == pytest.approx(100e-15)
+    assert fixture.cpad == pytest.approx(40e-15)
     assert (fixture.qg, fixture.qs1, fixture.qvss) == (40, 30, 30)
 
 
