@@ -22,7 +22,12 @@ set sizes {
     Mpfo    pfet_01v8       5     1     24
     Mta     pfet_01v8       2     4     4
     Mtf     pfet_01v8       2     1     128
+    Mclampesd nfet_01v8     8     0.15  300
+    Mdrvp   pfet_01v8       5     0.15  8
+    Mdrvn   nfet_01v8       2     0.15  2
 }
+# Rows of the ESD clamp
+set clamp_rows 3
 # Unit arrays: drain net and count of units, one array on mirror_gate and one on dac_gate
 # Band units for a later band pin go into dac_units as a net of their own, with a cascode and a switch
 # beside the bits. The DAC array is far narrower than the bias block, which leaves room for them.
@@ -81,6 +86,7 @@ set resistors {
     Rtrack res_high_po_1p41 1.41 86.5  1
     Rpull  res_high_po_0p35 0.35 25    20
     Rsnub  res_high_po_5p73 5.73 0.51  6
+    Rtrig  res_high_po_0p35 0.35 150   1
 }
 # MIM arrays: name w l columns rows units
 set capacitors {
@@ -95,11 +101,20 @@ set capacitors {
     Cvbf 30 30 2 1 2
     Cdec 30 30 7 2 13
     Csnub 30 30 5 2 10
+    Ctrig 30 30 2 1 2
+}
+# Diodes: kind generator w l stripes
+set diodes {
+    rfinp  diode_pd2nw_05v5 0.45 12 6
+    rfinn  diode_pw2nd_05v5 0.45 12 4
+    pinp   diode_pd2nw_05v5 5    5  1
+    pinn   diode_pw2nd_05v5 5    5  1
 }
 
 foreach {name gen w l nf} $sizes { set size($name) [list $gen $w $l $nf] }
 foreach {name gen w l nx} $resistors { set rsize($name) [list $gen $w $l $nx] }
 foreach {name w l cols rows n} $capacitors { set csize($name) [list $w $l $cols $rows $n] }
+foreach {kind gen w l n} $diodes { set dsize($kind) [list $gen $w $l $n] }
 foreach {kind gate drain} $pnets { dict set pnet $kind [list $gate $drain] }
 
 drc off
@@ -1128,6 +1143,258 @@ lassign [cap Cdec spine] s0 s1
 set strap [expr {[cap Cdec first] + 0.2}]
 rect metal4 [expr {$vddx - 0.3}] $strap $s1 [expr {$strap + 1.6}]
 rect metal4 [expr {$vddx - 0.3}] [expr {min($vddbottom, $strap)}] [expr {$vddx + 0.3}] [expr {max($vtop, $rtvdd + 0.3, $strap + 1.6)}]
+
+# ==== INPUT ESD ====
+# Neighbouring stripes share a tap line (doverlap). The generator leaves the taps on li, and its own
+# tap vias (viag*) break mcon.1 and mcon.2, so the taps get their mcons and metal1 here.
+proc diode {name kind x y} {
+    lassign $::dsize($kind) gen w l n
+    place [generated $gen w $w l $l nx $n doverlap 1] $name $x $y
+    dict set ::E $name [dict create x $x y $y n $n]
+}
+proc stripe {name i} { expr {[dict get $::E $name x] + ($i - ([dict get $::E $name n] - 1) / 2.0) * 1.3} }
+proc tapline {name i} { expr {[dict get $::E $name x] + ($i - [dict get $::E $name n] / 2.0) * 1.3} }
+
+# Metal1 on the tap lines
+proc taps {name} {
+    set y [dict get $::E $name y]
+    for {set i 0} {$i <= [dict get $::E $name n]} {incr i} {
+        set tx [tapline $name $i]
+        via 0 [expr {$tx - 0.085}] [expr {$y - 5.9}] [expr {$tx + 0.085}] [expr {$y + 5.9}] 0.045 0.06
+    }
+}
+
+# Via1 on the stripes or the tap lines, returns their x span
+proc stripevias {name which y0 y1} {
+    set n [dict get $::E $name n]
+    set xs {}
+    for {set i 0} {$i < ($which eq "stripe" ? $n : $n + 1)} {incr i} {
+        set sx [expr {$which eq "stripe" ? [stripe $name $i] : [tapline $name $i]}]
+        via 1 [expr {$sx - 0.13}] $y0 [expr {$sx + 0.13}] $y1 0 0.06
+        lappend xs $sx
+    }
+    return [list [expr {[lindex $xs 0] - 0.13}] [expr {[lindex $xs end] + 0.13}]]
+}
+
+# Via1 strip on one side of a square diode's inner ring
+proc ringside {name side} {
+    set x [dict get $::E $name x]; set y [dict get $::E $name y]
+    switch $side {
+        top    { set c [list [expr {$x - 2.6}] [expr {$y + 2.84}] [expr {$x + 2.6}] [expr {$y + 3.01}]] }
+        bottom { set c [list [expr {$x - 2.6}] [expr {$y - 3.01}] [expr {$x + 2.6}] [expr {$y - 2.84}]] }
+        left   { set c [list [expr {$x - 3.01}] [expr {$y - 2.6}] [expr {$x - 2.84}] [expr {$y + 2.6}]] }
+        right  { set c [list [expr {$x + 2.84}] [expr {$y - 2.6}] [expr {$x + 3.01}] [expr {$y + 2.6}]] }
+    }
+    lassign $c x0 y0 x1 y1
+    if {$side in {top bottom}} {
+        via 0 $x0 $y0 $x1 $y1 0.06 0.045
+        set v [list [expr {$x0 + 0.1}] [expr {$y0 - 0.045}] [expr {$x1 - 0.1}] [expr {$y1 + 0.045}]]
+    } else {
+        via 0 $x0 $y0 $x1 $y1 0.045 0.06
+        set v [list [expr {$x0 - 0.045}] [expr {$y0 + 0.1}] [expr {$x1 + 0.045}] [expr {$y1 - 0.1}]]
+    }
+    via 1 {*}$v 0 0
+    return $v
+}
+
+# Square diode's centre up to metal k
+proc centre {name k} {
+    set x [dict get $::E $name x]; set y [dict get $::E $name y]
+    stack 1 $k [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+    return [list $x $y]
+}
+
+# RFIN DIODES
+# The stripes run from the top edge of Cin's plate up under both rails, so VSS and VDD drop onto
+# them through via2 arrays and RFIN needs only a short metal3 tab. Metal2 crosses the stripes only
+# at the rails, because every bar across them adds capacitance at RFIN.
+lassign [cap Cin plate] p0 p1 p2 p3
+set ey [expr {$vss0 + 0.2}]
+diode Drfinp rfinp [expr {$p0 + 4.73}] $ey
+diode Drfinn rfinn [expr {$p0 + 12.53}] $ey
+taps Drfinp
+taps Drfinn
+lassign [stripevias Drfinp stripe [expr {$ey - 5.85}] [expr {$ey - 3.85}]] a0 a1
+lassign [stripevias Drfinn stripe [expr {$ey - 5.85}] [expr {$ey - 3.85}]] b0 b1
+rect metal2 $a0 [expr {$ey - 5.91}] $b1 [expr {$ey - 4.69}]
+via 2 [expr {$a0 + 0.1}] [expr {$ey - 5.8}] [expr {$b1 - 0.1}] [expr {$ey - 4.8}] 0.05 0.05
+rect metal3 [expr {$a0 - 0.4}] [expr {$p3 - 0.6}] [expr {$b1 + 0.4}] [expr {$ey - 4.6}]
+set edge 0.4
+lassign [stripevias Drfinp tap [expr {$ey - 3.3}] [expr {$vdd0 + 2.55}]] c0 c1
+rect metal2 $edge [expr {$vdd0 + 0.19}] $c1 [expr {$vdd0 + 2.61}]
+via 2 [expr {$edge + 0.2}] [expr {$vdd0 + 0.29}] [expr {$c1 - 0.1}] [expr {$vdd0 + 2.51}] 0.05 0.05
+lassign [stripevias Drfinn tap [expr {$ey - 3.3}] [expr {$vdd0 + 2.55}]] c0 c1
+rect metal2 $c0 [expr {$vss0 + 0.14}] $c1 [expr {$vss0 + 2.76}]
+via 2 [expr {$c0 + 0.1}] [expr {$vss0 + 0.3}] [expr {$c1 - 0.1}] [expr {$vss0 + 2.6}] 0.05 0.05
+
+# LS DIODE
+# VDD comes down the left edge on metal2, clear of Cin's plates
+diode DLSp pinp [expr {$lsx0 - 4.5}] 5.0
+lassign [centre DLSp 4] x y
+rect metal4 [expr {$x - 1.26}] [expr {$y - 1.26}] [expr {$lsx0 + 0.5}] [expr {$y + 1.26}]
+lassign [ringside DLSp left] x0 y0 x1 y1
+rect metal2 $edge $y0 $x1 $y1
+rect metal2 $edge $y0 [expr {$edge + 3.0}] [expr {$vdd0 + 2.61}]
+
+# PIN DIODES AT THE TOP
+# VSS line below from the VSS riser, VDD line above from Rtrack's top head
+set pdy [expr {$height - 10.4}]
+lassign [list [expr {$pdy - 8.4}] [expr {$pdy - 7.0}]] l0 l1
+lassign [list [expr {$pdy + 7.3}] [expr {$pdy + 8.7}]] h0 h1
+set pins [list IREF $riserx(IREF)]
+foreach bit {0 1 2 3} { lappend pins TRIM$bit [lindex [rhead Rpull$bit 0 -1] 0] }
+foreach {net rx} $pins {
+    set px [expr {$rx + 5.6}]
+    set nx [expr {$rx + 13.8}]
+    diode D${net}p pinp $px $pdy
+    diode D${net}n pinn $nx $pdy
+    centre D${net}p 3
+    centre D${net}n 3
+    rect metal3 [expr {$rx - 0.3}] [expr {$pdy - 0.8}] $nx [expr {$pdy + 0.8}]
+    via 3 [expr {$rx - 0.16}] [expr {$pdy - 0.6}] [expr {$rx + 0.16}] [expr {$pdy + 0.6}] 0.06 0.06
+    lassign [ringside D${net}p top] x0 y0 x1 y1
+    rect metal2 $x0 $y0 $x1 $h1
+    via 2 [expr {$x0 + 0.1}] [expr {$h0 + 0.2}] [expr {$x1 - 0.1}] [expr {$h1 - 0.2}] 0.05 0.05
+    lassign [ringside D${net}n bottom] x0 y0 x1 y1
+    rect metal2 $x0 $l0 $x1 $y1
+    via 2 [expr {$x0 + 0.1}] [expr {$l0 + 0.2}] [expr {$x1 - 0.1}] [expr {$l1 - 0.2}] 0.05 0.05
+}
+set lx [expr {$riserx(IREF) + 2.5}]
+rect metal3 $lx $l0 [expr {$nx + 4}] $l1
+rect metal3 $lx $h0 [lindex [rhead Rtrack 0 1] 0] $h1
+rect metal4 [expr {$vssx - 0.3}] $vsstop [expr {$vssx + 0.3}] $l1
+via 3 [expr {$vssx - 0.16}] [expr {$l0 + 0.2}] [expr {$vssx + 0.16}] [expr {$l1 - 0.2}] 0.06 0.06
+
+# SUPPLY STRAPS AT THE RIGHT EDGE
+set vs0 [expr {$width - 11.4}]
+set vs1 [expr {$width - 5.6}]
+set vd0 $right
+set vd1 [expr {$width - 0.3}]
+rect metal4 $vs0 1.0 $vs1 [expr {$vss0 + 2.9}]
+railvia [expr {$vs0 + 0.2}] [expr {$vs1 - 0.2}] $vss0
+rect metal4 $vd0 1.0 $vd1 [expr {$vdd0 + 2.9}]
+railvia [expr {$vd0 + 0.2}] [expr {$vd1 - 0.2}] $vdd0
+
+# CLAMP
+# Drain bands over the upper half of each row, source bands over the lower half
+lassign $size(Mclampesd) gen w l nf
+set nq [expr {$nf / $clamp_rows}]
+if {$nq * $clamp_rows != $nf} { error "clamp rows hold [expr {$nq * $clamp_rows}] fingers" }
+set qhalf [lindex [pitch Mclampesd $nq] 1]
+set qx [expr {[lindex [cap Cout plate] 2] + 77.0}]
+set qy [expr {$yc - 2.0}]
+set qrows {}
+set gates {}
+for {set r 0} {$r < $clamp_rows} {incr r} {
+    set name Q$r
+    set y [expr {$qy + $r * 11.92}]
+    row [list [list $name Mclampesd $nq]] [expr {$qx - $qhalf}] $y 0
+    lappend qrows $name [rowring $name p]
+    lappend gates [gatebar $name 1] [gatebar $name -1]
+    for {set k 0} {$k <= $nq} {incr k} {
+        if {$k % 2} { sdvia $name $k -3.8 -0.4 } else { sdvia $name $k 0.4 3.8 }
+    }
+    set s0 [strip $name 0]; set s1 [strip $name $nq]
+    foreach {b0 b1} [list [expr {$y + 0.34}] [expr {$y + 3.86}] [expr {$y - 3.86}] [expr {$y - 0.34}]] {
+        rect metal2 [expr {$s0 - 0.13}] $b0 [expr {$s1 + 0.13}] $b1
+        via 2 $s0 [expr {$b0 + 0.11}] $s1 [expr {$b1 - 0.11}] 0.05 0.05
+        rect metal3 [expr {$s0 - 0.13}] $b0 [expr {$s1 + 0.13}] $b1
+    }
+}
+lassign [lindex $qrows 1] qx0 qy0 qx1
+
+# Gate bars join a metal2 spine left of the rows
+set qg0 [expr {$qx0 - 2.6}]
+set qg1 [expr {$qx0 - 1.4}]
+foreach gspan $gates {
+    lassign $gspan b0 b1
+    via 1 [expr {$s0 + 0.1}] [expr {$b0 + 0.12}] [expr {$s0 + 0.9}] [expr {$b1 - 0.12}] 0 0.06
+    rect metal2 $qg0 [expr {$b0 + 0.06}] [expr {$s0 + 0.9}] [expr {$b1 - 0.06}]
+}
+rect metal2 $qg0 [expr {$qy - 4.6}] $qg1 [expr {$y + 4.6}]
+
+# Metal4 columns to the rails
+# The last column lies under the bottom-plate strip of Cvbf, so it must be VSS.
+set ncol 8
+set cw [expr {($qx1 - $qx0 - 0.6 - ($ncol - 1) * 1.0) / $ncol}]
+for {set i 0} {$i < $ncol} {incr i} {
+    set cx0 [expr {$qx0 + 0.3 + $i * ($cw + 1.0)}]
+    set cx1 [expr {$cx0 + $cw}]
+    set vss [expr {($ncol - 1 - $i) % 2 == 0}]
+    set top [expr {$vss ? $vss0 + 2.9 : $vdd0 + 2.9}]
+    rect metal4 $cx0 [expr {$qy0 + 0.5}] $cx1 $top
+    railvia [expr {$cx0 + 0.2}] [expr {$cx1 - 0.2}] [expr {$vss ? $vss0 : $vdd0}]
+    foreach {name box} $qrows {
+        set y [get $name y]
+        set v0 [expr {max($cx0 + 0.2, $s0)}]
+        set v1 [expr {min($cx1 - 0.2, $s1)}]
+        if {$vss} {
+            via 3 $v0 [expr {$y - 3.7}] $v1 [expr {$y - 0.5}] 0.06 0.06
+            set ry [lindex $box 3]
+            via 1 [expr {$cx0 + 0.3}] [expr {$ry - 0.35}] [expr {$cx1 - 0.3}] [expr {$ry - 0.06}] 0.06 0
+            via 2 [expr {$cx0 + 0.3}] [expr {$ry - 0.35}] [expr {$cx1 - 0.3}] [expr {$ry - 0.06}] 0.05 0.05
+            via 3 [expr {$cx0 + 0.3}] [expr {$ry - 0.4}] [expr {$cx1 - 0.3}] [expr {$ry - 0.01}] 0.06 0.06
+        } else {
+            via 3 $v0 [expr {$y + 0.5}] $v1 [expr {$y + 3.7}] 0.06 0.06
+        }
+    }
+}
+
+# RFOUT DIODES
+set ox [expr {$qx1 + 5.35}]
+diode DRFOUTp pinp $ox [expr {$yc - 3.5}]
+diode DRFOUTn pinn $ox [expr {$yc + 6.5}]
+centre DRFOUTp 3
+lassign [centre DRFOUTn 3] x y
+rect metal3 [expr {$ox - 1.0}] [expr {$yc - 11}] [expr {$ox + 1.0}] $y
+foreach name {DRFOUTp DRFOUTn} end [list $vd1 $vs1] {
+    lassign [ringside $name right] x0 y0 x1 y1
+    rect metal2 $x0 $y0 [expr {$x1 + 1.1}] $y1
+    via 2 [expr {$x0 + 0.2}] [expr {$y0 + 0.3}] [expr {$x1 + 0.9}] [expr {$y1 - 0.3}] 0.05 0.05
+    set y [dict get $::E $name y]
+    rect metal3 [expr {$x0 + 0.1}] [expr {$y - 1.0}] [expr {$end - 0.1}] [expr {$y + 1.0}]
+    via 3 [expr {$end - 2.4}] [expr {$y - 0.8}] [expr {$end - 0.3}] [expr {$y + 0.8}] 0.06 0.06
+}
+
+# CLAMP DRIVER
+set drx [expr {[lindex [cap Cout plate] 2] + 11.0}]
+set dry [expr {$yc + 12.0}]
+set prow [row {{Edp Mdrvp}} [expr {$drx - [lindex [pitch Mdrvp 8] 1]}] $dry 0]
+set pring [rowring $prow n]
+set nrow [row {{Edn Mdrvn}} [expr {$drx + 8.0 - [lindex [pitch Mdrvn 2] 1]}] $dry 0]
+set nring [rowring $nrow p]
+channel E [expr {[lindex $pring 3] + 0.3}] {trigger clamp_gate}
+biasfet Edp E trigger E clamp_gate ring {} [lindex $pring 1]
+biasfet Edn E trigger E clamp_gate ring {} [lindex $nring 1]
+set ty [track E clamp_gate]
+via 2 [expr {($qg0 + $qg1) / 2.0 - 0.3}] [expr {$ty - 0.14}] [expr {($qg0 + $qg1) / 2.0 + 0.3}] [expr {$ty + 0.14}] 0.05 0.05
+extend E clamp_gate [expr {($qg0 + $qg1) / 2.0}]
+lassign $pring x0 y0 x1 y1
+stack 1 4 [expr {$x0 + 0.04}] [expr {$y1 - 1.6}] [expr {$x0 + 0.36}] [expr {$y1 - 0.8}]
+rect metal4 [expr {$x0 - 0.1}] [expr {$y1 - 1.7}] [expr {$x0 + 0.5}] [expr {$vdd0 + 2.9}]
+railvia [expr {$x0 + 0.04}] [expr {$x0 + 0.36}] $vdd0
+lassign $nring x0 y0 x1 y1
+stack 1 4 [expr {$x1 - 0.36}] [expr {$y1 - 1.6}] [expr {$x1 - 0.04}] [expr {$y1 - 0.8}]
+rect metal4 [expr {$x1 - 0.5}] [expr {$y1 - 1.7}] [expr {$x1 + 0.1}] [expr {$vss0 + 2.9}]
+railvia [expr {$x1 - 0.36}] [expr {$x1 - 0.04}] $vss0
+set trigx [expr {$x1 + 3.7}]
+
+# RC TRIGGER
+# Rtrig is one straight segment along the bottom edge, since segments would each add a head that
+# the schematic's resistor does not have.
+caps Ctrig [expr {[lindex [cap Cout plate] 0] + 10.77}] 25.0
+res Rtrig Rtrig [expr {$vs0 - 78.5}] 3.0 1
+lassign [cap Ctrig spine] s0 s1
+lassign [rtap Rtrig 0 1 4] hx hy
+rect metal4 [expr {$hx - 0.56}] [expr {$hy - 0.3}] $s1 [expr {$hy + 0.3}]
+rect metal4 $s0 [expr {$hy - 0.3}] $s1 [cap Ctrig first]
+land E trigger $trigx [expr {[cap Ctrig first] + 0.4}]
+lassign [rtap Rtrig 0 -1 3] hx hy
+rect metal3 [expr {$hx - 0.56}] [expr {$hy - 0.5}] [expr {$vd1 - 0.1}] [expr {$hy + 0.5}]
+via 3 [expr {$vd0 + 0.2}] [expr {$hy - 0.34}] [expr {$vd1 - 0.3}] [expr {$hy + 0.34}] 0.06 0.06
+lassign [cap Ctrig plate] p0 p1 p2 p3
+rect metal3 $p2 [expr {$p1 + 3}] [expr {$vs1 - 0.2}] [expr {$p3 - 3}]
+via 3 [expr {$vs0 + 0.2}] [expr {$p1 + 3.2}] [expr {$vs1 - 0.4}] [expr {$p3 - 3.2}] 0.06 0.06
 
 tracks
 
