@@ -22,12 +22,12 @@ set sizes {
     Mpfo    pfet_01v8       5     1     24
     Mta     pfet_01v8       2     4     4
     Mtf     pfet_01v8       2     1     128
-    Mclampesd nfet_01v8     8     0.15  300
+    Mclampesd nfet_01v8     8     0.15  400
     Mdrvp   pfet_01v8       5     0.15  8
     Mdrvn   nfet_01v8       2     0.15  2
 }
 # Rows of the ESD clamp
-set clamp_rows 3
+set clamp_rows 5
 # Unit arrays: drain net and count of units, one array on mirror_gate and one on dac_gate
 # Band units for a later band pin go into dac_units as a net of their own, with a cascode and a switch
 # beside the bits. The DAC array is far narrower than the bias block, which leaves room for them.
@@ -105,7 +105,7 @@ set capacitors {
 }
 # Diodes: kind generator w l stripes
 set diodes {
-    rfinp  diode_pd2nw_05v5 0.45 12 6
+    rfinp  diode_pd2nw_05v5 0.45 12 8
     rfinn  diode_pw2nd_05v5 0.45 12 4
     pinp   diode_pd2nw_05v5 5    5  1
     pinn   diode_pw2nd_05v5 5    5  1
@@ -131,16 +131,16 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-set metal {0 locali 1 metal1 2 metal2 3 metal3 4 metal4}
-set cut {0 mcon 1 via1 2 via2 3 via3}
+set metal {0 locali 1 metal1 2 metal2 3 metal3 4 metal4 5 metal5}
+set cut {0 mcon 1 via1 2 via2 3 via3 4 via4}
 
 # One via between metal k and k+1. The lower and upper metals grow by gx, gy around the cut area.
 proc via {k x0 y0 x1 y1 {gx 0.06} {gy 0.06}} {
     set lower [dict get $::metal $k]
     set upper [dict get $::metal [expr {$k + 1}]]
     if {$k > 0} { rect $lower [expr {$x0 - $gx}] [expr {$y0 - $gy}] [expr {$x1 + $gx}] [expr {$y1 + $gy}] }
-    set ux [expr {max($gx, $k >= 2 ? 0.06 : 0)}]
-    set uy [expr {max($gy, $k >= 2 ? 0.06 : 0)}]
+    set ux [expr {max($gx, $k >= 4 ? 0.12 : $k >= 2 ? 0.06 : 0)}]
+    set uy [expr {max($gy, $k >= 4 ? 0.12 : $k >= 2 ? 0.06 : 0)}]
     rect $upper [expr {$x0 - $ux}] [expr {$y0 - $uy}] [expr {$x1 + $ux}] [expr {$y1 + $uy}]
     rect [dict get $::cut $k] $x0 $y0 $x1 $y1
 }
@@ -1207,34 +1207,63 @@ proc centre {name k} {
 # RFIN DIODES
 # The stripes run from the top edge of Cin's plate up under both rails, so VSS and VDD drop onto
 # them through via2 arrays and RFIN needs only a short metal3 tab. Metal2 crosses the stripes only
-# at the rails, because every bar across them adds capacitance at RFIN.
+# at the rails, because every bar across them adds capacitance at RFIN. The VSS stripes sit left of
+# the VDD stripes, which leaves the corner at the VSS pin free for the VSS strap.
 lassign [cap Cin plate] p0 p1 p2 p3
 set ey [expr {$vss0 + 0.2}]
-diode Drfinp rfinp [expr {$p0 + 4.73}] $ey
-diode Drfinn rfinn [expr {$p0 + 12.53}] $ey
-taps Drfinp
+set xp [expr {$p2 - 4.73}]
+diode Drfinn rfinn [expr {$xp - 9.1}] $ey
+diode Drfinp rfinp $xp $ey
 taps Drfinn
-lassign [stripevias Drfinp stripe [expr {$ey - 5.85}] [expr {$ey - 3.85}]] a0 a1
-lassign [stripevias Drfinn stripe [expr {$ey - 5.85}] [expr {$ey - 3.85}]] b0 b1
+taps Drfinp
+lassign [stripevias Drfinn stripe [expr {$ey - 5.85}] [expr {$ey - 3.85}]] a0 a1
+lassign [stripevias Drfinp stripe [expr {$ey - 5.85}] [expr {$ey - 3.85}]] b0 b1
 rect metal2 $a0 [expr {$ey - 5.91}] $b1 [expr {$ey - 4.69}]
 via 2 [expr {$a0 + 0.1}] [expr {$ey - 5.8}] [expr {$b1 - 0.1}] [expr {$ey - 4.8}] 0.05 0.05
-rect metal3 [expr {$a0 - 0.4}] [expr {$p3 - 0.6}] [expr {$b1 + 0.4}] [expr {$ey - 4.6}]
-set edge 0.4
-lassign [stripevias Drfinp tap [expr {$ey - 3.3}] [expr {$vdd0 + 2.55}]] c0 c1
-rect metal2 $edge [expr {$vdd0 + 0.19}] $c1 [expr {$vdd0 + 2.61}]
-via 2 [expr {$edge + 0.2}] [expr {$vdd0 + 0.29}] [expr {$c1 - 0.1}] [expr {$vdd0 + 2.51}] 0.05 0.05
-lassign [stripevias Drfinn tap [expr {$ey - 3.3}] [expr {$vdd0 + 2.55}]] c0 c1
+rect metal3 [expr {$a0 - 0.4}] [expr {$p3 - 0.6}] [expr {min($b1 + 0.4, $p2)}] [expr {$ey - 4.6}]
+lassign [stripevias Drfinn tap [expr {$ey - 3.3}] [expr {$vss0 + 2.7}]] c0 c1
 rect metal2 $c0 [expr {$vss0 + 0.14}] $c1 [expr {$vss0 + 2.76}]
 via 2 [expr {$c0 + 0.1}] [expr {$vss0 + 0.3}] [expr {$c1 - 0.1}] [expr {$vss0 + 2.6}] 0.05 0.05
 
+# VDD landing: the taps reach metal3 at the VDD rail and on a second bar below the VSS rail, so the
+# discharge does not climb the narrow tap strips past the VSS rail. That bar shields the stripes from
+# the pad above it and adds 1.5 fF at RFIN. A metal4 pad right of the bias block's VSS riser takes
+# both up to the VDD strap.
+set padx0 [expr {$vssx + 0.7}]
+set padx1 45.5
+lassign [stripevias Drfinp tap [expr {$ey - 3.3}] [expr {$vdd0 + 2.55}]] c0 c1
+rect metal2 $c0 [expr {$vdd0 + 0.19}] $padx1 [expr {$vdd0 + 2.61}]
+via 2 [expr {$c0 + 0.1}] [expr {$vdd0 + 0.29}] [expr {$padx1 - 0.1}] [expr {$vdd0 + 2.51}] 0.05 0.05
+for {set i 0} {$i <= [dict get $E Drfinp n]} {incr i} {
+    set tx [tapline Drfinp $i]
+    via 2 [expr {$tx - 0.14}] [expr {$ey - 3.25}] [expr {$tx + 0.14}] [expr {$vss0 - 0.55}] 0 0.045
+}
+rect metal3 [expr {$c0 - 0.1}] [expr {$ey - 3.6}] $padx1 [expr {$vss0 - 0.4}]
+via 3 [expr {$padx0 + 0.15}] [expr {$ey - 3.45}] [expr {$padx1 - 0.15}] [expr {$vss0 - 0.55}] 0.06 0.06
+via 3 [expr {$padx0 + 0.15}] [expr {$vdd0 + 0.1}] [expr {$padx1 - 0.15}] [expr {$vdd0 + 2.8}] 0.06 0.04
+rect metal4 $padx0 [expr {$ey - 3.6}] $padx1 [expr {$vdd0 + 7.5}]
+
+# VSS landing at the pin: metal3 and metal4 widened below the rail for the via arrays
+set pinx 17.5
+set piny 117.0
+rect metal3 0 $piny $pinx [expr {$vss0 + 2.9}]
+rect metal4 0 $piny $pinx [expr {$vss0 + 2.9}]
+rect metal4 $pinx $vss0 [expr {$vssx + 0.3}] [expr {$vss0 + 2.9}]
+via 3 0.15 [expr {$piny + 0.15}] [expr {$pinx - 0.15}] [expr {$vss0 + 2.75}] 0 0
+via 3 [expr {$pinx - 0.15}] [expr {$vss0 + 0.15}] [expr {$vssx - 0.3}] [expr {$vss0 + 2.75}] 0 0
+via 4 0.12 [expr {$piny + 0.12}] [expr {$pinx - 0.12}] [expr {$vss0 + 2.78}] 0 0
+via 4 [expr {$pinx - 0.12}] [expr {$vss0 + 0.12}] [expr {$vssx - 0.82}] [expr {$vss0 + 2.78}] 0 0
+
 # LS DIODE
 # VDD comes down the left edge on metal2, clear of Cin's plates
+set edge 0.4
 diode DLSp pinp [expr {$lsx0 - 4.5}] 5.0
 lassign [centre DLSp 4] x y
 rect metal4 [expr {$x - 1.26}] [expr {$y - 1.26}] [expr {$lsx0 + 0.5}] [expr {$y + 1.26}]
 lassign [ringside DLSp left] x0 y0 x1 y1
 rect metal2 $edge $y0 $x1 $y1
 rect metal2 $edge $y0 [expr {$edge + 3.0}] [expr {$vdd0 + 2.61}]
+via 2 [expr {$edge + 0.2}] [expr {$vdd0 + 0.29}] [expr {$edge + 2.8}] [expr {$vdd0 + 2.51}] 0.05 0.05
 
 # PIN DIODES AT THE TOP
 # VSS line below from the VSS riser, VDD line above from Rtrack's top head
@@ -1276,23 +1305,26 @@ rect metal4 $vd0 1.0 $vd1 [expr {$vdd0 + 2.9}]
 railvia [expr {$vd0 + 0.2}] [expr {$vd1 - 0.2}] $vdd0
 
 # CLAMP
-# Drain bands over the upper half of each row, source bands over the lower half
+# The rows fill the free corner of the bias block between the DAC rows and Cvb1, 50 um right of the
+# RFIN diodes, so that the metal5 straps to them and to the VSS pin stay short. Drain bands lie over
+# the lower half of each row and source bands over the upper half.
 lassign $size(Mclampesd) gen w l nf
 set nq [expr {$nf / $clamp_rows}]
 if {$nq * $clamp_rows != $nf} { error "clamp rows hold [expr {$nq * $clamp_rows}] fingers" }
 set qhalf [lindex [pitch Mclampesd $nq] 1]
-set qx [expr {[lindex [cap Cout plate] 2] + 77.0}]
-set qy [expr {$yc - 2.0}]
+set qleft [expr {[lindex $uring 2] + 3.15 + 1.61}]
+set gatey [expr {[track C0 VBF] + 1.0}]
+set qy [expr {$gatey + 0.6 + [lindex $size(Mclampesd) 1] / 2.0 + 1.71}]
 set qrows {}
 set gates {}
 for {set r 0} {$r < $clamp_rows} {incr r} {
     set name Q$r
     set y [expr {$qy + $r * 11.92}]
-    row [list [list $name Mclampesd $nq]] [expr {$qx - $qhalf}] $y 0
+    row [list [list $name Mclampesd $nq]] $qleft $y 0
     lappend qrows $name [rowring $name p]
     lappend gates [gatebar $name 1] [gatebar $name -1]
     for {set k 0} {$k <= $nq} {incr k} {
-        if {$k % 2} { sdvia $name $k -3.8 -0.4 } else { sdvia $name $k 0.4 3.8 }
+        if {$k % 2} { sdvia $name $k 0.4 3.8 } else { sdvia $name $k -3.8 -0.4 }
     }
     set s0 [strip $name 0]; set s1 [strip $name $nq]
     foreach {b0 b1} [list [expr {$y + 0.34}] [expr {$y + 3.86}] [expr {$y - 3.86}] [expr {$y - 0.34}]] {
@@ -1302,46 +1334,78 @@ for {set r 0} {$r < $clamp_rows} {incr r} {
     }
 }
 lassign [lindex $qrows 1] qx0 qy0 qx1
+set qtop [lindex [lindex $qrows end] 3]
 
-# Gate bars join a metal2 spine left of the rows
-set qg0 [expr {$qx0 - 2.6}]
-set qg1 [expr {$qx0 - 1.4}]
+# Gate bars join a metal2 spine right of the rows, which the driver feeds on metal3 from below
+set qg0 [expr {$qx1 + 1.4}]
+set qg1 [expr {$qx1 + 2.6}]
 foreach gspan $gates {
     lassign $gspan b0 b1
-    via 1 [expr {$s0 + 0.1}] [expr {$b0 + 0.12}] [expr {$s0 + 0.9}] [expr {$b1 - 0.12}] 0 0.06
-    rect metal2 $qg0 [expr {$b0 + 0.06}] [expr {$s0 + 0.9}] [expr {$b1 - 0.06}]
+    via 1 [expr {$s1 - 0.9}] [expr {$b0 + 0.12}] [expr {$s1 - 0.1}] [expr {$b1 - 0.12}] 0 0.06
+    rect metal2 [expr {$s1 - 0.9}] [expr {$b0 + 0.06}] $qg1 [expr {$b1 - 0.06}]
 }
-rect metal2 $qg0 [expr {$qy - 4.6}] $qg1 [expr {$y + 4.6}]
+rect metal2 $qg0 [expr {$gatey - 0.1}] $qg1 [expr {$y + 4.6}]
+via 2 [expr {$qg0 + 0.1}] $gatey [expr {$qg1 - 0.1}] [expr {$gatey + 0.8}] 0.05 0.05
 
-# Metal4 columns to the rails
-# The last column lies under the bottom-plate strip of Cvbf, so it must be VSS.
+# Metal4 columns, VDD first. Each column goes up to its own strap in metal5, VDD over the lower two
+# rows and VSS over the upper ones, so the upper drains and the lower sources run along the columns.
+# The VDD columns also land on the VDD rail and meet a metal4 bar below the rows. The VSS columns
+# stop short of the TRIM3 riser's via above the rows.
 set ncol 8
-set cw [expr {($qx1 - $qx0 - 0.6 - ($ncol - 1) * 1.0) / $ncol}]
+set cw [expr {($qx1 - $qx0 - 0.6 - ($ncol - 1) * 1.6) / $ncol}]
+set strapy [expr {$qy + 2 * 11.92 - 0.8}]
+set vsstop [expr {$qtop + 2.8}]
+set columns {}
 for {set i 0} {$i < $ncol} {incr i} {
-    set cx0 [expr {$qx0 + 0.3 + $i * ($cw + 1.0)}]
+    set cx0 [expr {$qx0 + 0.3 + $i * ($cw + 1.6)}]
     set cx1 [expr {$cx0 + $cw}]
-    set vss [expr {($ncol - 1 - $i) % 2 == 0}]
-    set top [expr {$vss ? $vss0 + 2.9 : $vdd0 + 2.9}]
-    rect metal4 $cx0 [expr {$qy0 + 0.5}] $cx1 $top
-    railvia [expr {$cx0 + 0.2}] [expr {$cx1 - 0.2}] [expr {$vss ? $vss0 : $vdd0}]
+    set vss [expr {$i % 2}]
+    lappend columns $cx0 $cx1
+    if {$vss} {
+        rect metal4 $cx0 [expr {$qy0 + 0.5}] $cx1 $vsstop
+        via 4 [expr {$cx0 + 0.12}] [expr {$strapy + 1.72}] [expr {$cx1 - 0.12}] $vsstop 0 0
+    } else {
+        rect metal4 $cx0 [expr {$vdd0 + 0.2}] $cx1 [expr {$qtop - 0.3}]
+        railvia [expr {$cx0 + 0.2}] [expr {$cx1 - 0.2}] $vdd0
+        via 4 [expr {$cx0 + 0.12}] [expr {$vdd0 + 0.2}] [expr {$cx1 - 0.12}] [expr {$strapy - 0.12}] 0 0
+    }
     foreach {name box} $qrows {
         set y [get $name y]
         set v0 [expr {max($cx0 + 0.2, $s0)}]
         set v1 [expr {min($cx1 - 0.2, $s1)}]
         if {$vss} {
-            via 3 $v0 [expr {$y - 3.7}] $v1 [expr {$y - 0.5}] 0.06 0.06
+            via 3 $v0 [expr {$y + 0.5}] $v1 [expr {$y + 3.7}] 0.06 0.06
             set ry [lindex $box 3]
             via 1 [expr {$cx0 + 0.3}] [expr {$ry - 0.35}] [expr {$cx1 - 0.3}] [expr {$ry - 0.06}] 0.06 0
             via 2 [expr {$cx0 + 0.3}] [expr {$ry - 0.35}] [expr {$cx1 - 0.3}] [expr {$ry - 0.06}] 0.05 0.05
             via 3 [expr {$cx0 + 0.3}] [expr {$ry - 0.4}] [expr {$cx1 - 0.3}] [expr {$ry - 0.01}] 0.06 0.06
         } else {
-            via 3 $v0 [expr {$y + 0.5}] $v1 [expr {$y + 3.7}] 0.06 0.06
+            via 3 $v0 [expr {$y - 3.7}] $v1 [expr {$y - 0.5}] 0.06 0.06
         }
     }
 }
+rect metal4 [lindex $columns 0] [expr {$vss0 + 2.4}] [lindex $columns end-2] [expr {$qy0 - 0.1}]
+via 4 [expr {[lindex $columns 0] + 0.12}] [expr {$vss0 + 2.52}] [expr {[lindex $columns end-2] - 0.12}] [expr {$qy0 - 0.22}] 0 0
+
+# DISCHARGE STRAPS
+# Metal5, with metal4 under it where the bias block leaves room. The VDD strap runs from the pad
+# over the VDD taps across the lower rows of the clamp, the VSS strap across its upper rows, over the
+# bias block and down the left edge to the pin. Both stay above the rails, clear of the RF nets.
+set etop [expr {$qtop + 90.0}]
+set m4top [expr {[track C3 TRIM0] - 0.7}]
+rect metal5 [expr {$padx0 + 0.2}] [expr {$vss0 + 2.4}] [lindex $columns end] $strapy
+rect metal5 [expr {$padx0 + 0.2}] [expr {$ey - 3.6}] $padx1 [expr {$vss0 + 2.4}]
+rect metal4 $padx0 [expr {$vdd0 + 4.2}] [lindex $columns 0] $strapy
+via 4 [expr {$padx0 + 0.32}] [expr {$ey - 3.48}] [expr {$padx1 - 0.12}] [expr {$vdd0 + 7.38}] 0 0
+via 4 [expr {$padx0 + 0.32}] [expr {$vdd0 + 4.32}] [lindex $columns 0] [expr {$strapy - 0.12}] 0 0
+rect metal5 0 $piny $pinx $etop
+rect metal5 0 $vss0 [expr {$padx0 - 1.4}] $etop
+rect metal5 0 [expr {$strapy + 1.6}] [lindex $columns end] $etop
+rect metal4 [expr {$vssx - 0.3}] [expr {$strapy + 1.6}] [expr {[lindex $columns 0] - 1.0}] $m4top
+via 4 [expr {$vssx - 0.18}] [expr {$strapy + 1.72}] [expr {[lindex $columns 0] - 1.0}] $m4top 0 0
 
 # RFOUT DIODES
-set ox [expr {$qx1 + 5.35}]
+set ox [expr {$vs0 - 5.305}]
 diode DRFOUTp pinp $ox [expr {$yc - 3.5}]
 diode DRFOUTn pinn $ox [expr {$yc + 6.5}]
 centre DRFOUTp 3
@@ -1366,9 +1430,11 @@ set nring [rowring $nrow p]
 channel E [expr {[lindex $pring 3] + 0.3}] {trigger clamp_gate}
 biasfet Edp E trigger E clamp_gate ring {} [lindex $pring 1]
 biasfet Edn E trigger E clamp_gate ring {} [lindex $nring 1]
-set ty [track E clamp_gate]
-via 2 [expr {($qg0 + $qg1) / 2.0 - 0.3}] [expr {$ty - 0.14}] [expr {($qg0 + $qg1) / 2.0 + 0.3}] [expr {$ty + 0.14}] 0.05 0.05
-extend E clamp_gate [expr {($qg0 + $qg1) / 2.0}]
+# Clamp gate up across the rails to the metal3 line under the clamp
+set gx [expr {([lindex $pring 2] + [lindex $nring 0]) / 2.0}]
+land E clamp_gate $gx [expr {$gatey + 0.4}]
+via 3 [expr {$gx - 0.16}] [expr {$gatey + 0.24}] [expr {$gx + 0.16}] [expr {$gatey + 0.56}] 0.06 0.06
+rect metal3 $qg0 $gatey $gx [expr {$gatey + 0.8}]
 lassign $pring x0 y0 x1 y1
 stack 1 4 [expr {$x0 + 0.04}] [expr {$y1 - 1.6}] [expr {$x0 + 0.36}] [expr {$y1 - 0.8}]
 rect metal4 [expr {$x0 - 0.1}] [expr {$y1 - 1.7}] [expr {$x0 + 0.5}] [expr {$vdd0 + 2.9}]
