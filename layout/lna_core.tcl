@@ -1404,22 +1404,6 @@ rect metal5 0 [expr {$strapy + 1.6}] [lindex $columns end] $etop
 rect metal4 [expr {$vssx - 0.3}] [expr {$strapy + 1.6}] [expr {[lindex $columns 0] - 1.0}] $m4top
 via 4 [expr {$vssx - 0.18}] [expr {$strapy + 1.72}] [expr {[lindex $columns 0] - 1.0}] $m4top 0 0
 
-# RFOUT DIODES
-set ox [expr {$vs0 - 5.305}]
-diode DRFOUTp pinp $ox [expr {$yc - 3.5}]
-diode DRFOUTn pinn $ox [expr {$yc + 6.5}]
-centre DRFOUTp 3
-lassign [centre DRFOUTn 3] x y
-rect metal3 [expr {$ox - 1.0}] [expr {$yc - 11}] [expr {$ox + 1.0}] $y
-foreach name {DRFOUTp DRFOUTn} end [list $vd1 $vs1] {
-    lassign [ringside $name right] x0 y0 x1 y1
-    rect metal2 $x0 $y0 [expr {$x1 + 1.1}] $y1
-    via 2 [expr {$x0 + 0.2}] [expr {$y0 + 0.3}] [expr {$x1 + 0.9}] [expr {$y1 - 0.3}] 0.05 0.05
-    set y [dict get $::E $name y]
-    rect metal3 [expr {$x0 + 0.1}] [expr {$y - 1.0}] [expr {$end - 0.1}] [expr {$y + 1.0}]
-    via 3 [expr {$end - 2.4}] [expr {$y - 0.8}] [expr {$end - 0.3}] [expr {$y + 0.8}] 0.06 0.06
-}
-
 # CLAMP DRIVER
 set drx [expr {[lindex [cap Cout plate] 2] + 11.0}]
 set dry [expr {$yc + 12.0}]
