@@ -4,7 +4,7 @@ RUNS := runs/runs.toml
 CORNERS := tt ss_hot ss_cold ff_cold ss_hot_caplow
 STAMP := build/.setup
 
-.PHONY: setup test signoff trim tester_step sweep curves crossings runs nf_known_answer model model_wide plots datasheet layout antenna layout_plot clean
+.PHONY: setup test signoff esd trim tester_step sweep curves crossings runs nf_known_answer model model_wide plots datasheet layout antenna layout_plot clean
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -34,7 +34,7 @@ sweep: $(STAMP)
 curves: $(STAMP)
 	$(PYTHON) -m quotabias.record curves $(RUNS) runs/curves.csv $(CORNERS)
 
-runs: trim sweep curves crossings nf_known_answer
+runs: trim sweep curves crossings nf_known_answer esd
 	rm -f runs/p1db_codes.csv
 	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=0
 	$(PYTHON) -m quotabias.record p1db_fixed $(RUNS) runs/p1db_codes.csv tt --at=fixed_code=15
@@ -54,12 +54,18 @@ runs: trim sweep curves crossings nf_known_answer
 	$(PYTHON) -m quotabias.record power_up $(RUNS) runs/power_up.csv $(CORNERS) --schematic --jobs=3
 	$(PYTHON) -m quotabias.record trim_levels $(RUNS) runs/trim_levels.csv $(CORNERS)
 	$(PYTHON) -m quotabias.record bias_op $(RUNS) runs/bias_op.csv $(CORNERS) --schematic
-	rm -f runs/esd.csv
-	$(PYTHON) -m quotabias.record esd_hbm $(RUNS) runs/esd.csv $(CORNERS) --schematic --jobs=3
-	$(PYTHON) -m quotabias.record esd_cap $(RUNS) runs/esd.csv $(CORNERS) --schematic --jobs=3
 	rm -f runs/gain_corners.csv
 	$(PYTHON) -m quotabias.record oppoint runs/gain_corners.toml runs/gain_corners.csv --schematic tt_cold tt_hot \
 	  tt_res_high_cap_high tt_res_high_cap_low tt_res_low_cap_high tt_res_low_cap_low ss_typical ff_typical tt_low_supply
+
+# INPUT ESD ON THE SCHEMATIC
+# The diodes' instance names and the HBM probes are the schematic's.
+esd: $(STAMP)
+	rm -f runs/esd.csv
+	$(PYTHON) -m quotabias.record esd_hbm $(RUNS) runs/esd.csv $(CORNERS) --schematic --jobs=3
+	$(PYTHON) -m quotabias.record esd_cap $(RUNS) runs/esd.csv $(CORNERS) --schematic --jobs=3
+	$(PYTHON) -m quotabias.record esd_hbm runs/crossings.toml runs/esd.csv ff_hot_low ss_cold_low ff_cold_high --schematic --jobs=3
+	$(PYTHON) -m quotabias.record esd_cap runs/crossings.toml runs/esd.csv ff_hot_low ss_cold_low ff_cold_high --schematic --jobs=3
 
 # CROSSINGS OF THE CORNER RANGES
 crossings: $(STAMP)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading it, before any circuit was drawn, and fixed as below (R1 to R11). A second reading of the plan and the specification gave cases S1 and S2. A review of the first landing by simulation gave R12 to R20, and a review by simulation of the tracking bias, which changed the plan's DAC reference, gave T1 and T2. A review of the drawn core and the model gave R21 to R27, and a review of the plan for both bands, the ESD and power-down gave P1 to P6. Each row names the failing case, its severity, the fix, and the test or run that now covers it. Rows R1 to R11 and S1, S2 were covered on the schematic. Unless a row says otherwise, R12 to R20 are covered by `signoff run signoff/lna.toml` on the extracted core (C only) with the coils, bondwires and the drawn gate and wiring resistance attached.
+The plan was broken by reading it, before any circuit was drawn, and fixed as below (R1 to R11). A second reading of the plan and the specification gave cases S1 and S2. A review of the first landing by simulation gave R12 to R20, and a review by simulation of the tracking bias, which changed the plan's DAC reference, gave T1 and T2. A review of the drawn core and the model gave R21 to R27, and a review of the plan for both bands, the ESD and power-down gave P1 to P6, with E1 to E6 for the ESD. Each row names the failing case, its severity, the fix, and the test or run that now covers it. Rows R1 to R11 and S1, S2 were covered on the schematic. Unless a row says otherwise, R12 to R20 are covered by `signoff run signoff/lna.toml` on the extracted core (C only) with the coils, bondwires and the drawn gate and wiring resistance attached.
 
 .. list-table::
    :header-rows: 1
@@ -190,10 +190,40 @@ The plan was broken by reading it, before any circuit was drawn, and fixed as be
    * - P5
      - The clamp's trigger must ride through power-up, and the RFIN diodes add about 0.1 pF to the match.
      - serious
-     - Open. A first cut of the ESD block failed LVS and its HBM transient did not finish (doc/failures.md), so it is left out of this cut.
-     - signoff/pending (lna_esd, esd_fault)
+     - circuit/lna_esd.sp, drawn in lna_core: eight pd2nw and four pw2nd stripes at RFIN, a clamp of 3200 um with a trigger of 0.54 us, and a supported VDD ramp of 5.5 us or slower. The power-up testbench feeds VDD through 1 ohm. The fixture's pad is the bond pad alone (40 fF) and Lg is 6.8 nH. S11 is -10.47 dB at worst (ff_cold, extracted).
+     - rows s11, s11_stretch and esd_supply, the planted fault tests/faults/esd_trigger_plate.patch (caught by esd_supply), runs/power_up.csv (10 ns ramp: supply peak 324 to 553 mA, clamp on 556 to 849 ns, settled within 0.3 us of a supported ramp, schematic), runs/esd.csv (ESD diodes 56 to 77 fF against 70 to 97 fF for the kit's least ESD pad, schematic)
    * - P6
      - Five corners and two bands take about 28 minutes on 8 cores.
      - moderate
      - The tester measures each code once and runs 10 ns read from 4 ns at the 10 ps step. At ss_cold a tester run takes 56 CPU seconds against 119 before (extracted, ``signoff sim signoff/lna.toml trim --corner ss_cold --samples 0``), and the landed code's gain moves by at most 0.001 dB against the 20 ns run at every corner.
-     - ``make tester_step`` (runs/tester_step.csv), tests/test_trim.py
+     - ``make tester_step`` (runs/tester_step.csv), tests/test_trim.py. Each tester search now runs in one ngspice session, with the same codes and gains at all five corners (runs/tester_session.csv, about 10 % less CPU a search), tests/test_tester.py. Still open: a clean-clone ``.ci/run`` with the input ESD took 41.5 minutes on 8 cores and 167 CPU-minutes, against the 80 CPU-minutes that the second band needs room for (README).
+   * - E1
+     - The kit's junction diodes carry about 1e-10 ohm of series resistance, so an HBM transient through them stalls.
+     - serious
+     - Every testbench of the core gives the diodes a series resistance scaled from the kit's ESD diode model by junction edge (benches/esd_diode_rs.ctl). Without it every transient of the core with the ESD in place stalled at its first step, and the AC solution read abs(S22) above 1 near 10 MHz.
+     - benches/esd_hbm.sp, row k_low (80.7 at least, extracted), doc/failures.md
+   * - E2
+     - G1 follows RFIN through Cin at about 0.88, so the path through the diode and the clamp must stay under about 2.5 ohm at 1.33 A.
+     - serious
+     - Eight VDD stripes (0.56 ohm), a clamp of 3200 um near the VSS pin and metal5 and metal4 straps from the stripes to the clamp and on to the VSS pin (0.29 ohm by hand, 0.31 ohm from a resistive grid). M1's oxide reads 3.26 V at worst on the schematic (ss_cold), 3.59 V with the straps added by hand, against a bound of 3.96 V. The first drawing ran the discharge along the 2.9 um metal3 rails, about 10 ohm.
+     - runs/esd.csv (``signoff sim runs/runs.toml esd_hbm --corner C --schematic``), doc/design.md (Input ESD), doc/failures.md
+   * - E3
+     - LS, RFOUT and IREF need diodes too.
+     - moderate
+     - IREF and TRIM0 to TRIM3 get 5 x 5 um diodes to VDD and from VSS, and LS one to VDD, since M1's source junctions serve its VSS side. RFOUT has none: it meets only Cout, and its diodes stalled the p1db testbench at the output swing of the top steps (a fault of the kit's pw2nd model in ngspice, doc/failures.md). No discharge into LS, IREF, the TRIM pins or RFOUT was simulated.
+     - circuit/lna_esd.sp, LVS of lna_core
+   * - E4
+     - The clamp must not fire on the die-supply ripple at -20 dBm in, nor on a 0.2 V step in 1 ns on VDD.
+     - moderate
+     - The 0.2 V step lifts the clamp gate by at most 36 mV. The ripple was not probed directly. The p1db testbench steps the input to -19 dBm at every corner with the clamp in place, and P1dB holds its row.
+     - runs/power_up.csv (schematic), row p1db
+   * - E5
+     - Clamp leakage at ff, 85 C and 1.98 V counts against the power-down current.
+     - moderate
+     - The block leaks 1.30 uA at the crossing ff_hot_low, almost all in the clamp driver's PMOS (40 um at l 0.15), and 6.3 nA at tt.
+     - runs/esd.csv (``python3 -m quotabias.record esd_cap runs/crossings.toml ...``, schematic), the piece of work on power-down
+   * - E6
+     - TRIM2's pull-up draws 3.6 uA with the pin driven low, above the 1 uA power-down budget.
+     - moderate
+     - Power-down must gate the pulls.
+     - the piece of work on power-down

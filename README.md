@@ -4,7 +4,7 @@ quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier on SKY130, deliver
 
 ```
  board/package         | macro lna (coils lumped)            | drawn core lna_core
- 50 ohm - Lg - pad ---- RFIN -------------------------------- Cin --+-- M1 gate <- Rb1 <- VB1
+ 50 ohm - Lg - pad ---- RFIN ---- ESD diodes to VDD and VSS - Cin --+-- M1 gate <- Rb1 <- VB1
                                                                     M1 source - LS - Ls1 bondwire - gnd
                         Ld (Q 8) between D1 and S2            D1 (M1 drain) - Cc - M2 gate <- Rb2 <- VB2
                                                               S2 (M2 source) - Cb - VSS, R1 from D1 to S2
@@ -13,44 +13,47 @@ quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier on SKY130, deliver
                                                               M4 sink under MIX (2.5 mA)
  IREF (50 uA) ----------------------------------------------- lna_bias: mirror, tracking DAC, replicas -> VB1, VB2, VBF
  TRIM3..TRIM0 (CMOS) ---------------------------------------- DAC switches, open pins read code 4
- VDD - bondwire ------------------------------------------------ Cdec and its damping branch
+ VDD - bondwire ------------------------------------------------ Cdec and its damping branch, RC-triggered ESD clamp
  VSS - at most 0.5 nH to board ground
 ```
 
 ## Results
 
-From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The two model rows come from the Verilog-A model in model/lna.va, fitted at each corner to the extracted core by the model testbench. `make datasheet` writes doc/datasheet.md from the last sign-off run and the recorded runs. The committed datasheet still shows the four-corner cut, before the trim range, the gate resistance and the antenna diodes of this cut, because the recorded runs that it reads (trim, sweep, curves, crossings, power-up, TRIM levels) were not yet taken again at five corners.
+From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The two model rows come from the Verilog-A model in model/lna.va, fitted at each corner to the extracted core by the model testbench. `make datasheet` writes doc/datasheet.md from the last sign-off run and the recorded runs. The committed datasheet still shows the four-corner cut, before the trim range, the gate resistance and the antenna diodes of this cut, because the recorded runs that it reads (trim, sweep, curves, crossings, TRIM levels, overload) were not yet taken again at five corners. It does not show the input ESD either. The ESD's capacitance at RFIN is given below and in doc/design.md (Input ESD) until the datasheet is generated again.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| S21 at 2.15 GHz after trim | at least 11 dB | 12.91 dB | ff_cold | extracted | met |
-| Noise figure over 2.1 to 2.2 GHz after trim | at most 4 dB | 3.44 dB | ss_hot | extracted | met |
-| S11 over 2.1 to 2.2 GHz after trim | at most -7 dB | -11.01 dB | ss_cold | extracted | met |
-| Input P1dB at 2.15 GHz after trim | at least -25 dBm | -23.53 dBm | ss_cold | extracted | met |
+| S21 at 2.15 GHz after trim | at least 11 dB | 12.73 dB | ff_cold | extracted | met |
+| Noise figure over 2.1 to 2.2 GHz after trim | at most 4 dB | 3.62 dB | ss_hot | extracted | met |
+| S11 over 2.1 to 2.2 GHz after trim | at most -7 dB | -10.47 dB | ff_cold | extracted | met |
+| Input P1dB at 2.15 GHz after trim | at least -25 dBm | -23.27 dBm | ss_cold | extracted | met |
 | Supply power at the trimmed code | at most 15 mW | 9.67 mW | tt | extracted | met |
-| Least K from 0.1 to 20 GHz | at least 1 | 1.127 | ss_hot | extracted | met |
+| Least K from 0.1 to 20 GHz | at least 1 | 1.160 | ss_hot | extracted | met |
 | Largest abs(Delta) from 0.1 to 20 GHz | at most 1 | 0.984 | ff_cold | extracted | met |
 | Supply current overshoot after a 10 % IREF step | at most 10 % | 0.24 % | ff_cold | extracted | met |
-| Tone gain after trim, typical | at least 11 dB | 13.16 dB | tt | extracted | met |
-| Tone gain after trim | at least 11 dB | 12.87 dB | ff_cold | extracted | met |
-| Distance of the trimmed gain from 13 dB | at most 1 dB | 0.33 dB | ss_cold | extracted | met |
+| Tone gain after trim, typical | at least 11 dB | 13.02 dB | tt | extracted | met |
+| Tone gain after trim | at least 11 dB | 12.70 dB | ff_cold | extracted | met |
+| Distance of the trimmed gain from 13 dB | at most 1 dB | 0.30 dB | ff_cold | extracted | met |
 | The same over 10 mismatch samples at each corner | at most 1 dB | 0.45 dB | ss_cold | extracted | met |
-| Spread of S21 after trim | at most 2 dB | 0.47 dB | | extracted | met |
-| Spread of S21 before trim | printed | 3.96 dB | | extracted | |
-| Noise figure at typical (stretch) | at most 3 dB | 3.28 dB | tt | extracted | missed |
-| S11 at typical (stretch) | at most -10 dB | -12.15 dB | tt | extracted | met |
-| Model S21 against the transistors | at most 0.5 dB | 0.0011 dB | ff_cold | model | met |
-| Input IP3, two tones of -30 dBm | at least -16 dBm | -14.03 dBm | ss_cold | model | met |
+| Spread of S21 after trim | at most 2 dB | 0.43 dB | | extracted | met |
+| Spread of S21 before trim | printed | 3.98 dB | | extracted | |
+| Noise figure at typical (stretch) | at most 3 dB | 3.47 dB | tt | extracted | missed |
+| S11 at typical (stretch) | at most -10 dB | -11.70 dB | tt | extracted | met |
+| Model S21 against the transistors | at most 0.5 dB | 0.0012 dB | ff_cold | model | met |
+| Input IP3, two tones of -30 dBm | at least -16 dBm | -13.77 dBm | ss_cold | model | met |
+| Die VDD in a 2 kV discharge into VDD (project's row) | at most 3.96 V | 2.12 V | ss_hot_caplow | extracted | met |
 
-Every row runs at five corners: tt, ss_hot, ss_cold, ff_cold and ss_hot_caplow (ss, 1.62 V, 85 C, res and cap low), with 10 mismatch samples of the tester at each. The tester lands tt on code 5, ss_hot on 8, ss_cold on 3, ff_cold on 3 and ss_hot_caplow on 13 (runs/tester_step.csv), so every corner has a code to spare at both ends. The gate resistance of M1, M2 and M3 is in every row as kit poly and contact resistors that follow the res corner, and the drawn core passes the project's own antenna check (`make antenna`). The input ESD is not in this cut (signoff/pending).
+Every row runs at five corners: tt, ss_hot, ss_cold, ff_cold and ss_hot_caplow (ss, 1.62 V, 85 C, res and cap low), with 10 mismatch samples of the tester at each. The tester lands tt on code 5, ss_hot on 8, ss_cold on 3, ff_cold on 3 and ss_hot_caplow on 13 in the sign-off run, as before the ESD, so every corner has a code to spare at both ends. One of the ten ss_hot_caplow samples lands on code 15. The gate resistance of M1, M2 and M3 is in every row as kit poly and contact resistors that follow the res corner, and the drawn core passes the project's own antenna check (`make antenna`).
 
 The project's own rows (open pins, the VSS bondwire, K and abs(S11) from 10 to 100 MHz) are met too. Before the drawn gate resistance was added, the tester landed the three crossings and the five corners on codes 1 to 11 within 0.51 dB of 13 dB (T1 in doc/design_review.rst). The crossings, the code sweep and the curves were not recorded again on this cut.
 
-The model's IIP3 is within 0.02 dB of the transistors' own two-tone run at every corner, and its IM3 is compressive at each. Both planted circuit faults are caught: the Ld capacitance typed in pF by row s21, and the follower sink drawn with 12 units for 25 by row iip3, while S21 still meets its row.
+The input ESD (circuit/lna_esd.sp, drawn in the core) puts eight pd2nw stripes from RFIN to VDD and four pw2nd stripes from VSS to RFIN, 5 x 5 um diodes on LS, IREF and the TRIM pins, and an RC-triggered clamp of 3200 um from VDD to VSS with a trigger constant of 0.54 us. The supported VDD ramp is 5.5 us or slower. Its diodes put 56 to 77 fF on RFIN over the corners, 20 % less than the kit's least ESD pad at the same bias (runs/esd.csv, schematic), and the drawing adds 58 fF of metal there. The fixture's pad capacitance is the bond pad alone (40 fF), and Lg is 6.8 nH. In a 2 kV human-body discharge into RFIN, M1's gate oxide sees at most 3.26 V on the schematic and 3.59 V with the drawn rails' 0.3 ohm added by hand, against a bound of 3.96 V, twice the highest supply (ss_cold, positive; 2.43 V negative). These are estimates, because compact models do not hold at these currents (doc/design.md, Input ESD). RFOUT has no diodes.
+
+The model's IIP3 is within 0.02 dB of the transistors' own two-tone run at every corner, and its IM3 is compressive at each. The three planted circuit faults are caught: the Ld capacitance typed in pF by row s21, the follower sink drawn with 12 units for 25 by row iip3 while S21 still meets its row, and the clamp trigger's capacitor tied to VDD by row esd_supply (13.6 V against 3.96 V).
 
 The IP has no on-chip logic. The trim bits are pins that the tester procedure drives, so there is no RTL, no Icarus reset test and no OpenROAD flow.
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS. `signoff run signoff/lna.toml` ends in SIGNOFF PASS. signoff/pending lists the input ESD block and its planted fault, which are not built yet. A clean-clone `.ci/run` took 22 minutes on 8 cores and 106 CPU-minutes (user plus sys), above the 80 CPU-minutes that leave room for the second band. Design notes are in doc/design.md, the datasheet in doc/datasheet.md, the review in doc/design_review.rst and the failures met in doc/failures.md.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS (DRC, LVS, s21_core and both layout faults). `signoff run signoff/lna.toml` ends in SIGNOFF PASS (19 of 19 rows, 3 of 3 faults). signoff/pending is empty. A clean-clone `.ci/run` with an empty HOME took 41.5 minutes on 8 cores and 167 CPU-minutes (user plus sys), far above the 80 CPU-minutes that leave room for the second band. By the wall time of each run folder, the tester's 55 searches took about 54 minutes, the model testbench about 6 minutes a corner (30 for the rows and 30 again for the follower-sink fault), P1dB 16 and stability 10. The clamp's 400 fingers are 400 of the 1043 transistors of the extracted core, which every transistor run now solves. We did not measure how much of the rise from 106 CPU-minutes they cause. Design notes are in doc/design.md, the datasheet in doc/datasheet.md, the review in doc/design_review.rst and the failures met in doc/failures.md.
 
 ## Set-up and use
 
@@ -63,7 +66,7 @@ make signoff      # draws the core, then signs off lna_core and the whole amplif
 make test         # the measurement tests, as .ci/run calls them
 ```
 
-Other targets record runs outside CI: `make trim` (the tester at every corner, runs/trim.csv), `make sweep` (S21 and supply current over all codes), `make curves` (S21, S11 and NF from 1.5 to 3 GHz after trim), `make crossings`, `make runs` (all of them), `make model` (the model's fit at every corner, runs/model_fit.csv), `make model_wide` (the model against the transistors from 0.1 to 20 GHz, NF from 1.5 to 3 GHz and two tones from -40 to -20 dBm, runs/model_wide.csv), `make layout` (the drawn core into build/layout), `make layout_plot`, `make plots` and `make datasheet`.
+Other targets record runs outside CI: `make trim` (the tester at every corner, runs/trim.csv), `make sweep` (S21 and supply current over all codes), `make curves` (S21, S11 and NF from 1.5 to 3 GHz after trim), `make crossings`, `make esd` (the HBM discharge, the ESD capacitance and leakage on the schematic, runs/esd.csv), `make runs` (all of them), `make model` (the model's fit at every corner, runs/model_fit.csv), `make model_wide` (the model against the transistors from 0.1 to 20 GHz, NF from 1.5 to 3 GHz and two tones from -40 to -20 dBm, runs/model_wide.csv), `make layout` (the drawn core into build/layout), `make layout_plot`, `make plots` and `make datasheet`.
 
 ## Layout of the project
 

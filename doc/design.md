@@ -16,7 +16,7 @@ The signed-off figures come from the extracted core (Trim, Layout, and doc/datas
 | lna | circuit/lna.sp | lna_core with Ld (10.35 nH) and Lo (11.5 nH), both Q 8, and the loop and gate resistance of M1, M2 and M3 |
 | coil | circuit/coil.sp | L with a shunt C for its self-resonance and a series R that gives Q at 2.15 GHz, kept at DC |
 
-The fixture (benches/fixture.sp) holds Lg (8 nH, Q 40), the Ls1 bondwire (1.5 nH, Q 30), the VDD bondwire (1 nH, Q 30), the VSS bondwire (0.5 nH, Q 30), 40 fF for the RFIN bond pad (Input ESD), the 200 fF mixer load, IREF (50 uA with 1 Mohm across it), the TRIM drivers (CMOS levels through 1 kohm, with an optional 1 ns edge, at the typical code 4 unless a testbench sets another) and the two 50 ohm ports. The pad capacitance and the mixer load go to die VSS, not to board ground.
+The fixture (benches/fixture.sp) holds Lg (6.8 nH, Q 40), the Ls1 bondwire (1.5 nH, Q 30), the VDD bondwire (1 nH, Q 30), the VSS bondwire (0.5 nH, Q 30), 40 fF for the RFIN bond pad (Input ESD), the 200 fF mixer load, IREF (50 uA with 1 Mohm across it), the TRIM drivers (CMOS levels through 1 kohm, with an optional 1 ns edge, at the typical code 4 unless a testbench sets another) and the two 50 ohm ports. The pad capacitance and the mixer load go to die VSS, not to board ground.
 
 Every MIM has its bottom plate (second terminal, met3) on the lower-impedance node: Cin on RFIN, Cex on LS, Cc on D1, Cout on RFOUT, and Cb, Cfeed1 and Cdec on VSS. G1 and G2 are ports of lna_gain, so that their loads sit with the others in the wire-load section of lna_core.
 
@@ -106,7 +106,20 @@ We re-centred the input with the new loads by making Cex smaller (200 to 72 fF).
 | ss_cold | -11.1 dB at 2.11 GHz | -11.1, -11.0, -10.6 dB | 13.23, 12.54 dB |
 | ff_cold | -10.2 dB at 2.14 GHz | -10.1, -10.2, -10.0 dB | 13.03, 12.49 dB |
 
-These are after trim, from the sparam testbench (`signoff sim signoff/lna.toml sparam --corner C`). S21 still falls by 0.6 dB across the band. It peaks near 1.9 GHz, below the S11 minimum, where the gate voltage of the L-section is largest. In a parameterised copy of the blocks at tt and code 5, stage 1 peaks at 2.14 GHz and stage 2 at 2.10 GHz.
+These are after trim, from the sparam testbench (`signoff sim signoff/lna.toml sparam --corner C`), on the cut before the input ESD. S21 still falls by 0.6 dB across the band. It peaks near 1.9 GHz, below the S11 minimum, where the gate voltage of the L-section is largest. In a parameterised copy of the blocks at tt and code 5, stage 1 peaks at 2.14 GHz and stage 2 at 2.10 GHz.
+
+### With the input ESD
+The ESD puts about 125 fF at RFIN at tt (Input ESD), in place of the 60 fF by which the bond pad alone is smaller than the former pad estimate. With Lg at 8 nH the worst S11 on the extracted core fell to -8.5 dB (ss_cold). Lg is now 6.8 nH, a standard value, chosen from sweeps of Lg and Ls1 on the extracted core (`signoff sim signoff/lna.toml sparam noise --corner C --at lg=...`), from 5 to 9 nH on the first ESD drawing and at 6.2 and 6.5 nH on the final one, where both gave a worse S11 at ff_cold (-9.72 and -10.18 dB), and more Ls1 lowered S11 but cost 0.4 to 0.9 dB of gain, which the hot corners need. On the final drawing (`signoff sim signoff/lna.toml sparam noise p1db stability power --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_caplow`, extracted layout):
+
+| Corner | Code | S21 after trim | S11, worst in band | NF, worst in band | P1dB | K, least |
+|---|---|---|---|---|---|---|
+| tt | 5 | 13.05 dB | -11.70 dB | 3.47 dB | -21.75 dBm | 1.200 |
+| ss_hot | 8 | 13.02 dB | -12.71 dB | 3.62 dB | -21.69 dBm | 1.160 |
+| ss_cold | 3 | 13.16 dB | -10.60 dB | 3.10 dB | -23.27 dBm | 1.217 |
+| ff_cold | 3 | 12.73 dB | -10.47 dB | 3.13 dB | -21.64 dBm | 1.239 |
+| ss_hot_caplow | 13 | 12.96 dB | -14.67 dB | 3.45 dB | -21.54 dBm | 1.166 |
+
+S11 holds -10 dB at every corner, with 0.47 dB to spare at ff_cold. The NF at ss_hot rose from 3.44 to 3.62 dB, and at tt from 3.28 to 3.47 dB, so the stretch of 3.0 dB at typical is missed by more than before.
 
 ## Tanks
 
@@ -313,53 +326,57 @@ Once IREF arrives, the unit sink XMts pulls the gate of XMtf down from VDD, then
 
 ## Input ESD
 
-M1's gate oxide sits one MIM capacitor behind RFIN, so the input carries its own protection, circuit/lna_esd.sp in lna_core. A positive discharge at RFIN runs through the pd2nw diodes into VDD and on through an RC-triggered NMOS clamp into VSS. A negative one runs from VSS through the pw2nd diodes. The protection's capacitance sits at RFIN inside the match, so the fixture's pad capacitance now holds the bond pad alone (60 x 60 um of metal5 on metal4, 40 fF from the kit's Magic extraction values for metal4 over substrate).
+M1's gate oxide sits one MIM capacitor behind RFIN, so the input carries its own protection, circuit/lna_esd.sp in lna_core. A positive discharge at RFIN runs through the pd2nw diodes into VDD and on through an RC-triggered NMOS clamp into VSS. A negative one runs from VSS through the pw2nd diodes. The protection's capacitance sits at RFIN inside the match, so the fixture's pad capacitance now holds the bond pad alone (60 x 60 um of metal5 on metal4, 40 fF from the kit's Magic extraction values for metal4 over substrate), and Lg is 6.8 nH (Input match).
 
 | Device | Size | Reason |
 |---|---|---|
-| XDrfinp1 to 6, RFIN to VDD | pd2nw_05v5, six stripes of 0.45 x 12 um | the positive path also crosses the clamp, so this side gets the lower resistance |
-| XDrfinn1 to 4, VSS to RFIN | pw2nd_05v5, four stripes of 0.45 x 12 um | at 0 V, so at its full zero-bias capacitance, which sets most of the total |
-| Pin diodes | 5 x 5 um, to VDD and from VSS | LS (VDD side only, M1's source junctions serve the VSS side), RFOUT, IREF, TRIM0 to TRIM3 |
+| XDrfinp1 to 8, RFIN to VDD | pd2nw_05v5, eight stripes of 0.45 x 12 um | the positive path also crosses the clamp and the rails, so this side gets the lower resistance |
+| XDrfinn1 to 4, VSS to RFIN | pw2nd_05v5, four stripes of 0.45 x 12 um | at 0 V, so at its full zero-bias capacitance |
+| Pin diodes | 5 x 5 um, to VDD and from VSS | IREF and TRIM0 to TRIM3 both ways, LS to VDD only (M1's source junctions serve the VSS side) |
 | XRtrig, XCtrig | 150 kohm res_high_po, 3.6 pF MIM | 0.54 us, outlasts the 150 ns decay of a discharge |
 | XMdrvp, XMdrvn | 40 um PMOS, 4 um NMOS, l 0.15 | the PMOS charges the clamp gate in about 1 ns |
-| XMclampesd | nfet_01v8, 300 fingers of 8 um, l 0.15 | 2400 um carries 1.33 A at about 1.9 V of VDD |
+| XMclampesd | nfet_01v8, 400 fingers of 8 um, l 0.15 | 3200 um carries 1.3 A at about 2 V of VDD, with room for the rails |
 
-Stripes give junction edge, which carries the discharge, for little bottom area, which sets most of the capacitance. Both sides together have the edge of the kit's least ESD pad (sky130_ef_io__analog_minesd_pad, one 11 V diode of 50 um2 and 102 um a side) and less area.
+Stripes give junction edge, which carries the discharge, for little bottom area, which sets most of the capacitance. The eight VDD stripes have twice the edge of the kit's least ESD pad (sky130_ef_io__analog_minesd_pad, one 11 V diode of 50 um2 and 102 um a side), and the four VSS stripes as much.
+
+RFOUT has no diodes. It meets no gate, only Cout, whose far plate MIX carries M3's source and M4's drain junctions to VSS. With 5 x 5 um diodes there, the p1db testbench stalled once the output swing forward-biased the pw2nd diode (doc/failures.md).
 
 ### Capacitance at RFIN
 
-benches/esd_cap.sp holds the block alone with RFIN at 0 V and VDD at the corner's supply, and the kit pad's two diodes at the same bias (runs/esd.csv, `python3 -m quotabias.record esd_cap runs/runs.toml runs/esd.csv C --schematic`, diode models):
+benches/esd_cap.sp holds the block alone with RFIN at 0 V and VDD at the corner's supply, next to the kit pad's two diodes at the same bias (`python3 -m quotabias.record esd_cap runs/runs.toml runs/esd.csv C --schematic`, runs/esd.csv, diode models):
 
-| Corner | ESD at RFIN | Kit's least ESD pad |
+| Corner | ESD diodes at RFIN | Kit's least ESD pad |
 |---|---|---|
-| tt | 58.2 fF | 84.0 fF |
-| ss_hot | 67.2 fF | 96.9 fF |
-| ss_cold | 62.8 fF | 91.3 fF |
-| ff_cold | 48.7 fF | 70.3 fF |
-| ss_hot_caplow | 67.2 fF | 96.9 fF |
+| tt | 66.7 fF | 84.0 fF |
+| ss_hot | 76.6 fF | 96.9 fF |
+| ss_cold | 71.8 fF | 91.3 fF |
+| ff_cold | 56.3 fF | 70.3 fF |
+| ss_hot_caplow | 76.6 fF | 96.9 fF |
 
-The macro's ESD gives 31 % less capacitance than the kit's least ESD pad at every corner. EXTRACTED_RFIN
+The macro's diodes give 20 to 21 % less capacitance than the kit's least ESD pad at every corner, with the same edge to VSS and twice the edge to VDD. The drawing adds 58 fF of metal at RFIN (RFIN to VSS from 35.0 to 52.5 fF and to VDD from 0 to 40.5 fF, `signoff extract signoff/lna_core.toml`, extracted layout), most of it the generator's stripe metal beside its taps and the metal1 on the taps. At tt the ESD therefore puts about 125 fF at RFIN, where the former pad estimate held 60 fF more than the bond pad alone.
 
 ### Human-body discharge
 
-benches/esd_hbm.sp discharges 100 pF charged to 2 kV through 1.5 kohm, with a 10 ns rise, into RFIN of the unpowered part in its package, with VSS grounded and every other pin open, in both polarities over 1 us (`signoff sim runs/runs.toml esd_hbm --corner C --schematic`, runs/esd.csv). The kit's junction diodes carry no working series resistance, so each diode gets one scaled from the kit's ESD diode model (benches/esd_diode_rs.ctl): 1.11 ohm for 100 um of junction edge, 4.46 ohm a stripe, 0.74 ohm for the six stripes to VDD and 1.11 ohm for the four to VSS.
+benches/esd_hbm.sp discharges 100 pF charged to 2 kV through 1.5 kohm, with a 10 ns rise, into RFIN of the unpowered part in its package, with VSS grounded and every other pin open, in both polarities over 1 us (`signoff sim runs/runs.toml esd_hbm --corner C --schematic`, runs/esd.csv). The kit's junction diodes carry no working series resistance, so each gets one scaled from the kit's ESD diode model (benches/esd_diode_rs.ctl): 1.11 ohm for 100 um of junction edge, 4.46 ohm a stripe, 0.56 ohm for the eight stripes to VDD and 1.11 ohm for the four to VSS.
 
-We hold every 1.8 V gate oxide below 3.96 V, twice the highest operating supply. The kit gives no rating of its gate oxide for a pulse of 150 ns, so we take a bound with a wide margin and cite no breakdown figure. The project's row esd_supply holds VDD to the same bound in a discharge into VDD.
+We hold every 1.8 V gate oxide below 3.96 V, twice the highest operating supply. The kit gives no rating of its gate oxide for a pulse of 150 ns, so we take a bound with a wide margin and cite no breakdown figure. The project's row esd_supply holds the die VDD to the same bound in a discharge into VDD.
 
 | Corner | M1 oxide, positive | M1 oxide, negative | Core RFIN, positive | Core RFIN, negative | Die VDD, positive |
 |---|---|---|---|---|---|
-| tt | 3.48 V | 2.36 V | 4.25 V | 2.80 V | 2.23 V |
-| ss_hot | 3.57 V | 2.34 V | 4.32 V | 2.74 V | 2.44 V |
-| ss_cold | 3.66 V | 2.43 V | 4.37 V | 2.83 V | 2.24 V |
-| ff_cold | 3.30 V | 2.36 V | 4.08 V | 2.83 V | 1.95 V |
-| ss_hot_caplow | 3.44 V | 2.26 V | 4.32 V | 2.74 V | 3.13 V |
+| tt | 3.07 V | 2.36 V | 3.76 V | 2.80 V | 1.98 V |
+| ss_hot | 3.13 V | 2.34 V | 3.79 V | 2.74 V | 2.12 V |
+| ss_cold | 3.26 V | 2.43 V | 3.90 V | 2.83 V | 2.07 V |
+| ff_cold | 2.95 V | 2.36 V | 3.65 V | 2.83 V | 1.84 V |
+| ss_hot_caplow | 3.01 V | 2.26 V | 3.79 V | 2.74 V | 2.73 V |
 
-- The discharge peaks at 1.28 A. In the positive polarity the six VDD diodes and the clamp each carry all of it, in the negative one the four VSS diodes do, and the other side carries under 1 mA.
-- M1's oxide sees the core's RFIN scaled by Cin over Cin and the gate's own capacitance, about 0.83. Its worst is 3.66 V at ss_cold, 0.3 V inside the bound.
-- The largest voltage across any two nets of the core is the core's RFIN to LS, 4.37 V at ss_cold. Between them sit Cin and Cex in series, and the 5 V pw2nd diodes to VSS, which stay inside their rating.
-- The clamp carries more than 10 mA for 720 to 743 ns, so it stays on through the whole decay.
+- The discharge peaks at 1.28 A. In the positive polarity the VDD diodes and the clamp each carry all of it, in the negative one the VSS diodes do, and the other side carries about 1 mA.
+- M1's oxide sees the core's RFIN scaled by Cin over Cin and the gate's own capacitance, about 0.83.
+- The metal of the path is not in the schematic. By hand from the drawing it is 0.29 ohm (0.15 ohm from the VDD stripes through metal5 and metal4 straps to the clamp, 0.14 ohm from the clamp back to the VSS pin), and a resistive grid over the drawn metal3 to metal5 gives 0.31 ohm. At 1.28 A that adds 0.4 V at the core's RFIN and 0.33 V at M1's oxide, which puts the worst at 3.59 V (ss_cold), 0.37 V inside the bound.
+- The largest voltage across any two nets of the core is the core's RFIN to LS, 3.90 V at ss_cold (4.3 V with the rails). Between them sit Cin and Cex in series, and the 5 V pw2nd diodes to VSS, inside their rating.
+- The clamp carries more than 10 mA for 729 to 743 ns, so it stays on through the whole decay.
+- The three crossings read the same within 0.2 V (runs/esd.csv).
 
-Compact models do not hold at these currents. The diodes' series resistance is scaled, not extracted, and neither the clamp's snapback nor heating is modelled, so every figure in this section is an estimate. The schematic lumps M1's gate resistance ahead of the core's RFIN, so the pad node is left out (doc/failures.md).
+Compact models do not hold at these currents. The diodes' series resistance is scaled, not extracted, the rails are added by hand, and neither the clamp's snapback nor heating is modelled, so every figure in this section is an estimate. The schematic lumps M1's gate resistance ahead of the core's RFIN, so the pad node is left out (doc/failures.md).
 
 ### Clamp at power-up
 
@@ -367,17 +384,17 @@ The trigger constant is 0.54 us, so the supported VDD ramp is 5.5 us or slower, 
 
 | Corner | 5.5 us ramp, clamp gate | 10 ns ramp, supply peak | 10 ns ramp, clamp on | 10 ns ramp, settled | 5.5 us ramp, settled |
 |---|---|---|---|---|---|
-| tt | 0.20 V | 387 mA | 702 ns | 1.81 us | 1.75 us |
-| ss_hot | 0.19 V | 295 mA | 656 ns | 1.69 us | 1.64 us |
-| ss_cold | 0.23 V | 297 mA | 781 ns | 2.36 us | 2.17 us |
-| ff_cold | 0.22 V | 515 mA | 780 ns | 1.96 us | 1.83 us |
-| ss_hot_caplow | 0.17 V | 295 mA | 522 ns | 1.45 us | 1.38 us |
+| tt | 0.20 V | 422 mA | 745 ns | 1.82 us | 1.75 us |
+| ss_hot | 0.19 V | 327 mA | 697 ns | 1.69 us | 1.64 us |
+| ss_cold | 0.23 V | 324 mA | 849 ns | 2.44 us | 2.17 us |
+| ff_cold | 0.22 V | 553 mA | 837 ns | 2.02 us | 1.83 us |
+| ss_hot_caplow | 0.18 V | 327 mA | 556 ns | 1.45 us | 1.38 us |
 
-Settled is the time from the end of the ramp until the stack current stays within 1 % at code 0, and code 15 is faster at every corner. A 10 ns ramp fires the clamp, which holds the die supply about 0.4 V down for 0.5 to 0.8 us, and the part then starts within 0.2 us of the time it takes after a supported ramp. A 1 us ramp fires it partly (gate 0.58 to 0.94 V, supply peak at most 120 mA). A 0.2 V step of the supply in 1 ns, 8 us after the ramp, lifts the clamp gate by at most 32 mV.
+Settled is the time from the end of the ramp until the stack current stays within 1 % at code 0, and code 15 is faster at every corner. The supported ramp leaves the clamp gate at 0.23 V at most. A 10 ns ramp fires the clamp, which holds the die supply down by about 0.4 V for 0.6 to 0.85 us, and the part is up within 0.3 us of the time that it takes after a supported ramp. A 0.2 V step of the supply in 1 ns, 8 us after the ramp, lifts the clamp gate by at most 36 mV.
 
 ### Leakage
 
-At 1.98 V and every pin at 0 V, the clamp leaks 0.23 nA at tt, 9.8 nA at ss_hot and ss_hot_caplow (85 C), and under 1 pA at the cold corners. The whole block leaks 6.0 nA at tt and 23.8 nA at 85 C, most of it in the pd2nw diodes (runs/esd.csv, schematic).
+At 1.98 V with every pin at 0 V, the clamp leaks 0.30 nA at tt, 13 nA at ss_hot and ss_hot_caplow (85 C), and under 1 pA at the cold corners. The whole block leaks 6.3 nA at tt and 27.6 nA at ss_hot (runs/esd.csv, schematic). At the crossing ff_hot_low (ff, 85 C) it leaks 1.30 uA, almost all in the clamp driver's PMOS (40 um at l 0.15, gate at its source), which counts against a later power-down current.
 
 ## Layout
 
@@ -388,6 +405,7 @@ The core is drawn by layout/lna_core.tcl in Magic from the kit's device generato
 | Signal path | y 0 to 124 | Cin, M1 row with its replica, Cex, Rb1a, Rb1b and Cfeed1, Cc, R1, Rb2, M2 row over Cb, R2, Rg, M3 row, M4 row, Cout |
 | Bias block | x 4 to 140, y 133 to 315 | risers, the two NMOS unit arrays, cascode row, switch row, four PMOS rows, two Mtf rows, Rtrack, Rref, Rdac, Rlevel, TRIM pulls |
 | Decoupling field | x 142 to 378, y 135 to 309 | Cvb1, Cvb2 and Cvbf in one row, Cdec (7 x 2) above, Csnub (5 x 2) and Rsnub on top |
+| Input ESD | RFIN stripes over Cin's top edge (x 20 to 36, y 116 to 128), clamp in the free corner of the bias block (x 93 to 135, y 133 to 192), driver and Ctrig right of Cout, Rtrig along the bottom edge, pin diodes beside their pins | the four VSS stripes left of the eight VDD stripes, the clamp as five rows of 80 fingers, metal5 and metal4 straps from the stripes to the clamp and on to the VSS pin |
 
 The bias block is built from the bottom up. Each row has its own tap ring and a channel of metal3 tracks above it, and a metal4 riser at the left edge joins the tracks of each net in every channel that holds it.
 
@@ -406,6 +424,9 @@ The bias block is built from the bottom up. Each row has its own tap ring and a 
 XRtrack is one straight segment, 1.41 um wide and 86.5 um long, right of the Mtf rows between them and the VDD riser of the block. It runs from just above the sum mirror to the top of the core, which it raises by 5 um. Series segments would each add a head of about 220 ohm at this width, which the schematic's single resistor does not have. XMclamp (w 10 um) is drawn as two fingers of 5 um so that it fits the cascode row. The TRIM pulls take their connections from the open code set at the top of the script.
 
 The ports are labelled on metal in the top cell. RFIN (left edge), LS, D1 (bottom edge) and RFOUT (right edge) are on the boundary, as are VDD and VSS (left ends of the rails), IREF and TRIM0 to TRIM3 (top edge). D2, S2 and MIX are labelled on their metal next to M2, Cb and the M4 row. The substrate is VSS and every row has its own tap ring.
+
+### ESD path
+The discharge from RFIN must reach the clamp and the VSS pin through little metal, because 1 ohm at 1.3 A costs 1.3 V at the core's RFIN. The clamp sits near the VSS pin at the left end of the rails, and a metal5 strap over metal4 runs from a metal4 pad beside the RFIN stripes to it. A second strap leaves the clamp's sources over the bias block and down the left edge to the VSS pin. Neither crosses an RF net. By hand the path is 0.29 ohm: 0.15 ohm on the VDD side (taps, via stacks, strap and the clamp's drain columns) and 0.14 ohm on the VSS side. The sheet and via values are the kit's typical ones from its Magic technology file (metal3 and metal4 0.047, metal5 0.029 ohm per square, via3 3.41 and via4 0.38 ohm a cut). A grid of 0.5 um over the drawn metal3 to metal5 gives 0.31 ohm. The straps added 1.45 fF to RFIN, and the two extra stripes 8.6 fF.
 
 ### Signal path
 RFIN enters on metal3 at the left edge into the bottom plates of Cin, so their 35 fF to the substrate load the pad side. The two top plates join on metal4 in the 3.8 um between the units, and one metal4 strap, 1.5 um wide and 8 um long, takes G1 between the units' bottom-plate strips to a metal4 riser over the metal3 C that closes both gate bars of M1. A via3 array runs up the whole C, so that the top bar is fed on metal4 as well. Cex (6 x 6 um) sits below the C, with its top plate on the same riser and its bottom-plate strip under the LS strap. The strap crosses no VSS metal, and the riser stands 0.6 um from M1's ring, where the C stood before.
@@ -546,8 +567,12 @@ tests/faults/follower_sink_units.patch types the follower sink M4 with 12 units 
 
 ## What was not run
 
-- The recorded runs after the range was moved for ss_hot_caplow. runs/trim.csv, runs/code_sweep.csv, runs/crossings.csv, runs/power_up.csv, runs/oppoint.csv and runs/noise_shares_tt.txt come from the cut with a fixed leg of 16 units and a DAC unit of a third of the tracking current. The figures of Trim come from the runs that it names.
+- The recorded runs after the range was moved for ss_hot_caplow, and again with the input ESD. runs/trim.csv, runs/code_sweep.csv, runs/crossings.csv, runs/oppoint.csv and runs/noise_shares_tt.txt come from the cut with a fixed leg of 16 units and a DAC unit of a third of the tracking current. The figures of Trim come from the runs that it names.
 - NF, S11 and P1dB at the crossings, and NF at the corners, with the new range.
-- On the extracted core: the overload, settle, trim_levels, p1db_fixed and gain_corners runs. runs/overload.csv, runs/settle.csv, runs/trim_levels.csv, runs/p1db_codes.csv, runs/open_pins.csv, runs/bias_op.csv and runs/gain_corners.csv come from the schematic of earlier cuts (a fixed leg of 11 units), as their netlist column says. runs/oppoint.csv and runs/noise_shares_tt.txt come from the schematic of the final circuit, because the extracted netlist renames the devices that they probe. runs/trim.csv, runs/code_sweep.csv, runs/crossings.csv and runs/power_up.csv are from the extracted core.
+- On the extracted core: the overload, settle, trim_levels, p1db_fixed and gain_corners runs. runs/overload.csv, runs/settle.csv, runs/trim_levels.csv, runs/p1db_codes.csv, runs/open_pins.csv, runs/bias_op.csv and runs/gain_corners.csv come from the schematic of earlier cuts (a fixed leg of 11 units), as their netlist column says. runs/oppoint.csv and runs/noise_shares_tt.txt come from the schematic of the final circuit, because the extracted netlist renames the devices that they probe. runs/trim.csv, runs/code_sweep.csv and runs/crossings.csv are from the extracted core. runs/power_up.csv and runs/esd.csv are from the schematic with the input ESD.
 - The metal part of the loop and gate resistance at the kit's resistance corners. Rrfin, Rls and the metal of the gate feeds hold their typical values at every corner, while the gate poly and its contacts follow the corner.
 - Antenna rules are not in signoff's DRC. The project's own `make antenna` runs Magic's antenna check on the drawn core in CI and finds no error.
+- A discharge into any pin but RFIN and VDD, a charged-device discharge, and the ESD on the extracted core. The HBM figures are estimates from the schematic, with the rails' metal added by hand.
+- The overload run with the input ESD, whose diodes start to conduct on large inputs.
+- The clamp under the die-supply ripple at -20 dBm in, other than through the p1db row.
+- The datasheet was not generated again (README).

@@ -232,3 +232,34 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - Seen: with the ESD block in place, the power_up testbench stopped with "Timestep too small" at t = 0 (kit diodes as they are), and at 9.15 ns of the 10 ns ramp once the diodes had a series resistance, always "with node xdut.xcore.g1" (`signoff sim runs/runs.toml power_up --corner tt --schematic`). Ramps of 20 ns and slower ran. Removing M1, Cin or Cex did not help, removing every pw2nd diode did, and one pw2nd_05v5 on its own behind 1 ohm stalls the same way on a 0 to 0.5 V ramp in 10 ns.
 - Cause: the kit's pw2nd_05v5 model has a sidewall potential (php) of 0.2 V, and ngspice's forward sidewall capacitance past 0.1 V stalls the step control. The clamp's current lifts the die VSS by about 0.1 V above RFIN and RFOUT through the VSS bondwire, which forward-biases the VSS diodes there. The diodes' own rs of about 1e-10 ohm stalls the start.
 - Fix: the power-up testbench gives the diodes the series resistance of the HBM testbench (benches/esd_diode_rs.ctl) and sets php of every pw2nd instance to 0.7 V after each reset (benches/esd_diode_php.ctl). With a grading coefficient of 0.0009 the reverse capacitance moves by under 0.2 %. The instance names are the schematic's, so the power-up run is on the schematic.
+
+## Every transient stalls with the ESD diodes in place
+- Seen: with the ESD block in the core, the p1db, power and power_up testbenches stopped with "Timestep too small" within the first picoseconds, and the stability testbench read k_low_min of -6761 at tt, from abs(S22) of 1.00015 at 10 MHz (`signoff sim signoff/lna.toml p1db stability power --corner tt,ss_cold --schematic`, and the same on the extracted core).
+- Cause: the kit's junction diodes write rs_int per m2 and divide it by the area in um2, so each diode hides an internal node behind about 1e-10 ohm, which spoils the solution. The RFOUT diodes showed it in the AC run.
+- Fix: every testbench of the core includes benches/esd_diode_rs.ctl, which gives the diodes the series resistance of the HBM testbench. k_low_min is now 80.7 at least (ff_cold, extracted) and every transient runs.
+
+## RFOUT diodes against the P1dB steps
+- Seen: with the series resistance in place, the p1db testbench still stopped near 121 ns, in its seventh step, at every corner tried (tt and ss_cold, schematic and extracted), and ran once the two 5 x 5 um RFOUT diodes were taken out (-22.36 dBm at tt, schematic).
+- Cause: the output swing of the top steps forward-biases the pw2nd diode at RFOUT by 0.1 V, where the kit model's sidewall capacitance stalls ngspice (Power-up transient stalls with the ESD diodes). A plain diode card with a sidewall potential of 0.2 V does the same in ngspice-45, so the fault is the simulator's handling of that region.
+- Fix: RFOUT has no diodes. It meets no gate, only Cout. The model's instance names differ on the extracted core, so the sidewall workaround of the power-up testbench cannot serve the rows.
+
+## Input match with the ESD and Lg of 8 nH
+- Seen: on the extracted core of the first ESD drawing, with the bond pad alone (40 fF) and Lg of 8 nH, S11 was -8.53 dB at ss_cold and -9.25 dB at ff_cold (`signoff sim signoff/lna.toml sparam noise --corner C --at cpad=40f`, extracted layout, fixture with a cpad parameter).
+- Cause: the ESD diodes and their metal put about 125 fF at RFIN at tt, against the 60 fF that the smaller pad estimate gave back.
+- Fix: Lg of 6.8 nH. S11 is -10.47 dB at worst (ff_cold) on the final drawing.
+
+## Discharge path along the rails
+- Seen: the first drawing of the ESD (six VDD stripes over Cin, the clamp right of Cout) passed DRC and LVS, but the discharge crossed about 300 um of the 2.9 um metal3 VDD rail to the clamp and back along the VSS rail, about 10 ohm by hand.
+- Cause: the only free space for a clamp of 2400 um lay at the far end of the core from RFIN and the VSS pin. At 1.3 A, 10 ohm would put 13 V on the core's RFIN.
+- Fix: the clamp is 3200 um in five rows in the free corner of the bias block, near the VSS pin, with metal5 and metal4 straps from the RFIN stripes to it and on to the VSS pin, 0.29 ohm by hand. The VDD side has eight stripes.
+
+## Antenna fault hidden by the ESD diodes
+- Seen: the planted fault trim0_diode_missing, which left out TRIM0's 1 um2 antenna diode, was no longer caught once the ESD diodes were drawn (`signoff run signoff/lna_core.toml`).
+- Cause: the ESD diodes on TRIM0 sit at the pin's metal4 riser and protect the switch gate as an antenna diode does.
+- Fix: the fault now leaves out every diode on TRIM0, the antenna diode and both ESD diodes. `make antenna` then finds 16 errors on TRIM0's riser.
+
+## CI time with the input ESD
+- Seen: a clean-clone `.ci/run` took 41.5 minutes on 8 cores and 167 CPU-minutes (user plus sys), against 22 minutes and 106 CPU-minutes for the cut before the ESD. By the wall time of each run folder, the tester's 55 searches took about 54 minutes, the model testbench about 6 minutes a corner, twice for the follower-sink fault, P1dB 16 and stability 10.
+- Cause: not measured. The clamp's 400 fingers are 400 of the 1043 transistors of the extracted core, the ESD adds 27 diodes with their series resistance, and every testbench of the core now starts with one more reset.
+- Fix: none in this cut. Fewer, wider clamp fingers would cut the transistor count, and the model testbench's two-tone run is the other large item.
+
