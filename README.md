@@ -53,7 +53,7 @@ The model's IIP3 is within 0.02 dB of the transistors' own two-tone run at every
 
 The IP has no on-chip logic. The trim bits are pins that the tester procedure drives, so there is no RTL, no Icarus reset test and no OpenROAD flow.
 
-`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS (DRC, LVS, s21_core and both layout faults). `signoff run signoff/lna.toml` ends in SIGNOFF PASS (19 of 19 rows, 3 of 3 faults). signoff/pending is empty. A clean-clone `.ci/run` with an empty HOME took 41.5 minutes on 8 cores and 167 CPU-minutes (user plus sys), far above the 80 CPU-minutes that leave room for the second band. By the wall time of each run folder, the tester's 55 searches took about 54 minutes, the model testbench about 6 minutes a corner (30 for the rows and 30 again for the follower-sink fault), P1dB 16 and stability 10. The clamp's 400 fingers are 400 of the 1043 transistors of the extracted core, which every transistor run now solves. We did not measure how much of the rise from 106 CPU-minutes they cause. Design notes are in doc/design.md, the datasheet in doc/datasheet.md, the review in doc/design_review.rst and the failures met in doc/failures.md.
+`signoff run signoff/lna_core.toml` ends in SIGNOFF PASS (DRC, LVS, s21_core and both layout faults). `signoff run signoff/lna.toml` ends in SIGNOFF PASS (19 of 19 rows, 3 of 3 faults). signoff/pending is empty. A clean-clone `.ci/run` with an empty HOME took 41.5 minutes on 8 cores and 167 CPU-minutes (user plus sys), far above the 80 CPU-minutes that leave room for the second band. By the wall time of each run folder, the tester's 55 searches took about 54 minutes, the model testbench about 6 minutes a corner (30 for the rows and 30 again for the follower-sink fault), P1dB 16 and stability 10. The clamp's 400 fingers are 400 of the 1043 transistors of the extracted core, which every transistor run now solves. The sign-off's p1db deck at tt, rerun by hand with ngspice, took 197 CPU-seconds as it is and 120 with the clamp's 400 devices taken out of the extracted netlist, so fewer and wider clamp fingers are the first cut to make. Design notes are in doc/design.md, the datasheet in doc/datasheet.md, the review in doc/design_review.rst and the failures met in doc/failures.md.
 
 ## Set-up and use
 

@@ -260,6 +260,6 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 
 ## CI time with the input ESD
 - Seen: a clean-clone `.ci/run` took 41.5 minutes on 8 cores and 167 CPU-minutes (user plus sys), against 22 minutes and 106 CPU-minutes for the cut before the ESD. By the wall time of each run folder, the tester's 55 searches took about 54 minutes, the model testbench about 6 minutes a corner, twice for the follower-sink fault, P1dB 16 and stability 10.
-- Cause: not measured. The clamp's 400 fingers are 400 of the 1043 transistors of the extracted core, the ESD adds 27 diodes with their series resistance, and every testbench of the core now starts with one more reset.
-- Fix: none in this cut. Fewer, wider clamp fingers would cut the transistor count, and the model testbench's two-tone run is the other large item.
+- Cause: mostly the clamp. Its 400 fingers are 400 of the 1043 transistors of the extracted core. The sign-off's p1db deck at tt, rerun by hand with ngspice and the sign-off's .spiceinit, took 197 CPU-seconds as it is and 120 with the clamp's 400 devices taken out of the extracted netlist. The ESD's 23 diodes and the one more reset at the start of every testbench were not measured apart.
+- Fix: none in this cut. Fewer, wider clamp fingers (for example 200 of 16 um) would cut the transistor count, and the model testbench's two-tone run is the other large item.
 
