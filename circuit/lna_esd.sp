@@ -19,10 +19,10 @@ XDrfinn4 VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=5.4 perim=24.9   ; stripe
 * PIN DIODES
 * Pins that reach gates. LS takes its VSS side from M1's source junctions, and the TRIM antenna
 * diodes of 1 um2 in lna_bias are too small for a discharge. RFOUT has none: it meets only Cout.
-XDlsp LS VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20          ; 5 x 5 um
+XDlsp LS VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20          ; 5 x 5 um, 20 um of edge, LS is on the board's ground through Ls1
 XDirefp IREF VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20      ; 5 x 5 um, a current pin, capacitance free
-XDirefn VSS IREF sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20      ; 5 x 5 um
-XDtrim0p TRIM0 VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20    ; 5 x 5 um
+XDirefn VSS IREF sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20      ; 5 x 5 um, as its VDD side
+XDtrim0p TRIM0 VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20    ; 5 x 5 um, logic pins, capacitance free
 XDtrim0n VSS TRIM0 sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20    ; 5 x 5 um
 XDtrim1p TRIM1 VDD sky130_fd_pr__diode_pd2nw_05v5 area=25 perim=20    ; 5 x 5 um
 XDtrim1n VSS TRIM1 sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20    ; 5 x 5 um

@@ -1294,7 +1294,7 @@ rect metal3 $lx $h0 [lindex [rhead Rtrack 0 1] 0] $h1
 rect metal4 [expr {$vssx - 0.3}] $vsstop [expr {$vssx + 0.3}] $l1
 via 3 [expr {$vssx - 0.16}] [expr {$l0 + 0.2}] [expr {$vssx + 0.16}] [expr {$l1 - 0.2}] 0.06 0.06
 
-# SUPPLY STRAPS AT THE RIGHT EDGE
+# SUPPLY STRAPS AT THE RIGHT EDGE, FOR THE RC TRIGGER
 set vs0 [expr {$width - 11.4}]
 set vs1 [expr {$width - 5.6}]
 set vd0 $right

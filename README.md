@@ -19,7 +19,7 @@ quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier on SKY130, deliver
 
 ## Results
 
-From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The two model rows come from the Verilog-A model in model/lna.va, fitted at each corner to the extracted core by the model testbench. `make datasheet` writes doc/datasheet.md from the last sign-off run and the recorded runs. The committed datasheet still shows the four-corner cut, before the trim range, the gate resistance and the antenna diodes of this cut, because the recorded runs that it reads (trim, sweep, curves, crossings, TRIM levels, overload) were not yet taken again at five corners. It does not show the input ESD either. The ESD's capacitance at RFIN is given below and in doc/design.md (Input ESD) until the datasheet is generated again.
+From `signoff run signoff/lna.toml`, which simulates every row on the extracted core (C only, drawn by layout/lna_core.tcl) with the coils, the bondwires and the drawn gate and wiring resistance of circuit/lna.sp attached. The drawn core passes DRC, LVS and its own row s21_core in `signoff run signoff/lna_core.toml`. The two model rows come from the Verilog-A model in model/lna.va, fitted at each corner to the extracted core by the model testbench. `make datasheet` writes doc/datasheet.md from the last sign-off run and the recorded runs. The committed datasheet still shows the four-corner cut, before the trim range, the gate resistance and the antenna diodes of this cut, because the recorded runs that it reads (trim, sweep, curves, crossings, TRIM levels, overload) were not yet taken again at five corners. It does not show the input ESD either, and the curve plots in doc/plots (S-parameters, noise, compression, trim sweep, IM3) come from the same recorded runs. Only doc/plots/layout.png shows this cut's drawing. The ESD's capacitance at RFIN is given below and in doc/design.md (Input ESD) until the datasheet is generated again.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
