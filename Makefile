@@ -18,6 +18,7 @@ test: $(STAMP)
 signoff: $(STAMP) layout
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/lna_crossings.toml
 
 # TESTER AT EVERY CORNER
 trim: $(STAMP)
