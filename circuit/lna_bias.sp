@@ -32,8 +32,8 @@ XMtf dac_in track_gate track_source track_source sky130_fd_pr__pfet_01v8 w=2 l=1
 XRtrack VDD track_source VSS sky130_fd_pr__res_high_po w=1.41 l=86.5 ; 20 kohm, 0.3 V at 15 uA, a kit width
 
 * DAC REFERENCE
-* A DAC unit is the whole tracking current, 15 uA at tt. The range must span 2.8:1 in current
-* between ff_cold_high and ss_hot_caplow, so the fixed leg is short and the unit large.
+* A DAC unit is the whole tracking current, 15 uA at tt. The range must span 3.2:1 in current
+* between ff_cold_high and ff_hot_low, so the fixed leg is short and the unit large.
 XRdac dac_in dac_gate VSS sky130_fd_pr__res_high_po_0p35 l=6        ; 6.5 kohm, 0.1 V cascode lift at 15 uA
 XMdacc dac_gate dac_in dac_tap VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one finger a unit
 XMdac1 dac_tap dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 15 uA at tt
@@ -87,8 +87,8 @@ XDtrim2 VSS TRIM2 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4     ; 1 um2, met
 XDtrim3 VSS TRIM3 sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4     ; 1 um2, metal4 up to 2600 times the gate area
 
 * DAC SUM MIRROR
-XMpd dac_sum dac_sum VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 240 um, up to 360 uA at ss_hot and code 15
-XMpo VB1 dac_sum VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=96 mult=96 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; twice the DAC sum into the replica
+XMpd dac_sum dac_sum VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=36 mult=36 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 180 um, up to 360 uA at ss_hot and code 15
+XMpo VB1 dac_sum VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 m=96 mult=96 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 8/3 of the DAC sum into the replica
 
 * STACK REPLICA
 * M1r is wide swing: its gate is on the drain of its cascode XM2ra, so its drain sits at

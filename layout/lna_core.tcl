@@ -14,7 +14,7 @@ set sizes {
     M2ra    nfet_01v8_lvt   5     0.15  4
     M2rb    nfet_01v8_lvt   5     0.15  1
     clamp   nfet_01v8       5     0.5   2
-    Mpd     pfet_01v8       5     1     48
+    Mpd     pfet_01v8       5     1     36
     Mpo     pfet_01v8       5     1     96
     Mpco    pfet_01v8       5     1     20
     Mpld    pfet_01v8       5     1     6
@@ -66,8 +66,8 @@ set pnets {
 # PMOS rows bottom to top: ring net, then kind and fingers of each device between the end dummies.
 # The sum mirror is cross-coupled over two rows. Mtf has its own wells, tied to track_source.
 set prows {
-    VDD          {Mpd 24 Mpo 48}
-    VDD          {Mpo 48 Mpd 24}
+    VDD          {Mpd 18 Mpo 48}
+    VDD          {Mpo 48 Mpd 18}
     VDD          {Mpco 10 Mpfo 12 Mpld 3 Mpfd 2 Mpld 3 Mpfo 12 Mpco 10}
     VDD          {Mta 4}
     track_source {Mtf 64}
@@ -76,7 +76,7 @@ set prows {
 # Resistors: name generator w l segments (the segments of Rpull in series)
 set resistors {
     R1     res_high_po_5p73 5.73 1.7   1
-    R2     res_high_po_5p73 5.73 1.1   1
+    R2     res_high_po_5p73 5.73 0.51  1
     Rg     res_high_po_5p73 5.73 0.51  3
     Rb1    res_high_po_0p35 0.35 20.9  1
     Rb2    res_high_po_0p35 0.35 42    1
@@ -92,7 +92,7 @@ set resistors {
 set capacitors {
     Cin  30 30 1 2 2
     Cex  6  6  1 1 1
-    Cc   11 11 1 1 1
+    Cc   12.5 12.5 1 1 1
     Cfeed1 30 30 1 1 1
     Cb   30 30 2 2 4
     Cout 30 30 1 2 2
