@@ -10,7 +10,7 @@ XCfeed1 bias_feed1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1 ; 1.8 pF,
 XR1 D1 S2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.7 m=1            ; 171 ohm, stage 1 takes most of the gain
 
 * STAGE 2
-XCc G2 D1_CC sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 mult=1 m=1     ; 0.32 pF, divides with Cgs2, and less of the cap corner reaches the gain
+XCc G2 D1_CC sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 mult=1 m=1     ; 0.32 pF, divides with Cgs2, large enough that the hot cap-low parts reach 13 dB
 XRb2 VB2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=42              ; 43 kohm bias feed
 XM2 D2 G2 S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 mult=64 m=64 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 64 x 2.5 um, moderate inversion keeps VB2 low, short fingers for gate resistance
 XCb S2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4         ; 7.2 pF source bypass

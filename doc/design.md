@@ -64,27 +64,29 @@ The table was taken with a fixed leg of 11 units and a DAC unit of a third of th
 M1 sees 0.51 V of Vds against a Vdsat of 0.08 V, and M2 sees 1.22 V against 0.10 V.
 
 ### Bias chain
-IREF feeds a cascoded NMOS reference of 12 units, 4.17 uA each. One unit sinks the current of four long PMOS diodes (XMta1 to XMta4, 2 um by 4 um). Their Vsg less that of a wide PMOS in weak inversion (XMtf, 128 units of 2 um by 1 um, at about 1/35 of the diodes' density) falls across XRtrack, a res_high_po of 20 kohm. This tracking current feeds a second cascoded NMOS reference of one unit, so a DAC unit carries the whole tracking current. The fixed leg holds 4 units and the bits 1, 2, 4 and 8. The PMOS sum mirror copies the total at twice its value into the M1 replica, eight single fingers of M1's size (1/8 of M1), which sets VB1. The stack current is therefore
+IREF feeds a cascoded NMOS reference of 12 units, 4.17 uA each. One unit sinks the current of four long PMOS diodes (XMta1 to XMta4, 2 um by 4 um). Their Vsg less that of a wide PMOS in weak inversion (XMtf, 128 units of 2 um by 1 um, at about 1/35 of the diodes' density) falls across XRtrack, a res_high_po of 20 kohm. This tracking current feeds a second cascoded NMOS reference of one unit, so a DAC unit carries the whole tracking current. The fixed leg holds 4 units and the bits 1, 2, 4 and 8. The PMOS sum mirror (XMpd of 36 fingers into XMpo of 96) copies the total at 8/3 of its value into the M1 replica, eight single fingers of M1's size (1/8 of M1), which sets VB1. The stack current is therefore
 
-I_stack = 2 x 8 x I_track x (4 + code).
+I_stack = 8/3 x 8 x I_track x (4 + code),
+
+about 2.6 mA at tt and code 4.
 
 At a fixed current the gain falls with temperature, because the mobility falls, and rises with the sheet resistance of R1 and R2. The tracking current moves the other way. Its Vsg difference grows with temperature, and it flows in a res_high_po like R1 and R2. It is 15.4 uA at tt, 18.9 uA at ss_hot (+23%), 12.1 uA at ss_cold (-21%) and 12.2 uA at ff_cold (-21%), from the bias_op testbench. This halves the spread of the gain at a fixed code (see Trim).
 
 The stack current follows IREF only through the Vsg of the long diodes. A 10% step of IREF moves it by 3.2 to 3.6% and the follower current by the full 10% (bias_step testbench, see Stability). XMtf sits in its own n-well tied to its source, so body effect stays out of the Vsg difference. The mismatch of the tracking current is small, because 0.3 V falls across XRtrack and the diodes have 32 um2 of gate.
 
-The bias_op testbench (`signoff sim runs/runs.toml bias_op --corner C`, runs/bias_op.csv) gives the headroom of each critical device as |Vds| less |Vdsat|, the least of codes 0 and 15:
+The bias_op testbench (`signoff sim runs/runs.toml bias_op --corner C --schematic`, runs/bias_op.csv, schematic) gives the headroom of each critical device as |Vds| less |Vdsat|, the least of codes 0 and 15 (ss_hot_caplow reads as ss_hot):
 
 | Device | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| M1 | 0.38 V | 0.34 V | 0.32 V | 0.39 V |
-| XMpco, the VB2 source | 0.46 V | 0.19 V | 0.33 V | 0.74 V |
-| XMpo, the VB1 source | 1.01 V | 0.77 V | 0.79 V | 1.24 V |
+| M1 | 0.25 V | 0.17 V | 0.21 V | 0.32 V |
+| XMpco, the VB2 source | 0.45 V | 0.19 V | 0.33 V | 0.74 V |
+| XMpo, the VB1 source | 0.86 V | 0.59 V | 0.67 V | 1.12 V |
 | XMts, the sink of the tracking diodes | 0.41 V | 0.27 V | 0.17 V | 0.55 V |
-| XMtf | 0.59 V | 0.35 V | 0.45 V | 0.83 V |
-| XMb3c, the cascode of bit 3 at code 15 | 0.35 V | 0.18 V | 0.13 V | 0.50 V |
-| XM2ra, the cascode of the M1 replica | 0.03 V | 0.00 V | 0.21 V | 0.09 V |
+| XMtf | 0.47 V | 0.20 V | 0.36 V | 0.74 V |
+| XMb3c, the cascode of bit 3 at code 15 | 0.15 V | -0.07 V | -0.01 V | 0.36 V |
+| XM2ra, the cascode of the M1 replica | 0.06 V | 0.03 V | 0.23 V | 0.11 V |
 
-XM2ra sits at the edge of saturation at ss_hot and code 0, because its Vds is Vgs1 less the level of D1, as in any wide-swing cascode. Its current is still set by the loop. The replica's drain then sits a little higher than D1, which the trim absorbs. XMts has no cascode, because the diodes leave it only 0.3 V at ss_cold.
+M1's least headroom is at code 15, where the stack is largest and D1 lowest. XM2ra sits at the edge of saturation at ss_hot and code 0, because its Vds is Vgs1 less the level of D1, as in any wide-swing cascode. Its current is still set by the loop. The replica's drain then sits a little higher than D1, which the trim absorbs. XMts has no cascode, because the diodes leave it only 0.3 V at ss_cold.
 
 ### VB2 and the wide-swing replica
 The plan stacked a diode-connected M2 replica on a diode-connected M1 replica, so that D1 would equal VB1. The first runs showed this cannot work at 1.62 V. VB2 then sits at Vgs1 + Vgs2, which the kit puts at 1.45 to 1.87 V over the corners and codes, and leaves no room for the PMOS above it (Design failures). We therefore run M1's replica as a wide-swing mirror. Its gate is on the drain of its cascode (an M2 replica with gate VB2), and VB2 comes from its own branch: 10/3 of a DAC unit (50 uA at tt, one unit mirrored from XMpld of 6 fingers into XMpco of 20) through a diode-connected M2 replica on 9.9 kohm, so VB2 = 0.5 V + Vgs2 at tt. D1 then sits near 0.5 V, the M1 replica's drain tracks it, and the PMOS output that feeds the replica drives VB1 at about 0.65 V with plenty of room.
@@ -109,17 +111,17 @@ We re-centred the input with the new loads by making Cex smaller (200 to 72 fF).
 These are after trim, from the sparam testbench (`signoff sim signoff/lna.toml sparam --corner C`), on the cut before the input ESD. S21 still falls by 0.6 dB across the band. It peaks near 1.9 GHz, below the S11 minimum, where the gate voltage of the L-section is largest. In a parameterised copy of the blocks at tt and code 5, stage 1 peaks at 2.14 GHz and stage 2 at 2.10 GHz.
 
 ### With the input ESD
-The ESD puts about 125 fF at RFIN at tt (Input ESD), in place of the 60 fF by which the bond pad alone is smaller than the former pad estimate. With Lg at 8 nH the worst S11 on the extracted core fell to -8.5 dB (ss_cold). Lg is now 6.8 nH, a standard value, chosen from sweeps of Lg and Ls1 on the extracted core (`signoff sim signoff/lna.toml sparam noise --corner C --at lg=...`), from 5 to 9 nH on the first ESD drawing and at 6.2 and 6.5 nH on the final one, where both gave a worse S11 at ff_cold (-9.72 and -10.18 dB), and more Ls1 lowered S11 but cost 0.4 to 0.9 dB of gain, which the hot corners need. On the final drawing (`signoff sim signoff/lna.toml sparam noise p1db stability power --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_caplow`, extracted layout):
+The ESD puts about 125 fF at RFIN at tt (Input ESD), in place of the 60 fF by which the bond pad alone is smaller than the former pad estimate. With Lg at 8 nH the worst S11 on the extracted core fell to -8.5 dB (ss_cold). Lg is now 6.8 nH, a standard value, chosen from sweeps of Lg and Ls1 on the extracted core (`signoff sim signoff/lna.toml sparam noise --corner C --at lg=...`), from 5 to 9 nH on the first ESD drawing and at 6.2 and 6.5 nH on the final one, where both gave a worse S11 at ff_cold (-9.72 and -10.18 dB), and more Ls1 lowered S11 but cost 0.4 to 0.9 dB of gain, which the hot corners need. With the present gain stage and sum mirror (Noise at the hot res-high parts), `signoff sim signoff/lna.toml sparam noise p1db stability power --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_caplow` gives (extracted layout):
 
 | Corner | Code | S21 after trim | S11, worst in band | NF, worst in band | P1dB | K, least |
 |---|---|---|---|---|---|---|
-| tt | 5 | 13.05 dB | -11.70 dB | 3.47 dB | -21.75 dBm | 1.200 |
-| ss_hot | 8 | 13.02 dB | -12.71 dB | 3.62 dB | -21.69 dBm | 1.160 |
-| ss_cold | 3 | 13.16 dB | -10.60 dB | 3.10 dB | -23.27 dBm | 1.217 |
-| ff_cold | 3 | 12.73 dB | -10.47 dB | 3.13 dB | -21.64 dBm | 1.239 |
-| ss_hot_caplow | 13 | 12.96 dB | -14.67 dB | 3.45 dB | -21.54 dBm | 1.166 |
+| tt | 4 | 13.30 dB | -13.03 dB | 3.08 dB | -22.65 dBm | 1.199 |
+| ss_hot | 7 | 13.09 dB | -14.22 dB | 3.25 dB | -21.96 dBm | 1.160 |
+| ss_cold | 2 | 13.21 dB | -11.62 dB | 2.80 dB | -24.45 dBm | 1.216 |
+| ff_cold | 2 | 13.04 dB | -11.77 dB | 2.77 dB | -23.10 dBm | 1.238 |
+| ss_hot_caplow | 12 | 13.06 dB | -16.75 dB | 3.10 dB | -21.81 dBm | 1.166 |
 
-S11 holds -10 dB at every corner, with 0.47 dB to spare at ff_cold. The NF at ss_hot rose from 3.44 to 3.62 dB, and at tt from 3.28 to 3.47 dB, so the stretch of 3.0 dB at typical is missed by more than before.
+S11 holds -10 dB at every corner, with 1.62 dB to spare at ss_cold. The NF at tt is 3.08 dB, so the stretch of 3.0 dB at typical is missed by 0.08 dB.
 
 ## Tanks
 
@@ -137,7 +139,7 @@ At the old values, Ld of 14 nH (290 fF) and Lo of 22 nH (455 fF) would self-reso
 | Follower into 50 ohm and 200 fF | 0.50 |
 | S21 | 2 x 1.08 x 3.05 x 1.36 x 0.50 = 13.1 dB (13.14 dB simulated) |
 
-Stage 1 takes most of the gain (R1 = 171 ohm), and Cc of 0.24 pF forms a divider with Cgs2, so that M2 sees less swing for a given D1 swing. R2 is 135 ohm.
+The table was taken at an earlier cut with Cc of 0.24 pF and R2 of 135 ohm. Stage 1 takes most of the gain (R1 = 171 ohm). Cc (0.32 pF) forms a divider with Cgs2 and the G2 load, and R2 (102 ohm) keeps the stage-2 gain low, so that 13 dB takes more stack current (Noise at the hot res-high parts).
 
 ### What moves the gain
 S21 at code 4 against one corner variable at a time, from `python3 -m quotabias.record oppoint runs/gain_corners.toml runs/gain_corners.csv ...` (runs/gain_corners.csv, corners in runs/gain_corners.toml):
@@ -180,25 +182,40 @@ The output noise shares at 2.15 GHz, tt, code 8, with the drawn Rgate, Rrfin and
 | M4 | 1.2 % | 0.02 |
 | Rb1b | 0.6 % | 0.01 |
 
-F is 1 / 0.522 = 1.92, or 2.82 dB at 2.15 GHz on the schematic. On the extracted core the noise testbench gives 3.29 dB at tt and 3.55 dB at ss_hot as the largest over the band (`signoff run signoff/lna.toml`), which meets the 3.7 dB aim at ss_hot. Against the first cut's 3.77 dB without the gate and wiring resistance, the NF came back through a larger gate voltage (Cex 72 fF), more stage-1 gain (R1 from 129 to 171 ohm) and less stage-2 drive through the Cc divider. Rgate of 5.2 ohm, drawn, costs about 0.08 of F at tt.
+F is 1 / 0.522 = 1.92, or 2.82 dB at 2.15 GHz on the schematic. On the extracted core with the present sizes the noise testbench gives 3.08 dB at tt and 3.25 dB at ss_hot as the largest over the band (`signoff sim signoff/lna.toml noise --corner C`), and 3.88 dB at the worst crossing (Noise at the hot res-high parts). Against the first cut's 3.77 dB without the gate and wiring resistance, the NF came back through a larger gate voltage (Cex 72 fF), more stage-1 gain (R1 from 129 to 171 ohm) and less stage-2 drive through the Cc divider. Rgate of 5.2 ohm, drawn, costs about 0.08 of F at tt.
+
+## Noise at the hot res-high parts
+
+The tester sets every part to 13 dB, so the stack current after trim is whatever 13 dB takes at that part's supply and temperature. The parts that need the least current at 85 C trim to the worst NF. These are the hot parts with res high, where R1 and R2 give the most gain for a current. The locked corners pair the hot parts with res low, which gives the least gain instead, so signoff/lna_crossings.toml holds the nf row at two crossings of its own, ss_hot_high and ff_hot_high (ss and ff at 1.62 V and 85 C, res and cap high). CI runs it with the other two configurations.
+
+At these parts M1 and M2 give most of the noise after the source, so the NF follows the stack current that the trim lands on. The gain stage is therefore sized for a low gain for a current at every corner, so that every part trims to more current (doc/failures.md holds the sizes tried):
+- R2 is 102 ohm, the drawn minimum of the 5.73 um resistor. A lower stage-2 gain costs little NF, because the noise of M2 and R2 reaches the input through stage 1.
+- Cc is 0.32 pF. The hot parts with res and cap low (ss_hot_caplow, and the crossing ff_hot_low) already run M1 near the Gm of 1/(omega Ls1), where more current adds little gain, so they would not reach 13 dB with this R2 alone. A larger Cc raises stage 2 most where the MIM is smallest, and lowers M2's share of the noise.
+- XMpd is 36 fingers, so that XMpo gives 8/3 of the DAC sum and the codes stay in range (Trim).
+
+| Part | Code | S21 after trim | NF after trim | P1dB |
+|---|---|---|---|---|
+| ss_hot_high | 4 | 13.18 dB | 3.88 dB | -22.89 dBm |
+| ff_hot_high | 4 | 13.24 dB | 3.74 dB | -22.28 dBm |
+| tt | 4 | 13.30 dB | 3.08 dB | -22.65 dBm |
+| ss_cold | 2 | 13.21 dB | 2.80 dB | -24.45 dBm |
+
+The NF at the two crossings comes from `signoff sim signoff/lna_crossings.toml noise --corner C`. The other figures come from the sparam, noise and p1db testbenches of signoff/lna.toml, at tt and ss_cold and at the crossings in a configuration that adds their corners (extracted layout).
+
+The landing matters at ss_hot_high. Code 4 gives 13.16 dB and 3.88 dB there, and code 3 gives 12.44 dB and 4.15 dB, so a part whose gain sits more than 0.2 dB higher at a fixed code would take code 3 and miss the row (NF at each code on a copy of the project with these sizes edited into the extracted netlist, which read 3.88 dB at code 4 as the drawn core does).
+
+The other hot res-high parts read less: 3.80 dB at tt and 3.90 dB at ss with cap low (1.62 V, 85 C, res high, code 5 at 12.80 dB). The three crossings of runs/crossings.toml read 3.01 dB (ff_hot_low, code 12), 2.24 dB (ss_cold_low) and 2.86 dB (ff_cold_high, code 1), with S11 at most -10.75 dB (`signoff sim` of the noise and sparam testbenches with the two extra parts added to the corners of runs/crossings.toml, extracted layout). The cost is P1dB at the cold corners, which trim to little current into the low D2 load (Noise against P1dB), IIP3 at ss_cold (-15.06 dBm, model), and supply power: 10.41 mW at tt, and 15.3 mW at ss_hot_caplow on code 12, where the specification sets no limit.
 
 ## P1dB
 
-M1 and M2 carry the same current, and the stack compresses once either signal current nears it. The trimmed cold parts run at the lowest current, so the cold corners set P1dB. With code 1 at both cold corners, P1dB is -23.69 dBm at ss_cold and -22.48 dBm at ff_cold (`signoff sim signoff/lna.toml p1db --corner C`). At tt the p1db_fixed testbench gives -17.98 dBm at code 0 and -23.92 dBm at code 15 (runs/p1db_codes.csv). Its steps sit 6 dB above those of the p1db testbench, so that code 0 compresses inside them.
+M1 and M2 carry the same current, and the stack compresses once either signal current nears it. The trimmed cold parts run at the lowest current, so the cold corners set P1dB. With code 2 at both cold corners, P1dB is -24.45 dBm at ss_cold and -23.10 dBm at ff_cold (`signoff sim signoff/lna.toml p1db --corner C`, extracted layout). At tt the p1db_fixed testbench gives -17.98 dBm at code 0 and -23.92 dBm at code 15 (runs/p1db_codes.csv). Its steps sit 6 dB above those of the p1db testbench, so that code 0 compresses inside them.
 
 The measurement takes the lowest step as the small-signal gain, so it fails unless the two lowest steps agree in gain within 0.05 dB (quotabias/compression.py). With 3 dB steps a cubic's compression at the lowest step is about the drop to the next one, so this holds the reference within about 0.05 dB of the small-signal gain and P1dB within about 0.1 dB. At ss_cold, the corner of the lowest P1dB, the two lowest steps differ by 0.021 dB (extracted core, `signoff sim signoff/lna.toml p1db --corner ss_cold --samples 0`, before the ESD and the new bias). A tanh limiter whose lowest step lies 8 dB below its -10 dBm P1dB shows 0.13 dB between its lowest steps and would read 0.62 dB high unchecked. It now fails, and with ten steps from 20.5 dB below P1dB it reads -10.05 dBm (tests/test_compression.py).
 
 ### Noise against P1dB
-R1 and R2 set the trade between the stage-2 noise share and P1dB. We ran three variants of lna_gain.sp through the noise and p1db testbenches at the four corners (`signoff sim signoff/lna.toml noise p1db --corner tt,ss_hot,ss_cold,ff_cold` on copies with R1 and R2 changed). Every variant trims to the same codes:
+R1 and R2 set the trade between the stage-2 noise share and P1dB. On the schematic of an earlier cut, with Cc of 0.24 pF and R2 near 135 ohm, each 12 ohm moved from R2 to R1 bought about 0.07 dB of NF at ss_hot and cost about 0.45 dB of P1dB at ss_cold (`signoff sim signoff/lna.toml noise p1db` on copies of lna_gain.sp with R1 and R2 changed).
 
-| R1 | R2 | NF at ss_hot | P1dB at ss_cold | P1dB at ff_cold |
-|---|---|---|---|---|
-| 159 ohm | 141 ohm | 3.56 dB | -23.16 dBm | -21.89 dBm |
-| 171 ohm | 135 ohm (chosen) | 3.48 dB | -23.69 dBm | -22.48 dBm |
-| 183 ohm | 129 ohm | 3.41 dB | -24.13 dBm | -23.03 dBm |
-| 195 ohm | 123 ohm | 3.35 dB | -24.48 dBm | -23.48 dBm |
-
-Each 12 ohm moved from R2 to R1 buys about 0.07 dB of NF and costs about 0.45 dB of P1dB at ss_cold. We chose the second row, with 0.52 dB of NF margin to the specification's 4.0 dB and 0.31 dB of P1dB margin to -24 dBm.
+M2's signal current at a given output is the D2 swing over the D2 load, so P1dB at the cold corners goes roughly with the trimmed stack current times that load. A lower R2 makes the trim land on more current, which takes most of it back, and a larger Cc makes it land on less. With R1 of 171 ohm, R2 of 102 ohm and Cc of 0.32 pF, P1dB is -24.45 dBm at ss_cold, 0.55 dB inside the specification's -25 dBm (Noise at the hot res-high parts).
 
 ## Overload
 
@@ -232,19 +249,19 @@ The DAC unit is the whole tracking current and the fixed leg is 4 units, so the 
 | ss_cold_low | 6 | 12.88 dB | 0.12 dB |
 | ff_cold_high | 1 | 12.49 dB | 0.51 dB |
 
-This table was taken before the gate resistance of M1, M2 and M3 went in. Every corner and crossing landed on codes 1 to 11. With the gate resistance the tester lands tt on code 5, ss_hot on 8, ss_cold on 3, ff_cold on 3 and ss_hot_caplow on 13 (`make tester_step`, runs/tester_step.csv, extracted layout), so every corner keeps a code to spare at both ends. The crossings were not run again on this cut.
+This table was taken before the gate resistance of M1, M2 and M3 went in. Every corner and crossing landed on codes 1 to 11. With the present R2, Cc and sum mirror the tester lands tt on code 4, ss_hot on 7, ss_cold on 2, ff_cold on 2 and ss_hot_caplow on 12, within 0.26 dB of 13 dB, and its ten mismatch samples at each corner on codes 1 to 14, within 0.51 dB (`signoff run signoff/lna.toml`, extracted layout), so every corner keeps a code to spare at both ends. The tester was not run at the crossings on this cut.
 
-The range is set by the two ends. From the extracted sweeps, 13 dB needs about 5.4 tracking currents at ff_cold_high and 14.7 at ss_hot_caplow, a ratio of 2.75, and this ratio has to fit between codes 1 and 14. A linear 4-bit DAC then steps the current by 1/(4 + code), so the steps are large at the low codes and small at the high ones:
+The range is set by the two ends. From the extracted sweeps, 13 dB needs about 5.0 units of the DAC sum at ff_cold_high, 15.6 at ss_hot_caplow and 15.9 at ff_hot_low, a ratio of 3.2, and this ratio has to fit between codes 1 and 14. Both hot crossings land on code 12 with three codes to spare, and ff_cold_high on code 1. A linear 4-bit DAC then steps the current by 1/(4 + code), so the steps are large at the low codes and small at the high ones:
 
 | Corner or crossing | S21 at codes 0, 1, 2 | S21 at codes 10, 11, 12 |
 |---|---|---|
-| ff_cold_high | 10.98, 12.53, 13.67 dB | 17.57, 17.80, 18.00 dB |
-| ss_hot_caplow | 6.10, 7.73, 8.91 dB | 12.85, 13.06, 13.25 dB |
-| ff_hot_low | 6.73, 8.21, 9.30 dB | 13.01, 13.22, 13.40 dB |
+| ff_cold_high | 11.70, 13.04, 14.01 dB | 17.22, 17.40, 17.55 dB |
+| ss_hot_caplow | 6.63, 8.15, 9.25 dB | 12.75, 12.92, 13.06 dB |
+| ff_hot_low | 7.18, 8.53, 9.51 dB | 12.71, 12.87, 13.02 dB |
 
-These are from `signoff sim runs/crossings.toml sweep --corner C --samples 0` (extracted layout). The cold corners therefore land with up to half a step of 1.1 to 1.2 dB, which is where the largest distances from 13 dB come from. A finer step at the low codes needs a DAC whose step grows with the code, or a tracking current that follows temperature and the res corner more closely, so that the range shrinks.
+These are from `signoff sim runs/crossings.toml sweep --corner C --samples 0` (extracted layout). At code 15 the two hot crossings reach 13.31 and 13.33 dB. The cold corners land with up to half a step of 1.0 to 1.35 dB, which is where the largest distances from 13 dB come from. A finer step at the low codes needs a DAC whose step grows with the code, or a tracking current that follows temperature and the res corner more closely, so that the range shrinks.
 
-The supply power at tt and code 4 is 9.18 mW (`signoff sim signoff/lna.toml power --corner tt`, extracted layout). At code 15 the stack carries 5.19 mA at ss_hot, where D1 sits at 0.40 V and M1 keeps 0.24 V above its Vdsat. XMb3c, the cascode of bit 3, is then 42 mV below its Vdsat, which costs a little current at codes 8 to 15 at the hot corners only. At ss_cold and code 15 D1 falls to 0.35 V and XMb3c keeps 12 mV (`signoff sim runs/runs.toml bias_op --corner C --schematic`, schematic).
+The supply power at tt and the trimmed code 4 is 10.41 mW (`signoff sim signoff/lna.toml power --corner tt`, extracted layout). At code 15 the stack carries 6.66 mA at ss_hot, where D1 sits at 0.35 V and M1 keeps 0.17 V above its Vdsat. XMb3c, the cascode of bit 3, is then 72 mV below its Vdsat, so the top codes at the hot corners carry less than the 7.6 mA of the formula. At ss_cold and code 15 D1 falls to 0.30 V, M1 keeps 0.21 V and XMb3c sits 10 mV below its Vdsat (`signoff sim runs/runs.toml bias_op --corner C --schematic`, schematic).
 
 The tables below, up to Mismatch and crossings, come from schematic runs with a fixed leg of 11 units and a DAC unit of a third of the tracking current, and show how the tracking current works. It halves the spread of the gain at a fixed code. With the first landing's bias (IREF alone, a fixed leg of 6.4 units and a 1/32 replica) the same runs gave:
 
@@ -269,12 +286,12 @@ With 10 mismatch samples at the hot end and at the two corners that land lowest,
 | ss_cold | 2 to 3 | 12.71 to 13.38 dB | 0.38 dB (sample 7) |
 | ff_cold | 2 to 3 | 12.73 to 13.41 dB | 0.41 dB (sample 2) |
 
-The replica is eight single fingers and the DAC reference a single unit at the centre of the DAC array. At ss_hot_caplow, where a step is 0.2 dB, the samples spread over five codes, and the largest distance stays at half a step. At the cold corners the step is over 1 dB, so the samples move by one code and land within half a step. With the gate resistance in, `signoff run signoff/lna.toml` runs 10 samples at each of the five corners, and the largest distance is 0.45 dB (ss_cold, sample 4, extracted layout). Before the range was moved, the samples landed within 0.41 dB at the four corners, and ss_hot_caplow's ten samples all sat on code 15 at 11.49 to 12.00 dB.
+The replica is eight single fingers and the DAC reference a single unit at the centre of the DAC array. At ss_hot_caplow, where a step is 0.2 dB, the samples spread over five codes, and the largest distance stays at half a step. At the cold corners the step is over 1 dB, so the samples move by one code and land within half a step. With the present sizes, `signoff run signoff/lna.toml` runs 10 samples at each of the five corners, and the largest distance is 0.51 dB (ss_cold, sample 1 on code 1, extracted layout). Before the range was moved, the samples landed within 0.41 dB at the four corners, and ss_hot_caplow's ten samples all sat on code 15 at 11.49 to 12.00 dB.
 
 The crossings land as in the table of Trim. Their NF, S11, P1dB and K were taken only on the earlier range (runs/crossings.csv). At ff_cold_high, which lands lowest, P1dB is -22.67 dBm on code 1 (`signoff sim runs/crossings.toml p1db --corner ff_cold_high --samples 0`) and K is at least 1.170 with abs(Delta) at most 0.975 (`signoff sim runs/crossings.toml stability --corner ff_cold_high --samples 0`), both extracted.
 
 ### Moving the range
-Two device counts set the range, so a change of the gain stage can be met in the bias. Each unit added to or taken from the fixed leg (XMfix1 to XMfix4, with the m of XMfixc) moves the code of every corner by one. A unit added to the DAC reference (XMdac1, with the m of XMdacc) halves the DAC unit and the whole range. XRtrack scales it continuously. The VB2 level follows the DAC unit, so XMpld or XRlevel must move with the second count to keep D1 near 0.5 V.
+Two device counts set the range, so a change of the gain stage can be met in the bias. Each unit added to or taken from the fixed leg (XMfix1 to XMfix4, with the m of XMfixc) moves the code of every corner by one. A unit added to the DAC reference (XMdac1, with the m of XMdacc) halves the DAC unit and the whole range. XRtrack scales it continuously. The ratio of the sum mirror (XMpd against the 96 fingers of XMpo) scales the stack current of every code and leaves the DAC unit and the VB2 level as they are. The VB2 level follows the DAC unit, so XMpld or XRlevel must move with the second count to keep D1 near 0.5 V.
 
 A second band will need about 1 dB less gain from the trim at the same code. We plan it as a few more fixed units on dac_sum, each with its own cascode finger and a switch driven by a band pin, so that the band moves every code by a fixed count. The pin is not added yet. The units go into the DAC array as a leg of their own, the cascodes into the cascode row and the switch beside XMb0s to XMb3s. The array has room for them (Layout, Matching).
 
@@ -435,13 +452,13 @@ M1 is 64 fingers of 5 um at a 0.48 um pitch, in two halves of 32. The generator 
 
 The metal1 on M1's strips covers only the top 20% of the drain strips and the bottom 55% of the source strips (70% on M2). Full strips side by side made more than half of the drain-source capacitance. The drain bus (metal2 and metal3) lies over the top end of the strips and the source bus over the lower half, 1.8 um apart. LS leaves the source buses through via3 arrays onto a metal4 strap 34 um wide and 88 um long that ends at the LS pin and also covers the bottom-plate strip of Cex. The two halves' sources join only through this strap, and their drains join on a metal4 bridge over the replica, so neither net runs on metal3 over it. D1 leaves the end of the drain bus of the right half on a metal4 column 2 um wide, 7 um from the LS strap, that feeds R1, the D1 pin and the bottom plate of Cc. M2 is drawn the same way, with S2 going down on metal4 onto the top plates of Cb. M3 has the same buses and gate bars, with full metal1 and no raised bar, and MIX goes right on metal4 over the drain bus of M4 to the spine of Cout.
 
-Rb1b rises from the right end of M1's top gate bar, and Rb1a comes down beside it to its VB1 head, which goes up on metal4 to the routing channel above the rails. Their top heads meet as bias_feed1 on the top plate of Cfeed1, which sits over the input row with its plate merged into the VSS rail. Cfeed1 is turned, so that its bottom-plate strip faces away from the resistors. Cc (11 x 11 um) is turned the same way, so that its bottom-plate strip lies on the top of the D1 column, and its top plate (G2) drops on metal4 to a via3 array on the metal3 C of M2. Rb2 runs 2 um above Cc. Other metal3 keeps 1.4 um from the capacitor layer of every MIM (capm.11).
+Rb1b rises from the right end of M1's top gate bar, and Rb1a comes down beside it to its VB1 head, which goes up on metal4 to the routing channel above the rails. Their top heads meet as bias_feed1 on the top plate of Cfeed1, which sits over the input row with its plate merged into the VSS rail. Cfeed1 is turned, so that its bottom-plate strip faces away from the resistors. Cc (12.5 x 12.5 um) is turned the same way, so that its bottom-plate strip lies on the top of the D1 column, and its top plate (G2) drops on metal4 to a via3 array on the metal3 C of M2. Rb2 runs 2 um above Cc. Other metal3 keeps 1.4 um from the capacitor layer of every MIM (capm.11).
 
 ### Matching
 - The M1 replica (XM1r1 to XM1r8) is one row of eight fingers between the two halves of M1 in the same ring, 0.6 um from each half, with a 2-finger dummy at each end of the row. It sees the same finger pitch, gate bars and ring as M1. Its drains (even strips) join on metal2 between the buses and leave in one drop, its gate in another, and its sources drop to the ring.
 - The mirror array is one row of 15 single-finger units with a dummy at each end. Each net's units are placed in mirrored pairs about the centre, one pair of each net in turn, and XMts sits at the centre, so the reference, XMts and XMfl all have their centroid at the centre.
 - The DAC array is one row of 21 units with a dummy at each end, placed the same way. Three legs have a single unit. The DAC reference sits at the centre, with bit 0 and the level unit one 2.48 um pitch to either side. Every other leg has its centroid at the centre. The row had 36 units before the range was moved, so the block keeps room for about 15 more units, with their cascode fingers and switches in the rows above.
-- The sum mirror (XMpd, 48 fingers, and XMpo, 96) is cross-coupled over two rows, XMpd then XMpo on the first and XMpo then XMpd on the second, so both centroids are at the centre of the rows.
+- The sum mirror (XMpd, 36 fingers, and XMpo, 96) is cross-coupled over two rows, XMpd then XMpo on the first and XMpo then XMpd on the second, so both centroids are at the centre of the rows.
 - In the VB2 and VBF row, XMpco, XMpfo and XMpld are split in halves placed symmetrically about XMpfd.
 - Each PMOS row has a 2-finger dummy of its own size at each end, with gate, drain and source tied to its ring.
 - XMtf sits in two n-wells of its own, whose tap rings are track_source. The rings are joined on metal1 and to XRtrack on metal2, and the wells keep 2 um from the VDD wells.
@@ -477,7 +494,7 @@ Most of what is left on the signal nets sits inside the devices or the capacitor
 - D1 to LS and D2 to S2 come from the li strips of M1 and M2, which run side by side over the whole finger width.
 - G1 to D1 and G2 to D2 come mostly from the gate fingers next to the drain strips.
 - G1 to VSS is mostly the two gate bars of M1 and the C, which the low gate resistance needs.
-- G2 to VSS and S2 is mostly M2's gate bars and fingers. G2 costs stage 2 about 0.6 dB, because Cc (0.24 pF) divides with Cgs2 and this load.
+- G2 to VSS and S2 is mostly M2's gate bars and fingers. G2 costs stage 2 part of its gain, because Cc divides with Cgs2 and this load.
 
 ### Extracted figures
 The whole-amplifier testbenches run on the extracted core through the layout key in signoff/lna.toml, with the coils, bondwires, fixture and the input loop resistance above. The extracted core has 1.33 dB less S21 than the schematic without wire loads at tt and a fixed code (11.84 against 13.17 dB at code 8 with a fixed leg of 11, `signoff sim runs/runs.toml sweep --corner tt` with and without `--schematic`). With 11 fixed units the tester then landed tt on code 13 and ss_hot on code 15 at 12.01 dB, 0.99 dB short (Design failures). From the extracted sweeps, 13 dB needs about 32 units of DAC current at ss_hot, 23.5 at tt, 18.3 at ss_cold and 19.2 at ff_cold. This spread of 13.5 codes does not fit between codes 2 and 12, so the fixed leg cannot put ss_hot at code 12 or below and both cold corners at 2 or above. We chose 16 fixed units, which keeps both cold corners at code 2 or above and lets ss_hot sit on the top code a little short of 13 dB. The range was moved again for the fifth corner, ss_hot_caplow (Trim). The two tables below were taken before that, with 16 fixed units and a DAC unit of a third of the tracking current, so their codes and the figures that follow the code are those of the earlier cut.
@@ -567,9 +584,9 @@ tests/faults/follower_sink_units.patch types the follower sink M4 with 12 units 
 
 ## What was not run
 
-- The recorded runs after the range was moved for ss_hot_caplow, and again with the input ESD. runs/trim.csv, runs/code_sweep.csv, runs/crossings.csv, runs/oppoint.csv and runs/noise_shares_tt.txt come from the cut with a fixed leg of 16 units and a DAC unit of a third of the tracking current. The figures of Trim come from the runs that it names.
-- NF, S11 and P1dB at the crossings, and NF at the corners, with the new range.
-- On the extracted core: the overload, settle, trim_levels, p1db_fixed and gain_corners runs. runs/overload.csv, runs/settle.csv, runs/trim_levels.csv, runs/p1db_codes.csv, runs/open_pins.csv, runs/bias_op.csv and runs/gain_corners.csv come from the schematic of earlier cuts (a fixed leg of 11 units), as their netlist column says. runs/oppoint.csv and runs/noise_shares_tt.txt come from the schematic of the final circuit, because the extracted netlist renames the devices that they probe. runs/trim.csv, runs/code_sweep.csv and runs/crossings.csv are from the extracted core. runs/power_up.csv and runs/esd.csv are from the schematic with the input ESD.
+- The recorded runs after the range was moved for ss_hot_caplow, with the input ESD and with the present R2, Cc and sum mirror. runs/trim.csv, runs/code_sweep.csv, runs/crossings.csv, runs/oppoint.csv and runs/noise_shares_tt.txt come from the cut with a fixed leg of 16 units and a DAC unit of a third of the tracking current. The figures of Trim and of Noise at the hot res-high parts come from the runs that they name. runs/bias_op.csv is of the present circuit.
+- P1dB and K at the three crossings of runs/crossings.toml with the present sizes, and the tester and its mismatch samples at the two hot res-high crossings, whose configuration holds the noise testbench alone.
+- On the extracted core: the overload, settle, trim_levels, p1db_fixed and gain_corners runs. runs/overload.csv, runs/settle.csv, runs/trim_levels.csv, runs/p1db_codes.csv, runs/open_pins.csv and runs/gain_corners.csv come from the schematic of earlier cuts (a fixed leg of 11 units), as their netlist column says. runs/oppoint.csv and runs/noise_shares_tt.txt come from the schematic of the final circuit, because the extracted netlist renames the devices that they probe. runs/trim.csv, runs/code_sweep.csv and runs/crossings.csv are from the extracted core. runs/power_up.csv and runs/esd.csv are from the schematic with the input ESD.
 - The metal part of the loop and gate resistance at the kit's resistance corners. Rrfin, Rls and the metal of the gate feeds hold their typical values at every corner, while the gate poly and its contacts follow the corner.
 - Antenna rules are not in signoff's DRC. The project's own `make antenna` runs Magic's antenna check on the drawn core in CI and finds no error.
 - A discharge into any pin but RFIN and VDD, a charged-device discharge, and the ESD on the extracted core. The HBM figures are estimates from the schematic, with the rails' metal added by hand.

@@ -263,3 +263,23 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - Cause: mostly the clamp. Its 400 fingers are 400 of the 1043 transistors of the extracted core. The sign-off's p1db deck at tt, rerun by hand with ngspice and the sign-off's .spiceinit, took 197 CPU-seconds as it is and 120 with the clamp's 400 devices taken out of the extracted netlist. The ESD's 23 diodes and the one more reset at the start of every testbench were not measured apart.
 - Fix: none in this cut. Fewer, wider clamp fingers (for example 200 of 16 um) would cut the transistor count, and the model testbench's two-tone run is the other large item.
 
+
+## NF after trim above 4.0 dB at the hot res-high parts
+- Seen: at ss, 1.62 V, 85 C with res and cap high, the noise testbench trimmed to code 5 and read 4.30 dB, and 4.18 dB at ff under the same conditions (`signoff sim signoff/lna_crossings.toml noise --corner ss_hot_high,ff_hot_high`, extracted layout, R2 135 ohm, Cc 0.24 pF, XMpd 48 fingers). The locked corners never showed it, because they pair the hot parts with res low.
+- Cause: the trim sets 13 dB, so the stack current follows the gain for a current. R1 and R2 give the most of it at res high, so the hot res-high parts trimmed to a stack of about 2.0 mA, where M1 and M2 gave 18 % and 19 % of the output noise at 85 C.
+- Fix: R2 102 ohm, Cc 0.32 pF and XMpd 36 fingers, after the three attempts below. The NF after trim is 3.88 dB at ss_hot_high and 3.74 dB at ff_hot_high, and P1dB is -24.45 dBm at ss_cold (the noise and p1db testbenches, extracted layout).
+
+## NF attempt 1: a lower R2 alone
+- Seen: R2 102 ohm with XMpd 38 fingers read 3.82 dB at ss_hot_high (code 6) and -23.59 dBm of P1dB at ss_cold, but ss_hot_caplow reached only 12.03 dB at code 15 and ff_hot_low 12.01 dB (`signoff sim` of noise, p1db and sweep on a copy of the project with the core redrawn, extracted layout).
+- Cause: at 6 mA M1's Gm sits near 1/(omega Ls1), so the hot res-low cap-low parts gain only 0.08 dB a code at the top, and a lower gain for a current everywhere pushes them past code 15.
+- Fix: not kept. The lower R2 stays, with a larger Cc to give those parts their gain back.
+
+## NF attempt 2: a smaller Ls1
+- Seen: Ls1 of 1.25 nH with Lg of 7.05 nH moved the 13 dB point of ss_hot_caplow from code 13.3 to 10.3 (`signoff sim` of sweep on a copy with the fixture changed, extracted layout). On top of attempt 1 it read 3.90 dB at ss_hot_high, with S11 of -9.99 dB at tt and -9.19 dB at ss_cold. With Cc 0.30 pF and Cex 50 fF as well, it read 3.91 dB at 13 dB, with S11 of -10.29 dB at tt and -9.48 dB at ss_cold (copies with the sizes edited into the extracted netlist).
+- Cause: the real part at the gate, gm1 Ls1 / Ct, falls with Ls1, and the L-section of Lg and the RFIN capacitance no longer reaches 50 ohm. The higher gain also lands every part on less current.
+- Fix: not kept. Ls1 stays at 1.5 nH.
+
+## NF attempt 3: a larger Cc with R2 at 85 ohm
+- Seen: Cc 0.40 pF with R2 85 ohm and XMpd 34 fingers read 3.73 dB at ss_hot_high and 2.94 dB at tt, with every part within the codes, but P1dB at ss_cold was -25.11 dBm (`signoff sim` of noise, sweep and p1db on a copy with the sizes edited into the extracted netlist).
+- Cause: M2's signal current at a given output is the D2 swing over the D2 load, and the cold part trims to only 21 % more current with R2 37 % lower, so M2 reaches its bias current sooner.
+- Fix: R2 102 ohm and Cc 0.32 pF, which trade 0.15 dB of the NF for 0.66 dB of P1dB.
