@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading it, before any circuit was drawn, and fixed as below (R1 to R11). A second reading of the plan and the specification gave cases S1 and S2. A review of the first landing by simulation gave R12 to R20, and a review by simulation of the tracking bias, which changed the plan's DAC reference, gave T1 and T2. A review of the drawn core and the model gave R21 to R27, and a review of the plan for both bands, the ESD and power-down gave P1 to P6, with E1 to E6 for the ESD. A run of the crossings of hot parts with res high gave N1. Each row names the failing case, its severity, the fix, and the test or run that now covers it. Rows R1 to R11 and S1, S2 were covered on the schematic. Unless a row says otherwise, R12 to R20 are covered by `signoff run signoff/lna.toml` on the extracted core (C only) with the coils, bondwires and the drawn gate and wiring resistance attached.
+The plan was broken by reading it, before any circuit was drawn, and fixed as below (R1 to R11). A second reading of the plan and the specification gave cases S1 and S2. A review of the first landing by simulation gave R12 to R20, and a review by simulation of the tracking bias, which changed the plan's DAC reference, gave T1 and T2. A review of the drawn core and the model gave R21 to R27, and a review of the plan for both bands, the ESD and power-down gave P1 to P6, with E1 to E6 for the ESD. A run of the crossings of hot parts with res high gave N1. A reading of the documents against the drawn core gave W1. Each row names the failing case, its severity, the fix, and the test or run that now covers it. Rows R1 to R11 and S1, S2 were covered on the schematic. Unless a row says otherwise, R12 to R20 are covered by `signoff run signoff/lna.toml` on the extracted core (C only) with the coils, bondwires and the drawn gate and wiring resistance attached.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,8 @@ The plan was broken by reading it, before any circuit was drawn, and fixed as be
      - moderate
      - R2 102 ohm, Cc 0.32 pF, XMpd 36 fingers: 3.88 dB.
      - row nf of signoff/lna_crossings.toml (extracted), doc/failures.md
+   * - W1
+     - Documents gave a -10 dBm input rating and 0.63 to 1.0 V TRIM levels, and omitted D1_CC, D2_RG and the trim conditions.
+     - moderate
+     - Stated as the drawn core shows; the rating is withdrawn.
+     - extracted hand runs of overload, settle and trim_levels

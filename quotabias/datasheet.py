@@ -83,7 +83,9 @@ PORTS = [
     ("VDD", "supply", "supply, {vdd_low:g} to {vdd_high:g} V"),
     ("VSS", "ground", "die ground"),
     ("D1, S2", "passive", "the spiral Ld, from D1 to S2"),
+    ("D1_CC", "passive", "the D1 end of Cc, joined to D1 outside the core"),
     ("D2", "passive", "the spiral Lo, from D2 to VDD"),
+    ("D2_RG", "passive", "the D2 end of Rg, joined to D2 outside the core"),
 ]
 
 DESIGN = """\
@@ -107,6 +109,35 @@ cycles. It sets the bits MSB first and keeps a bit while the gain stays at or be
 compares the found code with the next one up and takes the one nearer 13 dB. The stack current is \
 I_stack = 2 x 8 x (I_track / 3) x (16 + code), where I_track is the tracking current. The follower is \
 biased at 2.5 mA at every code."""
+
+TRIM_CONDITIONS = """\
+The tester sets the code at the supply and temperature at which the part will run. Every figure after \
+trim holds for that code under those conditions. A code set at other conditions and held is not covered, \
+because the gain at a fixed code moves with temperature and supply (doc/design.md, What moves the gain)."""
+
+# DRAWN-CORE FIGURES
+# Seen on the extracted core by hand runs of the recorded benches, for use while the recorded
+# runs of that bench still come from the schematic of an earlier cut.
+DRAWN_TRIM_LEVELS = ("On the drawn core the pins switch at 0.71 to 0.72 V and 1.21 V at ss_hot "
+                     "(doc/design_review.rst, R25, and doc/design.md, TRIM pins)")
+DRAWN_OVERLOAD = (
+    "On the drawn core at ff_cold and code 15, M2 sees 1.82 V from drain to source at -20 dBm and 1.87 V at "
+    "-18 dBm, and the transient stops early in the -16 dBm step with too small a timestep at the die VSS "
+    "(`signoff sim runs/runs.toml overload --corner ff_cold --at fixed_code=15`, extracted, doc/design.md, "
+    "Overload).")
+DRAWN_SETTLE = (
+    "On the drawn core the settle testbench reads 700 ns at tt and 840 ns at ss_cold against its gain at 1.5 us. "
+    "Against the gain of a copy of the deck held at code 15 and run by hand with signoff's .spiceinit, the gain "
+    "1 us after the step is 0.02 dB short at tt and 0.06 dB short at ss_cold (`signoff sim runs/runs.toml settle "
+    "--corner C`, extracted). A reading 1 us after "
+    "a step from code 0 to 15 is therefore within 0.1 dB at both corners, with 0.04 dB to spare at ss_cold, and "
+    "the tester waits 1 us after each code change before it reads. The other corners were not run.")
+
+# A sign-off run without ss_hot_caplow is of the four-corner cut, before the input ESD and the DAC
+# range that the fifth corner brought.
+FOUR_CORNER_CUT = """\
+This datasheet shows the four-corner cut, before the input ESD and the present trim range. The README \
+gives the figures of this cut."""
 
 NOT_RUN = [
     "The input ESD block, which is not in this cut (signoff/pending).",
@@ -296,6 +327,8 @@ class Sheet:
                 raise DatasheetError(f"row {row['name']} of {CONFIG} is not in the last run's table.md; "
                                      f"run signoff again")
         self.corners = {corner["name"]: corner for corner in self.config["corner"]}
+        judged = {row["where"].split(" sample ")[0] for row in self.values}
+        self.run_corners = [name for name in self.corners if name in judged]
         missing = [name for name in CORNERS if name not in self.corners]
         if missing:
             raise DatasheetError(f"{CONFIG} has no corner {', '.join(missing)}")
@@ -353,14 +386,19 @@ class Sheet:
         lines += table(["Pin", "Direction", "Function"],
                        [[names, direction, text.format(code=self.code, vdd_low=min(self.vdd), vdd_high=max(self.vdd))]
                         for names, direction, text in PORTS])
+        where = (f"the lowest VIL ({vil[1]}, {vil[2][4:9].upper()}) and the highest VIH ({vih[1]}, "
+                 f"{vih[2][4:9].upper()}) over the four pins at {', '.join(corners)}, read where the stack current "
+                 f"has made 10 % and 90 % of its step while one pin is swept through "
+                 f"{engineering(value_of('{trim_series}', self.params, 'trim_series'), 'ohm')}")
+        if earlier:
+            levels = (f"{DRAWN_TRIM_LEVELS}; the {vil[0]:.3f} V and {vih[0]:.3f} V levels come from the schematic "
+                      f"of an earlier cut and do not hold. Those are {where} ({run_note('trim_levels.csv', rows)}).")
+        else:
+            levels = (f"The pins switch between VIL = {vil[0]:.3f} V and VIH = {vih[0]:.3f} V, {where} "
+                      f"({netlist}, {run_note('trim_levels.csv', rows)}).")
         lines += [
             f"The TRIM pins drive the gates of the DAC switches, so a level between the rails acts as an analog "
-            f"current control. A 0 must be below VIL = {vil[0]:.3f} V and a 1 above VIH = {vih[0]:.3f} V. These are "
-            f"the lowest VIL ({vil[1]}, {vil[2][4:9].upper()}) and the highest VIH ({vih[1]}, {vih[2][4:9].upper()}) "
-            f"over the four pins at {', '.join(corners)}, read where the stack current has made 10 % and 90 % of its "
-            f"step while one pin is swept through {engineering(value_of('{trim_series}', self.params, 'trim_series'), 'ohm')}. "
-            f"They come from the {netlist}{earlier} "
-            f"({run_note('trim_levels.csv', rows)}).",
+            f"current control. Drive the TRIM pins at CMOS levels (0 V and VDD). {levels}",
             "",
         ]
         return lines
@@ -403,7 +441,7 @@ class Sheet:
              f"spiral from {ld_words[1]} to {ld_words[2]}, a lumped model"],
             ["Lo", f"{engineering(lo, 'H')}, Q {lo_q:g}, {engineering(lo_c, 'F')} across it",
              f"spiral from {lo_words[1]} to {lo_words[2]}, a lumped model"],
-            ["RFIN pad", f"{engineering(cpad, 'F')} to die VSS", "estimate, part of the match"],
+            ["RFIN pad", f"{engineering(cpad, 'F')} to die VSS", "the bond pad alone, with the input ESD in the core"],
             ["Mixer load", f"{engineering(cmix, 'F')} from MIX to die VSS", "gate capacitance of the on-chip mixer"],
             ["IREF source", engineering(iref, "A"), f"{engineering(riref, 'ohm')} across it assumed"],
             ["TRIM drivers", "0 V or VDD", f"{engineering(trim_series, 'ohm')} source resistance assumed"],
@@ -414,11 +452,13 @@ class Sheet:
             ["Temperature", f"{min(self.temp):g} to {max(self.temp):g} C"],
             ["IREF", f"{engineering(iref, 'A')} into the pin"],
         ])
-        lines += ["Every row is judged at four corners, which reach both ends of both ranges:", ""]
+        count = {4: "four", 5: "five"}.get(len(self.run_corners), str(len(self.run_corners)))
+        lines += [f"Every row is judged at {count} corners, which reach both ends of both ranges:", ""]
         lines += table(["Corner", "Process", "VDD", "Temperature", "Res, cap"], [
-            [name, corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
-             f"{corner['res']}, {corner['cap']}" if "res" in corner else "nominal"]
-            for name, corner in self.corners.items()])
+            [name, self.corners[name]["process"], f"{self.corners[name]['vdd']:g} V",
+             f"{self.corners[name]['temp']:g} C",
+             f"{self.corners[name]['res']}, {self.corners[name]['cap']}" if "res" in self.corners[name] else "nominal"]
+            for name in self.run_corners])
         lines += ["### Parts outside the macro", "",
                   "The testbenches hold these parts (benches/fixture.sp, and circuit/lna.sp for the spirals).", ""]
         lines += table(["Part", "Value", "Note"], rows)
@@ -444,28 +484,40 @@ class Sheet:
             missing = [name for name in names if name not in figures]
             if missing:
                 raise DatasheetError(f"runs/overload.csv has no {missing[0]} at {key[0]}, code {key[1]}")
-        worst_key = min(runs, key=lambda key: (runs[key]["pmax_dbm"], key))
-        worst = runs[worst_key]["pmax_dbm"]
-        earlier = " of the cut before the drawn core" if netlist == "schematic" and "overload.csv" in EARLIER_CUT else ""
+        earlier = netlist == "schematic" and "overload.csv" in EARLIER_CUT
         supply_high = max(self.vdd)
+        pairs = (f"benches/overload.sp steps a 2.15 GHz tone at a fixed code in 2 dB steps of available power and "
+                 f"counts three terminal pairs of each of M1, M2 and M3: gate to source, gate to drain and drain to "
+                 f"source. It does not count a terminal against the substrate or its well.")
 
         lines = ["## Absolute maximum ratings", ""]
+        if earlier:
+            lines += table(["Rating", "Value", "Source"], [
+                ["Supply VDD", f"{supply_high:g} V", "highest supply of the corners"]])
+            lines += [
+                f"The devices are the kit's 1.8 V ones ({', '.join(devices)}). Nothing above {supply_high:g} V was "
+                f"simulated, so no rating above it is given.",
+                "",
+                f"No input power rating is given for this cut. {DRAWN_OVERLOAD} {pairs} Its recorded runs "
+                f"({run_note('overload.csv', rows)}) come from the schematic of the cut before the drawn core "
+                f"and rate no part of this one.",
+                "",
+            ]
+            return lines
+
+        worst_key = min(runs, key=lambda key: (runs[key]["pmax_dbm"], key))
+        worst = runs[worst_key]["pmax_dbm"]
         lines += table(["Rating", "Value", "Source"], [
             ["Supply VDD", f"{supply_high:g} V", "highest supply of the corners"],
             ["RF input power at the 50 ohm source", f"{fmt(worst)} dBm",
-             f"{netlist}{earlier}, {worst_key[0]} at code {worst_key[1]}"],
+             f"{netlist}, {worst_key[0]} at code {worst_key[1]}"],
         ])
         lines += [
             f"The devices are the kit's 1.8 V ones ({', '.join(devices)}). Nothing above {supply_high:g} V was "
             f"simulated, so no rating above it is given.",
             "",
-            f"The input power rating is the highest step of benches/overload.sp (a 2.15 GHz tone at a fixed code, "
-            f"2 dB steps of available power) at which no terminal pair of M1, M2 or M3 passes {supply_high:g} V. "
-            f"The runs come from the {netlist}{earlier} ({run_note('overload.csv', rows)}), where the trimmed "
-            f"codes differ from the drawn core's. They were not rerun on the extracted core."
-            if netlist == "schematic" else
-            f"The input power rating is the highest step of benches/overload.sp at which no terminal pair of M1, "
-            f"M2 or M3 passes {supply_high:g} V ({netlist}, {run_note('overload.csv', rows)}).",
+            f"{pairs} The input power rating is the highest step at which no counted pair passes {supply_high:g} V "
+            f"({netlist}, {run_note('overload.csv', rows)}).",
             "",
         ]
         table_rows = []
@@ -679,7 +731,7 @@ class Sheet:
                     text = unit_format.format(need(sweep, (corner, prefix.format(code)), "runs/code_sweep.csv"))
                     cells.append(f"**{text}**" if chosen[corner] == code else text)
             rows.append(cells)
-        lines = ["## Trim", "", TESTER, "",
+        lines = ["## Trim", "", TESTER, "", TRIM_CONDITIONS, "",
                  f"S21 at 2.15 GHz and the supply current at each code come from the sweep testbench "
                  f"(benches/sweep.sp, {netlist_of(sweep_rows, 'runs/code_sweep.csv')}, "
                  f"{run_note('code_sweep.csv', sweep_rows)}). The supply current is that of the VDD source at the "
@@ -768,8 +820,9 @@ class Sheet:
                   f"to {max(vb1):.2f} V at most. It is off in operation.", "",
                   f"A tester must wait {wait:g} us after power-up before it trims. After a code step from 0 to 15 the "
                   f"tone gain settles within 0.1 dB in {fmt(step_worst[0], 3)} ns at {step_worst[1]} "
-                  f"({step_netlist}{earlier}, {run_note('settle.csv', settle_rows)}), so the tester waits "
-                  f"{step_wait:g} us after each code change before it reads.", ""]
+                  f"({step_netlist}{earlier}, {run_note('settle.csv', settle_rows)}). "
+                  + (DRAWN_SETTLE if earlier else
+                     f"The tester waits {step_wait:g} us after each code change before it reads."), ""]
         return lines
 
     # MODEL
@@ -884,7 +937,7 @@ class Sheet:
             "",
             "# quotabias-lna datasheet",
             "",
-            DESIGN,
+            DESIGN + (" " + FOUR_CORNER_CUT if "ss_hot_caplow" not in self.run_corners else ""),
             "",
             SOURCES,
             "",

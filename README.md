@@ -6,9 +6,11 @@ quotabias-lna is a 2.15 GHz current-reuse low-noise amplifier on SKY130, deliver
  board/package         | macro lna (coils lumped)            | drawn core lna_core
  50 ohm - Lg - pad ---- RFIN ---- ESD diodes to VDD and VSS - Cin --+-- M1 gate <- Rb1 <- VB1
                                                                     M1 source - LS - Ls1 bondwire - gnd
-                        Ld (Q 8) between D1 and S2            D1 (M1 drain) - Cc - M2 gate <- Rb2 <- VB2
-                                                              S2 (M2 source) - Cb - VSS, R1 from D1 to S2
-                        Lo (Q 8) from D2 to VDD               D2 (M2 drain) - Rg - M3 gate, R2 from D2 to VDD
+                        Ld (Q 8) between D1 and S2            D1 (M1 drain), R1 from D1 to S2
+                        D1 - M2 gate resistance - D1_CC       D1_CC - Cc - M2 gate <- Rb2 <- VB2
+                                                              S2 (M2 source) - Cb - VSS
+                        Lo (Q 8) from D2 to VDD               D2 (M2 drain), R2 from D2 to VDD
+                        D2 - M3 gate resistance - D2_RG       D2_RG - Rg - M3 gate
                                                               M3 source = MIX (200 fF) - Cout - RFOUT - 50 ohm
                                                               M4 sink under MIX (2.5 mA)
  IREF (50 uA) ----------------------------------------------- lna_bias: mirror, tracking DAC, replicas -> VB1, VB2, VBF
@@ -44,7 +46,7 @@ From `signoff run signoff/lna.toml`, which simulates every row on the extracted 
 | Input IP3, two tones of -30 dBm | at least -16 dBm | -15.06 dBm | ss_cold | model | met |
 | Die VDD in a 2 kV discharge into VDD (project's row) | at most 3.96 V | 2.12 V | ss_hot_caplow | extracted | met |
 
-Every row runs at five corners: tt, ss_hot, ss_cold, ff_cold and ss_hot_caplow (ss, 1.62 V, 85 C, res and cap low), with 10 mismatch samples of the tester at each. The hot parts with res high trim to the least current at 85 C and so to the worst NF, so signoff/lna_crossings.toml holds the nf row at ss_hot_high and ff_hot_high (ss and ff, 1.62 V, 85 C, res and cap high), where it reads 3.88 and 3.74 dB (doc/design.md, Noise at the hot res-high parts). To meet it, R2 is 102 ohm, Cc 0.32 pF and the sum mirror 96:36, so that 13 dB takes more stack current at every corner. In the sign-off run the tester lands tt on code 4, ss_hot on 7, ss_cold on 2, ff_cold on 2 and ss_hot_caplow on 12, and the mismatch samples on codes 1 to 14, so every corner has a code to spare at both ends. The gate resistance of M1, M2 and M3 is in every row as kit poly and contact resistors that follow the res corner, and the drawn core passes the project's own antenna check (`make antenna`).
+Every row runs at five corners: tt, ss_hot, ss_cold, ff_cold and ss_hot_caplow (ss, 1.62 V, 85 C, res and cap low), with 10 mismatch samples of the tester at each. The hot parts with res high trim to the least current at 85 C and so to the worst NF, so signoff/lna_crossings.toml holds the nf row at ss_hot_high and ff_hot_high (ss and ff, 1.62 V, 85 C, res and cap high), where it reads 3.88 and 3.74 dB (doc/design.md, Noise at the hot res-high parts). To meet it, R2 is 102 ohm, Cc 0.32 pF and the sum mirror 96:36, so that 13 dB takes more stack current at every corner. In the sign-off run the tester lands tt on code 4, ss_hot on 7, ss_cold on 2, ff_cold on 2 and ss_hot_caplow on 12, and the mismatch samples on codes 1 to 14, so every corner has a code to spare at both ends. The tester sets the code at the supply and temperature at which the part will run. Every figure after trim holds for that code under those conditions. A code set at other conditions and held is not covered, because the gain at a fixed code moves with temperature and supply (doc/design.md, What moves the gain). The gate resistance of M1, M2 and M3 is in every row as kit poly and contact resistors that follow the res corner, and the drawn core passes the project's own antenna check (`make antenna`).
 
 The project's own rows (open pins, the VSS bondwire, K and abs(S11) from 10 to 100 MHz) are met too. On this cut the S21 search lands the three crossings of runs/crossings.toml on codes 1 (ff_cold_high) to 12 (ff_hot_low), with NF of 3.01 dB at most and S11 of -10.75 dB at most (`signoff sim runs/crossings.toml noise sparam sweep`, extracted). Their P1dB and K, the tester at the crossings, the recorded code sweep and the curves were not run again on this cut.
 

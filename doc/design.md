@@ -219,20 +219,13 @@ M2's signal current at a given output is the D2 swing over the D2 load, so P1dB 
 
 ## Overload
 
-benches/overload.sp drives a 2.15 GHz tone through the 50 ohm source and Lg at a fixed code, from -20 to +10 dBm of available power in 2 dB steps of 20 ns, and prints the largest voltage across any two terminals of M1, M2 and M3 in each step. The absolute maximum input power is the highest step at which none passes 1.98 V. The runs are in runs/overload.csv (`python3 -m quotabias.record overload runs/runs.toml runs/overload.csv CORNER --at=fixed_code=N`). They come from the schematic of the cut before the drawn core, with a fixed leg of 11 units, so the trimmed codes in the table are that cut's. They were not rerun on the extracted core, where one overload run takes over 10 minutes.
+benches/overload.sp drives a 2.15 GHz tone through the 50 ohm source and Lg at a fixed code, from -20 to +10 dBm of available power in 2 dB steps of 20 ns. In each step it prints the largest voltage across three terminal pairs of each of M1, M2 and M3: gate to source, gate to drain and drain to source. It does not count a terminal against the substrate or its well.
 
-| Corner | Code | Absolute maximum | M1, M2, M3 at that step | Die supply at that step |
-|---|---|---|---|---|
-| tt | 6 (trimmed) | 0 dBm | 1.69, 1.79, 1.07 V | 1.82 V |
-| ss_hot | 14 (trimmed) | 0 dBm | 1.69, 1.64, 1.08 V | 1.64 V |
-| ss_cold | 1 (trimmed) | 0 dBm | 1.71, 1.67, 1.14 V | 1.64 V |
-| ff_cold | 1 (trimmed) | 0 dBm | 1.96, 1.89, 1.09 V | 2.01 V |
-| tt | 15 | 0 dBm | 1.68, 1.83, 1.08 V | 1.82 V |
-| ss_hot | 15 | 0 dBm | 1.70, 1.65, 1.08 V | 1.64 V |
-| ss_cold | 15 | 0 dBm | 1.74, 1.74, 1.15 V | 1.64 V |
-| ff_cold | 15 | -10 dBm | 1.27, 1.98, 1.03 V | 2.00 V |
+No input power rating is given for this cut. On the drawn core at ff_cold and code 15, M2 sees 1.82 V from drain to source at -20 dBm and 1.87 V at -18 dBm. The transient then stops early in the -16 dBm step, after 1.93 V, with too small a timestep at the die VSS (`signoff sim runs/runs.toml overload --corner ff_cold --samples 0 --at fixed_code=15`, extracted layout). The same deck with a 2 ps step or with Gear integration stops at 40 ns. The testbench also reads M3's gate under its schematic name, which the extracted netlist calls xfollower_g3, so it prints no M3 figure on the extracted core.
 
-At ff_cold and code 1, M1 passes 1.98 V first, with 2.32 V at +2 dBm. In a pair-by-pair printout of an earlier cut at that corner, this was gate to drain, with G1 swinging 0.5 V below ground while D1 rang up to 1.6 V. At ff_cold and code 15, M2 already has 1.75 V of Vds at small signal, because the supply is 1.98 V and D1 sits low at the highest current, so D2 swinging above VDD through Lo soon passes 1.98 V. The 2 dB steps set the resolution of these figures. The die supply passes 1.98 V at ff_cold at every power, from the bondwire ringing on the 1.98 V supply itself. Diode-connected clamps at D2, G1 and D1 did not raise the limit (doc/failures.md). Less DC Vds on M2 (Lo and R2 fed from a dropped and decoupled supply node) would help code 15 at ff_cold and needs a new core port.
+runs/overload.csv holds the runs on the schematic of the cut before the drawn core, with a fixed leg of 11 units (`python3 -m quotabias.record overload runs/runs.toml runs/overload.csv CORNER --at=fixed_code=N`). They rate nothing on this cut.
+
+At ff_cold and code 15, M2 has the largest Vds at small signal, because the supply is 1.98 V and D1 sits low at the highest current, so D2 swinging above VDD through Lo soon passes 1.98 V. The die supply passes 1.98 V at ff_cold from the bondwire ringing on the 1.98 V supply itself (1.99 V in the -20 dBm step on the drawn core). Diode-connected clamps at D2, G1 and D1 did not raise the limit of an earlier cut (doc/failures.md). Less DC Vds on M2 (Lo and R2 fed from a dropped and decoupled supply node) would help code 15 at ff_cold and needs a new core port.
 
 ## Trim
 
@@ -298,7 +291,7 @@ A second band will need about 1 dB less gain from the trim at the same code. We 
 ### TRIM pins
 The typical part lands on code 4 on the extracted core, so the TRIM pulls set code 4 (TRIM2 to VDD, TRIM0, TRIM1 and TRIM3 to VSS) when the pins are left open, and the fixture's typical code is 4. On the extracted core at tt, the open-pin row gives S21 within 0.003 dB of code 4 driven (`signoff sim signoff/lna.toml open --corner tt`). The other corners were not run with these pulls.
 
-The pins drive the gates of the DAC switches, so a level between the rails acts as an analog current control. The trim_levels testbench (`signoff sim runs/runs.toml trim_levels --corner C`, runs/trim_levels.csv) sweeps one pin at a time through the 1 kohm driver, the others at code 6, and reads the pin voltage at 10% (VIL) and 90% (VIH) of the current step. The four pins agree within 4 mV.
+The pins drive the gates of the DAC switches, so a level between the rails acts as an analog current control. The trim_levels testbench (`signoff sim runs/runs.toml trim_levels --corner C`, runs/trim_levels.csv) sweeps one pin at a time through the 1 kohm driver, the others at the typical code, and reads the pin voltage at 10% (VIL) and 90% (VIH) of the current step. On the schematic of the cut before the drawn core the four pins agree within 4 mV:
 
 | Corner | VIL | VIH |
 |---|---|---|
@@ -307,7 +300,7 @@ The pins drive the gates of the DAC switches, so a level between the rails acts 
 | ss_cold | 0.73 V | 0.98 V |
 | ff_cold | 0.63 V | 0.86 V |
 
-A tester must therefore drive a 0 below 0.63 V and a 1 above 1.0 V. The CMOS levels of the fixture (0 V and VDD) lie far outside this band.
+Drive the TRIM pins at CMOS levels (0 V and VDD). On the drawn core the pins switch at 0.71 to 0.72 V and 1.21 V at ss_hot (R25); the 0.63 V and 1.0 V levels come from the schematic of an earlier cut and do not hold. With the present R2, Cc and sum mirror, TRIM0 to TRIM2 switch at 0.715 to 0.720 V and 1.209 to 1.212 V at ss_hot (`signoff sim runs/runs.toml trim_levels --corner ss_hot --samples 0`, extracted layout). That run stopped at its 30-minute limit before TRIM3, and the other corners were not run on the drawn core.
 
 ## Stability
 
@@ -586,10 +579,10 @@ tests/faults/follower_sink_units.patch types the follower sink M4 with 12 units 
 
 - The recorded runs after the range was moved for ss_hot_caplow, with the input ESD and with the present R2, Cc and sum mirror. runs/trim.csv, runs/code_sweep.csv, runs/crossings.csv, runs/oppoint.csv and runs/noise_shares_tt.txt come from the cut with a fixed leg of 16 units and a DAC unit of a third of the tracking current. The figures of Trim and of Noise at the hot res-high parts come from the runs that they name. runs/bias_op.csv is of the present circuit.
 - P1dB and K at the three crossings of runs/crossings.toml with the present sizes, and the tester and its mismatch samples at the two hot res-high crossings, whose configuration holds the noise testbench alone.
-- On the extracted core: the overload, settle, trim_levels, p1db_fixed and gain_corners runs. runs/overload.csv, runs/settle.csv, runs/trim_levels.csv, runs/p1db_codes.csv, runs/open_pins.csv and runs/gain_corners.csv come from the schematic of earlier cuts (a fixed leg of 11 units), as their netlist column says. runs/oppoint.csv and runs/noise_shares_tt.txt come from the schematic of the final circuit, because the extracted netlist renames the devices that they probe. runs/trim.csv, runs/code_sweep.csv and runs/crossings.csv are from the extracted core. runs/power_up.csv and runs/esd.csv are from the schematic with the input ESD.
+- On the extracted core, as recorded runs: the overload, settle, trim_levels, p1db_fixed and gain_corners runs. The overload testbench ran by hand at ff_cold and code 15 and stopped at -16 dBm (Overload), the trim_levels testbench at ss_hot up to TRIM2 (TRIM pins), and the settle testbench at tt and ss_cold (doc/datasheet.md, Power-up and code changes). runs/overload.csv, runs/settle.csv, runs/trim_levels.csv, runs/p1db_codes.csv, runs/open_pins.csv and runs/gain_corners.csv come from the schematic of earlier cuts (a fixed leg of 11 units), as their netlist column says. runs/oppoint.csv and runs/noise_shares_tt.txt come from the schematic of the final circuit, because the extracted netlist renames the devices that they probe. runs/trim.csv, runs/code_sweep.csv and runs/crossings.csv are from the extracted core. runs/power_up.csv and runs/esd.csv are from the schematic with the input ESD.
 - The metal part of the loop and gate resistance at the kit's resistance corners. Rrfin, Rls and the metal of the gate feeds hold their typical values at every corner, while the gate poly and its contacts follow the corner.
 - Antenna rules are not in signoff's DRC. The project's own `make antenna` runs Magic's antenna check on the drawn core in CI and finds no error.
 - A discharge into any pin but RFIN and VDD, a charged-device discharge, and the ESD on the extracted core. The HBM figures are estimates from the schematic, with the rails' metal added by hand.
-- The overload run with the input ESD, whose diodes start to conduct on large inputs.
+- An overload run with the input ESD that reaches past -16 dBm, so no input power rating is given.
 - The clamp under the die-supply ripple at -20 dBm in, other than through the p1db row.
 - The datasheet was not generated again (README).

@@ -283,3 +283,8 @@ Each note gives what failed, in which run, its cause and the fix. Every run is o
 - Seen: Cc 0.40 pF with R2 85 ohm and XMpd 34 fingers read 3.73 dB at ss_hot_high and 2.94 dB at tt, with every part within the codes, but P1dB at ss_cold was -25.11 dBm (`signoff sim` of noise, sweep and p1db on a copy with the sizes edited into the extracted netlist).
 - Cause: M2's signal current at a given output is the D2 swing over the D2 load, and the cold part trims to only 21 % more current with R2 37 % lower, so M2 reaches its bias current sooner.
 - Fix: R2 102 ohm and Cc 0.32 pF, which trade 0.15 dB of the NF for 0.66 dB of P1dB.
+
+## Overload testbench on the drawn core
+- Seen: at ff_cold and code 15 the transient stopped at 53.9 ns, in the -16 dBm step, with too small a timestep at the die VSS, and then printed 0 V for every later step and 10 dBm as its highest step (`signoff sim runs/runs.toml overload --corner ff_cold --samples 0 --at fixed_code=15`, extracted layout). signoff reported the stop as an error. Copies of the deck with a 2 ps step or with Gear integration stopped at 40.4 and 40.5 ns. The deck also saves M3's gate under its schematic name, which the extracted netlist calls xfollower_g3.
+- Cause: not found.
+- Fix: none yet. No input power rating is given (doc/design.md, Overload).
