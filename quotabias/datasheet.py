@@ -380,7 +380,7 @@ class Sheet:
             raise DatasheetError("runs/trim_levels.csv holds a corner outside the sign-off corners")
         vil, vih = min(lows), max(highs)
         netlist = netlist_of(rows, "runs/trim_levels.csv")
-        earlier = " of the cut before the drawn core" if netlist == "schematic" and "trim_levels.csv" in EARLIER_CUT else ""
+        earlier = netlist == "schematic" and "trim_levels.csv" in EARLIER_CUT
 
         lines = ["## Ports", ""]
         lines += table(["Pin", "Direction", "Function"],

@@ -208,7 +208,7 @@ The other hot res-high parts read less: 3.80 dB at tt and 3.90 dB at ss with cap
 
 ## P1dB
 
-M1 and M2 carry the same current, and the stack compresses once either signal current nears it. The trimmed cold parts run at the lowest current, so the cold corners set P1dB. With code 2 at both cold corners, P1dB is -24.45 dBm at ss_cold and -23.10 dBm at ff_cold (`signoff sim signoff/lna.toml p1db --corner C`, extracted layout). At tt the p1db_fixed testbench gives -17.98 dBm at code 0 and -23.92 dBm at code 15 (runs/p1db_codes.csv). Its steps sit 6 dB above those of the p1db testbench, so that code 0 compresses inside them.
+M1 and M2 carry the same current, and the stack compresses once either signal current nears it. The trimmed cold parts run at the lowest current, so the cold corners set P1dB. With code 2 at both cold corners, P1dB is -24.45 dBm at ss_cold and -23.10 dBm at ff_cold (`signoff sim signoff/lna.toml p1db --corner C`, extracted layout). At tt the p1db_fixed testbench gives -17.98 dBm at code 0 and -23.92 dBm at code 15 (runs/p1db_codes.csv, schematic of an earlier cut). Its steps sit 6 dB above those of the p1db testbench, so that code 0 compresses inside them.
 
 The measurement takes the lowest step as the small-signal gain, so it fails unless the two lowest steps agree in gain within 0.05 dB (quotabias/compression.py). With 3 dB steps a cubic's compression at the lowest step is about the drop to the next one, so this holds the reference within about 0.05 dB of the small-signal gain and P1dB within about 0.1 dB. At ss_cold, the corner of the lowest P1dB, the two lowest steps differ by 0.021 dB (extracted core, `signoff sim signoff/lna.toml p1db --corner ss_cold --samples 0`, before the ESD and the new bias). A tanh limiter whose lowest step lies 8 dB below its -10 dBm P1dB shows 0.13 dB between its lowest steps and would read 0.62 dB high unchecked. It now fails, and with ten steps from 20.5 dB below P1dB it reads -10.05 dBm (tests/test_compression.py).
 
